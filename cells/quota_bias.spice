@@ -1,0 +1,47 @@
+* quota_bias: cascode bias generator from the bench's reference current
+* (hand-written). iref = 5 uA into the pin sets three N units, so one unit
+* source on vbn carries I_Q = 5/3 uA. Every other level follows from it:
+*   vbn   N unit diode (gate of every N unit source)
+*   vbp   P unit diode fed by an N unit (gate of every P unit source)
+*   vbnc  N diode of W/L 1/2.5 of the unit fed by a P unit: about 0.3 V more than an N
+*         cascode's Vgs, so N memories and sources keep about 0.3 V drain voltage
+*   vbpc  the same for PMOS (P diode of W/L 1/2 of the unit)
+*   vcm   the summing nodes' common-mode reference, and the node that takes
+*         the feedback while dumping and the spare output stages in phi2. So it
+*         must hold its level while it sinks or sources a few uA: vdd/2 from two
+*         equal kit rhigh resistors (vcmr), buffered by a class-AB follower made
+*         like the core: a floating diode-connected CMOS pair on vcmr sets the
+*         gates of a 4x larger complementary pair whose sources are vcm.
+*         Output resistance about 1/(gm_n + gm_p) of that pair, a few kohm, and
+*         no limit but the devices on the current it delivers.
+* No loop: iref -> vbn -> vbp, vbpc -> vbnc, so there is nothing to start up
+* beyond the reference itself.
+.subckt quota_bias vdd vss iref vbn vbnc vbp vbpc vcm
+* reference diode: three N units in one device (bias only: one mismatch draw
+* suits it); its gate reaches vbn through a short rppd strip (no DC current)
+XR0 iref iref vss vss sg13_hv_nmos w=5u l=10u m=3 as=2p ad=2p ps=10.8u pd=10.8u
+XRG iref vbn vss rppd w=0.5u l=1u
+* vbp: P unit diode fed by an N unit
+XN1 vbp vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
+XP1 vbp vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+* vbpc: P diode W5 L5 (W/L 1, half the unit) fed by an N unit
+XN2 vbpc vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
+XP2 vbpc vbpc vdd vdd sg13_hv_pmos w=3u l=5u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+* vbnc: N diode W2 L10 (W/L 0.2) fed by a P unit
+XP3 vbnc vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XN3 vbnc vbnc vss vss sg13_hv_nmos w=1.2u l=10u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+* vcmr: vdd/2 from two equal rhigh resistors (1360 ohm/sq, 405 squares each)
+XRA vdd vcmr vss rhigh w=0.5u l=202u
+XRB vcmr vss vss rhigh w=0.5u l=202u
+* floating diode pair on vcmr, equal to the core's (W16 L1, W64 L1), fed by
+* cascoded unit sources (I_Q each); the P diode's well is its source
+XDN gn gn vcmr vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+XDP gp gp vcmr vcmr sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
+XSP1 sp vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XSP2 gn vbpc sp vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XSN1 sn vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
+XSN2 gp vbnc sn vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
+* follower pair, 4x the diodes (4 I_Q quiescent), sources on vcm
+XFN vdd gn vcm vss sg13_hv_nmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
+XFP vss gp vcm vcm sg13_hv_pmos w=256u l=1u as=102.4p ad=102.4p ps=512.8u pd=512.8u
+.ends quota_bias

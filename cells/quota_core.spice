@@ -1,0 +1,40 @@
+* quota_core: the cross-coupled class-AB current-mode op-amp (hand-written).
+* Two summing nodes, inp (side A) and inn (side B), each the joined sources of a
+* complementary CMOS pair (NA/PA, NB/PB). The gates of each pair come from a
+* floating diode-connected CMOS pair (DnX/DpX) whose sources sit on the OTHER
+* summing node, so a differential input moves the two nodes apart and both pairs
+* respond with (gm_n + gm_p) each: r_in = 1/(2 (gm_n + gm_p)) a side.
+* KCL at each summing node makes bottom minus top branch current equal to the
+* node's input current exactly, whatever the pair's thresholds: the core's own
+* mismatch moves only the quiescent split, never the signal.
+* Common mode: the gates follow the nodes, so the CM input conductance is near gds;
+* quota_cmfb sets it.
+* Branch nodes: ta/tb (top, NMOS drains, read by quota_pmem), ba/bb (bottom, PMOS
+* drains, read by quota_nmem). Quiescent branch current I_Q = 5/3 uA.
+* PMOS wells tie to their own summing node (no body effect, matched with the diodes).
+.subckt quota_core vdd vss inp inn ta ba tb bb vbp vbpc vbn vbnc
+* core pairs: gm/I about 20/V at I_Q (weak inversion), L = 1 um: their mismatch
+* does not reach the signal, so short and fast; W/L 16 (N) and 64 (P, 4x lower k')
+XNA ta gna inp vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+XPA ba gpa inp inp sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
+XNB tb gnb inn vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+XPB bb gpb inn inn sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
+* floating diode pairs, equal to the core pairs at I_B = I_Q (quiescent ratio 1)
+* pair at inn sets the gates of side A ...
+XDNB gna gna inn vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+XDPB gpa gpa inn inn sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
+* ... and the pair at inp sets the gates of side B
+XDNA gnb gnb inp vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+XDPA gpb gpb inp inp sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
+* cascoded sources feeding the floating pairs (I_Q each): the unit source of the
+* bias (P W10 L5, N W5 L10) under a cascode, well above 1 Gohm, so that their
+* conductance on the summing nodes stays far below 1/r_in (design review R1)
+XSPA1 spa vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XSPA2 gnb vbpc spa vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XSNA1 sna vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
+XSNA2 gpb vbnc sna vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
+XSPB1 spb vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XSPB2 gna vbpc spb vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XSNB1 snb vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
+XSNB2 gpa vbnc snb vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
+.ends quota_core

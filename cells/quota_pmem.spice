@@ -1,0 +1,17 @@
+* quota_pmem: stage A, upper memory (hand-written). Sits in a top core branch.
+* Mirror image of quota_nmem: reader XR a high-swing PMOS diode (gate r = its
+* cascode's drain), switch in phi2 (PMOS, driven by p2b), copy XC holding through
+* phi1 and sourcing the held current into o (stage B's NMOS memory, quota_nout).
+.subckt quota_pmem vdd r o p2 p2b vbpc
+* reader and copy: P unit W10 L5 (PMOS k' is about 4x lower than NMOS; A_VT
+* 4.5 mV um, WL 50 um2) at I_Q = 5/3 uA, about 0.15 V overdrive
+XR q r vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XC c h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+* cascodes W10 L1 on vbpc
+XRC r vbpc q vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XCC o vbpc c vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+* switch (on while p2b is low) and its half-size dummy, driven by p2
+XS r p2b h vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XSD h p2 h vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XCH h vdd cparasitic c=3f
+.ends quota_pmem

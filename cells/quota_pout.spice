@@ -1,0 +1,32 @@
+* quota_pout: stage B, upper (PMOS) self-matching memory and its equal output
+* stages (hand-written). Mirror image of quota_nout: XM tracks stage A's lower
+* copy (quota_nmem, sinking I_Q + b) in phi1 and sources it into the summing
+* node fb in phi2 (to vcm while d); XO is the main copy to out, XE feeds the
+* summing node in phi1 and vcm in phi2; XDM takes stage A's copy in phi2.
+* PMOS switches: on while their gate is low (p1b, p2b; d for the feedback, db
+* for the dump path).
+.subckt quota_pout vdd in fb out vcm p1 p1b p1l p1lb d db vbpc
+* memory and copies: P unit W10 L5 (see quota_pmem)
+XM m h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XO co h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XE ce h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+* cascodes W10 L1 on vbpc
+XMC k vbpc m vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XOC out vbpc co vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XEC e vbpc ce vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+* track switch (on in phi1) with half-size dummy
+XS k p1b h vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XSD h p1 h vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+* steering switches W2 L0.45
+XIN in p1lb k vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XID in p1l kd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XF1 k p1l j vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XF2 j d fb vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XF3 j db vcm vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XE1 e p1lb fb vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XE2 e p1l vcm vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* dummy reader for stage A's copy in phi2
+XDM md kd vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XDMC kd vbpc md vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XCH h vdd cparasitic c=3f
+.ends quota_pout

@@ -1,0 +1,624 @@
+"""Figures of the quota-accumulator transient benches.
+
+Each bench deck writes its record with ngspice `wrdata` (set wr_singlescale,
+set wr_vecnames): a first line of vector names, `time` first, then one row of
+numbers per time point.  This module checks a record against the bench's clock
+schedule (phases, dump, length) and computes the bench's figures:
+
+    python3 -m quota.measure BENCH RECORD [RECORD2] [--clocks N --dump-clock D]
+
+prints one `name = value` line per figure on stdout.  A bad record raises
+RecordError; the command then prints the reason on stderr, prints no figure
+and exits with status 2.
+
+Cell law: y = iop - ion is sampled at the end of each phi2 (the 50 % falling
+crossing of phi2 less 5 ns).  With Y(m) the sample of clock m,
+Y(m+1) = Y(m) + x(m), or Y(m+1) = x(m) when clock m is a dump clock.
+"""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+UA = 1e-6
+
+EDGE_TOL = 10e-9     # phi1 and phi2 50 % crossings against the schedule
+DUMP_TOL = 20e-9     # dump 50 % crossings against mid-phi1
+STOP_TOL = 1e-9      # record end against the schedule's stop time
+SAMPLE_LEAD = 5e-9   # sample instant before the phi2 falling crossing
+
+STARTUP_TOL = 0.05   # settling and increment tolerance of the startup bench
+STARTUP_CM_MAX = 50e-3
+STARTUP_REF_CLOCKS = 4
+
+
+class RecordError(ValueError):
+    """A record that cannot be measured: unreadable, incomplete or off its schedule."""
+
+
+def _us(t):
+    return f"{t * 1e6:.4f} us"
+
+
+# ---------------------------------------------------------------- schedules
+
+@dataclass(frozen=True)
+class Timing:
+    """Clock period and the 50 % crossings of phi1 and phi2 within a clock."""
+
+    period: float
+    phi1_rise: float
+    phi1_fall: float
+    phi2_rise: float
+    phi2_fall: float
+
+    def edges(self, m):
+        """Scheduled (phi1 rise, phi1 fall, phi2 rise, phi2 fall) of clock m."""
+        t0 = m * self.period
+        return (t0 + self.phi1_rise, t0 + self.phi1_fall,
+                t0 + self.phi2_rise, t0 + self.phi2_fall)
+
+
+# PULSE(0 vdd 25n 5n 5n 470n 1u) and PULSE(0 vdd 525n 5n 5n 470n 1u)
+TIMING_1MHZ = Timing(1e-6, 27.5e-9, 502.5e-9, 527.5e-9, 1002.5e-9)
+# phases of 3/8 T, gaps of 1/8 T
+TIMING_2MHZ = Timing(0.5e-6, 62.5e-9, 250e-9, 312.5e-9, 500e-9)
+
+
+@dataclass(frozen=True)
+class Clock:
+    """One clock of a schedule: dump or not, and the input current x in A."""
+
+    dump: bool
+    x: float
+
+
+DUMP = Clock(True, 0.0)
+IDLE = Clock(False, 0.0)
+
+
+def _run(x, count):
+    return [Clock(False, x)] * count
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """The clocks a record holds, in order, at a given timing."""
+
+    clocks: tuple
+    timing: Timing = TIMING_1MHZ
+
+    def __len__(self):
+        return len(self.clocks)
+
+    @property
+    def stop_time(self):
+        """End of the last clock: the record must reach it."""
+        return len(self.clocks) * self.timing.period
+
+    @property
+    def dump_clocks(self):
+        return [m for m, clock in enumerate(self.clocks) if clock.dump]
+
+
+def step_schedule():
+    """Dump, 8 clocks of +1 uA, one clock of 0."""
+    return Schedule(tuple([DUMP] + _run(1 * UA, 8) + [IDLE]))
+
+
+def gain_schedule(timing=TIMING_1MHZ):
+    """Dump, 8 clocks of +1 uA, dump, 8 clocks of -1 uA, one clock of 0."""
+    return Schedule(tuple([DUMP] + _run(1 * UA, 8) + [DUMP] + _run(-1 * UA, 8) + [IDLE]),
+                    timing)
+
+
+def leak_schedule(x=1 * UA):
+    """Dump, 8 clocks of x, 51 clocks of 0 (x = 0 for the reference record B)."""
+    return Schedule(tuple([DUMP] + _run(x, 8) + [IDLE] * 51))
+
+
+LINEARITY_POINTS = tuple(np.linspace(-1.25, 1.25, 9) * UA)
+LINEARITY_CLOCKS = 8
+
+
+def linearity_schedule():
+    """For each point x_i: dump, 8 clocks of x_i; then one clock of 0."""
+    clocks = []
+    for x in LINEARITY_POINTS:
+        clocks += [DUMP] + _run(x, LINEARITY_CLOCKS)
+    return Schedule(tuple(clocks + [IDLE]))
+
+
+def offset_schedule():
+    """Dump, 7 clocks of 0."""
+    return Schedule(tuple([DUMP] + [IDLE] * 7))
+
+
+def supply_schedule():
+    """Dump, 5 clocks of 0."""
+    return Schedule(tuple([DUMP] + [IDLE] * 5))
+
+
+def startup_schedule(clocks, dump_clock):
+    """Clocks of 0, the dump at dump_clock, +1 uA on the next clock, 0 after."""
+    if dump_clock < 0 or dump_clock + 3 > clocks:
+        raise ValueError(f"startup schedule: dump clock {dump_clock} needs 0 <= dump clock "
+                         f"and dump clock + 3 <= clocks ({clocks})")
+    return Schedule(tuple([IDLE] * dump_clock + [DUMP] + _run(1 * UA, 1)
+                          + [IDLE] * (clocks - dump_clock - 2)))
+
+
+BENCHES = ("step", "gain", "leak", "linearity", "offset", "supply", "gain2m", "startup")
+
+
+def schedules(bench, clocks=None, dump_clock=None):
+    """The schedule of each record the bench takes, in command-line order."""
+    if bench == "step":
+        return (step_schedule(),)
+    if bench == "gain":
+        return (gain_schedule(),)
+    if bench == "gain2m":
+        return (gain_schedule(TIMING_2MHZ),)
+    if bench == "leak":
+        return (leak_schedule(), leak_schedule(0.0))
+    if bench == "linearity":
+        return (linearity_schedule(),)
+    if bench == "offset":
+        return (offset_schedule(),)
+    if bench == "supply":
+        return (supply_schedule(),)
+    if bench == "startup":
+        if clocks is None or dump_clock is None:
+            raise ValueError("startup needs the clock count and the dump clock")
+        sched = startup_schedule(clocks, dump_clock)
+        return (sched, sched)
+    raise ValueError(f"unknown bench '{bench}'")
+
+
+# ------------------------------------------------------------------ records
+
+class Record:
+    """A wrdata record: named columns over time."""
+
+    def __init__(self, path, columns):
+        self.path = Path(path)
+        self.columns = columns
+
+    @property
+    def time(self):
+        return self.columns["time"]
+
+    def __getitem__(self, name):
+        try:
+            return self.columns[name]
+        except KeyError:
+            raise RecordError(f"{self.path}: no column '{name}'") from None
+
+    def require(self, names):
+        missing = [name for name in names if name not in self.columns]
+        if missing:
+            raise RecordError(f"{self.path}: missing column(s) {' '.join(missing)}")
+
+    def at(self, name, t):
+        """Column `name` linearly interpolated at time(s) t."""
+        return np.interp(t, self.time, self[name])
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_record(path):
+    """Read a wrdata record; raise RecordError if it is missing or malformed."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such record") from None
+    except (OSError, UnicodeDecodeError) as err:
+        raise RecordError(f"{path}: cannot read ({err})") from None
+
+    lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise RecordError(f"{path}: empty record")
+    names = lines[0][1]
+    rows = lines[1:]
+    if _is_number(names[0]):
+        raise RecordError(f"{path}: no header line (line {lines[0][0]} holds numbers)")
+    if names[0] != "time":
+        raise RecordError(f"{path}: first column is '{names[0]}', not 'time'")
+    if len(set(names)) != len(names):
+        raise RecordError(f"{path}: repeated column names in the header")
+    if len(rows) < 2:
+        raise RecordError(f"{path}: fewer than two rows of data")
+
+    data = np.empty((len(rows), len(names)))
+    for i, (n, fields) in enumerate(rows):
+        if len(fields) != len(names):
+            raise RecordError(f"{path}:{n}: {len(fields)} fields, the header has {len(names)}")
+        try:
+            data[i] = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{n}: non-numeric field") from None
+        if not np.all(np.isfinite(data[i])):
+            raise RecordError(f"{path}:{n}: non-finite value")
+
+    backwards = np.flatnonzero(np.diff(data[:, 0]) <= 0)
+    if backwards.size:
+        n = rows[backwards[0] + 1][0]
+        raise RecordError(f"{path}:{n}: time does not increase")
+    return Record(path, {name: data[:, j] for j, name in enumerate(names)})
+
+
+# ------------------------------------------------------------- clock checks
+
+def high_intervals(t, v, threshold):
+    """(rise, fall) crossings of each interval where v >= threshold, interpolated.
+
+    rise is None when v is high at the first row, fall is None when it is high
+    at the last row.
+    """
+    high = v >= threshold
+    intervals = []
+    rise = None
+    for i in np.flatnonzero(high[1:] != high[:-1]):
+        tc = t[i] + (threshold - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        if high[i + 1]:
+            rise = tc
+        else:
+            intervals.append((rise, tc))
+    if high[-1]:
+        intervals.append((rise, None))
+    return intervals
+
+
+@dataclass
+class ClockEdges:
+    """Measured 50 % crossings, one row per clock: (rise, fall) of phi1 and of phi2."""
+
+    phi1: np.ndarray
+    phi2: np.ndarray
+
+    def mid_phi1(self, m):
+        return self.phi1[m].mean()
+
+    @property
+    def sample_instants(self):
+        return self.phi2[:, 1] - SAMPLE_LEAD
+
+
+_PHASE_CYCLE = (("phi1", "rise"), ("phi1", "fall"), ("phi2", "rise"), ("phi2", "fall"))
+
+
+def clock_edges(record, schedule):
+    """Find the phi1 and phi2 crossings and check them against the schedule.
+
+    Threshold: half of each phase's highest recorded level.  The phases must
+    alternate phi1, phi2 without overlap, one pulse each per scheduled clock,
+    each crossing within EDGE_TOL of the schedule.  A record that stops at the
+    schedule's end while the last phi2 is still high takes that last fall at
+    its scheduled instant (the 1 MHz phi2 falls 2.5 ns after the clock's end).
+    """
+    path, t, timing, count = record.path, record.time, schedule.timing, len(schedule)
+    if t[-1] < schedule.stop_time - STOP_TOL:
+        raise RecordError(f"{path}: truncated, stops at {_us(t[-1])}, "
+                          f"the schedule runs to {_us(schedule.stop_time)}")
+
+    events = []
+    for name in ("phi1", "phi2"):
+        v = record[name]
+        found = high_intervals(t, v, v.max() / 2) if v.max() > 0 else []
+        if not found:
+            raise RecordError(f"{path}: {name} never goes high")
+        if found[0][0] is None:
+            raise RecordError(f"{path}: {name} is high at the start of the record")
+        for rise, fall in found:
+            events.append((rise, name, "rise"))
+            if fall is not None:
+                events.append((fall, name, "fall"))
+    events.sort(key=lambda event: event[0])
+
+    for k, (tc, name, kind) in enumerate(events):
+        due_name, due_kind = _PHASE_CYCLE[k % 4]
+        if (name, kind) == (due_name, due_kind):
+            continue
+        if kind == "rise" and due_kind == "fall":
+            raise RecordError(f"{path}: phi1 and phi2 overlap, {name} rises at {_us(tc)} "
+                              f"while {due_name} is high")
+        raise RecordError(f"{path}: phases out of order, {name} {kind}s at {_us(tc)} "
+                          f"where {due_name} should {due_kind}")
+
+    times = [tc for tc, _, _ in events]
+    if len(times) % 4 == 1:
+        raise RecordError(f"{path}: record ends while phi1 is high")
+    if len(times) % 4 == 3:
+        m = len(times) // 4
+        due = timing.edges(m)[3]
+        if due > t[-1] + EDGE_TOL:
+            raise RecordError(f"{path}: record ends at {_us(t[-1])} while phi2 of clock {m} "
+                              f"is high, its fall is due at {_us(due)}")
+        times.append(max(due, t[-1]))
+    edges = np.array(times).reshape(-1, 4)
+
+    if len(edges) != count:
+        raise RecordError(f"{path}: {len(edges)} phi2 falling edges, the schedule has "
+                          f"{count} clocks")
+    labels = ("phi1 rise", "phi1 fall", "phi2 rise", "phi2 fall")
+    for m, measured in enumerate(edges):
+        error = measured - np.array(timing.edges(m))
+        j = int(np.argmax(abs(error)))
+        if abs(error[j]) > EDGE_TOL:
+            raise RecordError(f"{path}: clock {m} {labels[j]} at {_us(measured[j])}, "
+                              f"scheduled at {_us(timing.edges(m)[j])}")
+    return ClockEdges(edges[:, :2], edges[:, 2:])
+
+
+def check_dump(record, schedule, edges):
+    """Check that the dump pin is high exactly over the scheduled dumps.
+
+    A dump of clock m rises mid-phi1 of clock m and falls mid-phi1 of the clock
+    after the last consecutive dump clock; both within DUMP_TOL.  Threshold:
+    half of phi1's high level (the dump pin swings over the same supply).
+    """
+    path, t, count = record.path, record.time, len(schedule)
+    found = high_intervals(t, record["dump"], record["phi1"].max() / 2)
+    flags = [clock.dump for clock in schedule.clocks]
+
+    matched = set()
+    for m in range(count):
+        if not flags[m] or (m > 0 and flags[m - 1]):
+            continue
+        last = m
+        while last + 1 < count and flags[last + 1]:
+            last += 1
+        rise = edges.mid_phi1(m)
+        fall = edges.mid_phi1(last + 1) if last + 1 < count else None
+        hits = [k for k, (r, _) in enumerate(found) if r is not None and abs(r - rise) <= DUMP_TOL]
+        if not hits:
+            raise RecordError(f"{path}: dump of clock {m} missing, its rise is due at {_us(rise)}")
+        k = hits[0]
+        recorded = found[k][1]
+        if fall is None and recorded is not None:
+            raise RecordError(f"{path}: dump of clock {m} falls at {_us(recorded)}, "
+                              f"it should stay high to the end")
+        if fall is not None and (recorded is None or abs(recorded - fall) > DUMP_TOL):
+            seen = "never" if recorded is None else f"at {_us(recorded)}"
+            raise RecordError(f"{path}: dump of clock {m} falls {seen}, due at {_us(fall)}")
+        matched.add(k)
+
+    for k, (rise, fall) in enumerate(found):
+        if k not in matched:
+            start = "the start" if rise is None else _us(rise)
+            raise RecordError(f"{path}: dump high from {start} where the schedule has no dump")
+
+
+def check_record(record, schedule, columns):
+    """Check columns, length, phases and dump; return the measured clock edges."""
+    record.require(["phi1", "phi2", "dump", *columns])
+    edges = clock_edges(record, schedule)
+    check_dump(record, schedule, edges)
+    return edges
+
+
+def sample_instants(record, schedule):
+    """Sample instant of each clock: phi2 50 % falling crossing less 5 ns."""
+    return clock_edges(record, schedule).sample_instants
+
+
+def output_samples(record, schedule):
+    """Y(m) = (iop - ion) at the sample instant of each clock m, in A."""
+    instants = sample_instants(record, schedule)
+    return record.at("iop", instants) - record.at("ion", instants)
+
+
+def _window(t, v, t0, t1):
+    """Rows of (t, v) inside [t0, t1], with interpolated values at both ends."""
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    vw = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return tw, vw
+
+
+def window_mean(t, v, t0, t1):
+    """Time-weighted (trapezoid) mean of v over [t0, t1]."""
+    tw, vw = _window(t, v, t0, t1)
+    return np.sum(np.diff(tw) * (vw[1:] + vw[:-1])) / 2 / (t1 - t0)
+
+
+def window_max_abs(t, v, t0, t1):
+    """Largest |v| over [t0, t1]."""
+    return np.max(np.abs(_window(t, v, t0, t1)[1]))
+
+
+def cm_error(record):
+    """(vinp + vinn)/2 - vcm at every row, in V."""
+    return (record["vinp"] + record["vinn"]) / 2 - record["vcm"]
+
+
+# ------------------------------------------------------------------ figures
+
+def step_figures(record, schedule):
+    """incr_err_pct, dump_out_na, cm_excursion_mv."""
+    y = output_samples(record, schedule)
+    errors = [abs((y[k + 1] - y[k]) - schedule.clocks[k].x) / schedule.clocks[k].x * 100
+              for k in range(1, 9)]
+    d = schedule.dump_clocks[0]
+    period = schedule.timing.period
+    return {
+        "incr_err_pct": max(errors),
+        "dump_out_na": abs(y[d + 1]) * 1e9,
+        "cm_excursion_mv": window_max_abs(record.time, cm_error(record),
+                                          d * period, (d + 2) * period) * 1e3,
+    }
+
+
+def gain_figures(record, schedule):
+    """err_pct from the sums after 8 clocks of +1 uA, Y(9), and of -1 uA, Y(18)."""
+    y = output_samples(record, schedule)
+    nominal = 8 * UA
+    return {"err_pct": abs((y[9] - y[18]) / 2 - nominal) / nominal * 100}
+
+
+def leak_figures(record_a, schedule_a, record_b, schedule_b):
+    """drift_ua: change of yA - yB from Y(9) to Y(58), over the zero-input clocks."""
+    ya = output_samples(record_a, schedule_a)
+    yb = output_samples(record_b, schedule_b)
+    return {"drift_ua": abs((ya[58] - yb[58]) - (ya[9] - yb[9])) * 1e6}
+
+
+def linearity_figures(record, schedule):
+    """inl_ua: worst distance of the final outputs from their least-squares line."""
+    y = output_samples(record, schedule)
+    finals = np.array([y[d + 1 + LINEARITY_CLOCKS] for d in schedule.dump_clocks])
+    ideal = np.array([schedule.clocks[d + 1].x for d in schedule.dump_clocks]) * LINEARITY_CLOCKS
+    slope, intercept = np.polyfit(ideal, finals, 1)
+    return {"inl_ua": np.max(np.abs(finals - (slope * ideal + intercept))) * 1e6}
+
+
+def offset_figures(record, schedule):
+    """per_cycle_na: signed least-squares slope of the last 4 samples, nA per clock."""
+    y = output_samples(record, schedule)[-4:]
+    return {"per_cycle_na": np.polyfit(np.arange(4), y, 1)[0] * 1e9}
+
+
+def supply_figures(record, schedule):
+    """idd_ua: time-weighted mean of idd over clocks 2..5."""
+    period = schedule.timing.period
+    return {"idd_ua": window_mean(record.time, record["idd"], 2 * period, 6 * period) * 1e6}
+
+
+def startup_figures(record_r, record_n, schedule):
+    """settle_us and startup_ok of a supply-ramp record R against the steady record N.
+
+    A clock is settled when its idd mean is within 5 % of N's idd mean over
+    N's last 4 clocks and its icore sample is within 5 % of N's last icore
+    sample.  settle_us is the start of the first clock from which every clock
+    is settled (the record's length if the last clock is not).  startup_ok
+    also needs Y(d+2) - Y(d+1) within 5 % of x(d+1) and |CM error| < 50 mV at
+    the last row.
+    """
+    period, count = schedule.timing.period, len(schedule)
+    t_r, t_n = record_r.time, record_n.time
+    ref_idd = window_mean(t_n, record_n["idd"], (count - STARTUP_REF_CLOCKS) * period,
+                          count * period)
+    ref_icore = record_n.at("icore", sample_instants(record_n, schedule)[-1])
+
+    instants = sample_instants(record_r, schedule)
+    settled = []
+    for m in range(count):
+        idd = window_mean(t_r, record_r["idd"], m * period, (m + 1) * period)
+        icore = record_r.at("icore", instants[m])
+        settled.append(abs(idd - ref_idd) <= STARTUP_TOL * abs(ref_idd)
+                       and abs(icore - ref_icore) <= STARTUP_TOL * abs(ref_icore))
+
+    first = count
+    while first > 0 and settled[first - 1]:
+        first -= 1
+    if first == count:
+        return {"settle_us": t_r[-1] * 1e6, "startup_ok": 0.0}
+
+    d = schedule.dump_clocks[0]
+    x = schedule.clocks[d + 1].x
+    y = record_r.at("iop", instants) - record_r.at("ion", instants)
+    increment_ok = abs((y[d + 2] - y[d + 1]) - x) <= STARTUP_TOL * abs(x)
+    cm_ok = abs(cm_error(record_r)[-1]) < STARTUP_CM_MAX
+    return {"settle_us": first * period * 1e6,
+            "startup_ok": 1.0 if increment_ok and cm_ok else 0.0}
+
+
+# ------------------------------------------------------------ bench runner
+
+COLUMNS = {
+    "step": ("iop", "ion", "vinp", "vinn", "vcm"),
+    "gain": ("iop", "ion"),
+    "gain2m": ("iop", "ion"),
+    "leak": ("iop", "ion"),
+    "linearity": ("iop", "ion"),
+    "offset": ("iop", "ion"),
+    "supply": ("idd",),
+}
+STARTUP_COLUMNS = (("iop", "ion", "vinp", "vinn", "vcm", "idd", "icore"),
+                   ("idd", "icore"))
+
+
+def record_count(bench):
+    """Number of records the bench takes."""
+    return 2 if bench in ("leak", "startup") else 1
+
+
+def measure(bench, paths, clocks=None, dump_clock=None):
+    """Read and check the bench's records and return its figures, name -> value."""
+    if len(paths) != record_count(bench):
+        raise ValueError(f"{bench} takes {record_count(bench)} record(s), got {len(paths)}")
+    scheds = schedules(bench, clocks, dump_clock)
+    columns = STARTUP_COLUMNS if bench == "startup" else [COLUMNS[bench]] * len(paths)
+    records = []
+    for path, sched, cols in zip(paths, scheds, columns):
+        record = read_record(path)
+        check_record(record, sched, cols)
+        records.append(record)
+
+    if bench == "step":
+        figures = step_figures(records[0], scheds[0])
+    elif bench in ("gain", "gain2m"):
+        figures = gain_figures(records[0], scheds[0])
+    elif bench == "leak":
+        figures = leak_figures(records[0], scheds[0], records[1], scheds[1])
+    elif bench == "linearity":
+        figures = linearity_figures(records[0], scheds[0])
+    elif bench == "offset":
+        figures = offset_figures(records[0], scheds[0])
+    elif bench == "supply":
+        figures = supply_figures(records[0], scheds[0])
+    else:
+        figures = startup_figures(records[0], records[1], scheds[0])
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise RecordError(f"{bench}: {name} is not a finite number")
+    return {name: float(value) for name, value in figures.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m quota.measure",
+        description="Check quota-accumulator bench records and print their figures.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("records", nargs="+", metavar="RECORD",
+                        help="wrdata record(s): leak takes A then B, startup takes R then N")
+    parser.add_argument("--clocks", type=int, help="startup: clock count of the deck")
+    parser.add_argument("--dump-clock", type=int, help="startup: index of the dump clock")
+    args = parser.parse_args(argv)
+
+    if len(args.records) != record_count(args.bench):
+        parser.error(f"{args.bench} takes {record_count(args.bench)} record(s)")
+    if args.bench == "startup":
+        if args.clocks is None or args.dump_clock is None:
+            parser.error("startup needs --clocks and --dump-clock")
+        try:
+            startup_schedule(args.clocks, args.dump_clock)
+        except ValueError as err:
+            parser.error(str(err))
+    elif args.clocks is not None or args.dump_clock is not None:
+        parser.error("--clocks and --dump-clock are for startup only")
+
+    try:
+        figures = measure(args.bench, args.records, args.clocks, args.dump_clock)
+    except RecordError as err:
+        print(f"quota.measure {args.bench}: {err}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

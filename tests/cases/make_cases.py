@@ -1,0 +1,371 @@
+"""Writes the synthetic bench records of tests/cases/ (listed in README.md there).
+
+Each record is what a bench deck writes with wrdata (set wr_singlescale,
+set wr_vecnames): the vector names on the first line, then one row per time
+point.  Waveforms are piecewise linear: phi1, phi2 and dump as the decks'
+PULSE sources (5 ns edges), the output y = iop - ion of an integrator whose
+sample values Y(m) are given per clock, and CM error, idd and icore profiles
+with known figures.  Rows are about 2 ns apart around every corner and 50 ns
+apart elsewhere, so linear interpolation of a record is exact.
+
+This script keeps its own clock definitions (from the PULSE parameters) rather
+than importing quota.measure, so the cases check the measurement code.
+
+    python3 tests/cases/make_cases.py [OUTDIR]      (default: this folder)
+"""
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+UA = 1e-6
+NA = 1e-9
+NS = 1e-9
+US = 1e-6
+
+VDD = 1.8
+VCM = 0.9
+ICM = 10 * UA       # common-mode output current: iop = ICM + y/2, ion = ICM - y/2
+EDGE = 5 * NS       # PULSE rise and fall times
+GLITCH = 0.3 * UA   # output glitch from 2 ns before the phi2 fall to 20 ns after
+COARSE = 50 * NS
+FINE = 2 * NS
+
+
+@dataclass(frozen=True)
+class Clocking:
+    """PULSE(0 vdd TD 5n 5n PW PER) of phi1 and phi2."""
+
+    period: float
+    td1: float
+    td2: float
+    width: float
+
+    def pulse(self, td, m):
+        """Corners (t, v) of the pulse of clock m."""
+        t0 = m * self.period + td
+        return [(t0, 0.0), (t0 + EDGE, VDD), (t0 + EDGE + self.width, VDD),
+                (t0 + 2 * EDGE + self.width, 0.0)]
+
+    def phi1_mid(self, m):
+        return m * self.period + self.td1 + EDGE + self.width / 2
+
+    def phi1_rise50(self, m):
+        return m * self.period + self.td1 + EDGE / 2
+
+    def phi2_mid(self, m):
+        return m * self.period + self.td2 + EDGE + self.width / 2
+
+    def phi2_fall50(self, m):
+        return m * self.period + self.td2 + 1.5 * EDGE + self.width
+
+
+CLK_1MHZ = Clocking(1 * US, 25 * NS, 525 * NS, 470 * NS)
+CLK_2MHZ = Clocking(0.5 * US, 60 * NS, 310 * NS, 182.5 * NS)
+
+
+def pwl(points):
+    """Sort corner points and drop repeated times."""
+    points = sorted(points)
+    return [p for k, p in enumerate(points) if k == 0 or p[0] > points[k - 1][0]]
+
+
+def phase(clk, td, clocks):
+    return pwl([(0.0, 0.0)] + [p for m in range(clocks) for p in clk.pulse(td, m)])
+
+
+def dump_wave(clk, dump_clocks, clocks):
+    """High from mid-phi1 of each dump clock to mid-phi1 of the next clock."""
+    points = [(0.0, 0.0)]
+    for m in dump_clocks:
+        rise, fall = clk.phi1_mid(m), clk.phi1_mid(m + 1)
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD),
+                   (fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
+    return pwl(points)
+
+
+def held_wave(clk, values, glitch=0.0):
+    """Held value of clock m = values[m]: moves from values[m-1] between
+    phi1's rise and mid-phi2 of clock m, holds to the end of phi2, and
+    glitches by `glitch` around the phi2 fall."""
+    points = [(0.0, values[0])]
+    for m, value in enumerate(values):
+        if m > 0:
+            points.append((clk.phi1_rise50(m), values[m - 1]))
+        points.append((clk.phi2_mid(m), value))
+        if glitch:
+            fall = clk.phi2_fall50(m)
+            points += [(fall - 2 * NS, value), (fall - 1 * NS, value + glitch),
+                       (fall + 15 * NS, value + glitch), (fall + 20 * NS, value)]
+    return pwl(points)
+
+
+def bumps(items, width=50 * NS):
+    """Triangles (centre, peak) of half-width `width`, zero elsewhere."""
+    points = [(0.0, 0.0)]
+    for centre, peak in items:
+        points += [(centre - width, 0.0), (centre, peak), (centre + width, 0.0)]
+    return pwl(points)
+
+
+def steps(levels):
+    """Piecewise constant: (start, value) pairs, 2 ns ramps centred on each start."""
+    points = [(0.0, levels[0][1])]
+    for k in range(1, len(levels)):
+        t, value = levels[k]
+        points += [(t - 1 * NS, levels[k - 1][1]), (t + 1 * NS, value)]
+    return pwl(points)
+
+
+def add(a, b, scale=1.0):
+    """Corners of wave a + scale * wave b."""
+    times = sorted({t for t, _ in a} | {t for t, _ in b})
+    return pwl([(t, np.interp(t, *zip(*a)) + scale * np.interp(t, *zip(*b))) for t in times])
+
+
+def constant(value):
+    return [(0.0, value)]
+
+
+def grid(waves, stop):
+    stop = round(stop, 13)
+    corners = {t for wave in waves for t, _ in wave}
+    points = [np.arange(0.0, stop, COARSE), [stop]]
+    points += [[t - FINE, t, t + FINE] for t in corners]
+    t = np.round(np.concatenate(points), 13)
+    return np.unique(t[(t >= 0) & (t <= stop)])
+
+
+def render(columns, stop):
+    """Lines of the named waves on a common time grid, wrdata style."""
+    t = grid(columns.values(), stop)
+    data = [t] + [np.interp(t, *zip(*wave)) for wave in columns.values()]
+    lines = [" ".join(["time", *columns]) + "\n"]
+    lines += [" ".join([f"{row[0]:.9e}"] + [f"{v:.7e}" for v in row[1:]]) + "\n"
+              for row in zip(*data)]
+    return lines
+
+
+def bench(clk, schedule, y, y_glitch=GLITCH):
+    """phi1, phi2, dump, iop, ion of a schedule [(dump, x), ...] and samples y."""
+    n = len(schedule)
+    out = held_wave(clk, y, y_glitch)
+    return {
+        "phi1": phase(clk, clk.td1, n),
+        "phi2": phase(clk, clk.td2, n),
+        "dump": dump_wave(clk, [m for m, (d, _) in enumerate(schedule) if d], n),
+        "iop": add(constant(ICM), out, 0.5),
+        "ion": add(constant(ICM), out, -0.5),
+    }
+
+
+def cm_columns(profile, vdiff=2e-3):
+    return {"vinp": add(constant(VCM + vdiff), profile),
+            "vinn": add(constant(VCM - vdiff), profile),
+            "vcm": constant(VCM)}
+
+
+# ------------------------------------------------------------------ schedules
+
+D, I = (True, 0.0), (False, 0.0)
+STEP = [D] + [(False, 1 * UA)] * 8 + [I]
+GAIN = [D] + [(False, 1 * UA)] * 8 + [D] + [(False, -1 * UA)] * 8 + [I]
+LEAK_A = [D] + [(False, 1 * UA)] * 8 + [I] * 51
+LEAK_B = [D] + [I] * 59
+LIN_X = np.linspace(-1.25, 1.25, 9) * UA
+LINEARITY = [c for x in LIN_X for c in [D] + [(False, x)] * 8] + [I]
+OFFSET = [D] + [I] * 7
+SUPPLY = [D] + [I] * 5
+STARTUP_CLOCKS, STARTUP_DUMP = 12, 6
+STARTUP = ([I] * STARTUP_DUMP + [D, (False, 1 * UA)]
+           + [I] * (STARTUP_CLOCKS - STARTUP_DUMP - 2))
+
+
+def stop(clk, schedule):
+    return len(schedule) * clk.period
+
+
+# ---------------------------------------------------------------------- cases
+
+def step_case(increments, residual, cm_bumps):
+    """Step record: Y(1) = residual, then the given 8 increments."""
+    y = [2.5 * UA, residual]
+    for inc in increments:
+        y.append(y[-1] + inc)
+    cols = bench(CLK_1MHZ, STEP, y)
+    cols.update(cm_columns(bumps(cm_bumps)))
+    return cols
+
+
+def step_cases():
+    return {
+        # gain 0.98 per clock: incr_err_pct 2.0, dump_out_na 3.0, cm_excursion_mv 12.0
+        "step_gain098": step_case([0.98 * UA] * 8, 3 * NA,
+                                  [(0.6 * US, -12e-3), (1.45 * US, 7e-3), (4.3 * US, 30e-3)]),
+        # worst increment first: 3.0 %; dump_out_na 4.0; worst CM in clock 1: 9.0 mV
+        "step_worst_first": step_case([0.97 * UA] + [0.99 * UA] * 7, -4 * NA,
+                                      [(0.4 * US, 5e-3), (1.7 * US, -9e-3), (6.3 * US, 25e-3)]),
+        # worst increment last: 2.5 %; dump_out_na 1.5; worst CM in the dump clock: 11.0 mV,
+        # and 40 mV just after the window (2.15 us to 2.25 us)
+        "step_worst_last": step_case([0.995 * UA] * 7 + [1.025 * UA], 1.5 * NA,
+                                     [(0.3 * US, 11e-3), (1.2 * US, -6e-3), (2.2 * US, 40e-3)]),
+    }
+
+
+def gain_y(plus, minus):
+    """Gain samples: Y(9) = plus, Y(18) = minus, evenly per clock."""
+    y = [-1 * UA, 0.0] + [plus * k / 8 for k in range(1, 9)]
+    y += [0.0] + [minus * k / 8 for k in range(1, 9)]
+    return y
+
+
+def leak_cases():
+    common = [0.5 * UA] + [2 * NA * (m - 1) for m in range(1, 60)]    # 2 nA per clock
+    excess = [0.0, 0.0] + [k * UA for k in range(1, 9)]                # S(9) = 8 uA
+    excess += [8 * UA - 5 * NA * (m - 9) for m in range(10, 60)]       # -5 nA per clock
+    return {
+        "leak_a": bench(CLK_1MHZ, LEAK_A, [c + s for c, s in zip(common, excess)]),
+        "leak_b": bench(CLK_1MHZ, LEAK_B, common),
+    }
+
+
+def linearity_case(bent, bend):
+    """Finals 0.99 * 8 x_i + 20 nA, point `bent` moved by `bend`."""
+    y = [0.7 * UA]
+    for i, x in enumerate(LIN_X):
+        final = 0.99 * 8 * x + 20 * NA + (bend if i == bent else 0.0)
+        y += [0.0] + [final * k / 8 for k in range(1, 9)]
+    return bench(CLK_1MHZ, LINEARITY, y)
+
+
+def offset_case(settling, slope):
+    """Y(1..3) = settling, then Y(4..7) on a line of `slope` per clock."""
+    start = settling[-1] - 15 * NA
+    y = [1.2 * UA] + settling + [start + slope * k for k in range(4)]
+    return bench(CLK_1MHZ, OFFSET, y)
+
+
+def supply_case():
+    """idd: 150 uA to 1.55 us, 80 uA to 5 us, 90 uA after, plus 40 uA while phi1 is high.
+    Mean over clocks 2..5: (3 * 80 + 90) / 4 + 40 * 0.475 = 101.5 uA."""
+    cols = bench(CLK_1MHZ, SUPPLY, [0.4 * UA] + [0.0] * 5)
+    base = steps([(0.0, 150 * UA), (1.55 * US, 80 * UA), (5.0 * US, 90 * UA)])
+    phi1 = cols["phi1"]
+    cols["idd"] = add(base, [(t, v * 40 * UA / VDD) for t, v in phi1])
+    return cols
+
+
+STARTUP_IDD = 100 * UA            # steady N: idd = 100 uA + 30 uA while phi1 is high
+STARTUP_IDD_PHI1 = 30 * UA        # per-clock mean 114.25 uA
+STARTUP_ICORE = 20 * UA
+
+
+def startup_case(idd_ratio, icore_ratio, increment, cm_last):
+    """Startup record: per-clock idd mean and icore sample as ratios of N's,
+    Y(8) - Y(7) = increment, CM error cm_last over the last clock."""
+    clk, sched = CLK_1MHZ, STARTUP
+    mean_n = STARTUP_IDD + STARTUP_IDD_PHI1 * 0.475
+    y = [0.3 * UA, -0.2 * UA, 0.1 * UA, 0.0, 0.05 * UA, 0.0, 0.02 * UA, 1 * NA, 1 * NA + increment]
+    y += [y[-1]] * 3
+    cols = bench(clk, sched, y)
+    base = steps([(m * clk.period, r * mean_n - STARTUP_IDD_PHI1 * 0.475)
+                  for m, r in enumerate(idd_ratio)])
+    cols["idd"] = add(base, [(t, v * STARTUP_IDD_PHI1 / VDD) for t, v in cols["phi1"]])
+    cols["icore"] = held_wave(clk, [r * STARTUP_ICORE for r in icore_ratio])
+    last = (STARTUP_CLOCKS - 1) * clk.period
+    cols.update(cm_columns(steps([(0.0, 30e-3), (2 * US, 5e-3), (last + 200 * NS, cm_last)])))
+    return cols
+
+
+def startup_cases():
+    n = STARTUP_CLOCKS
+    idd = [0.1, 0.6, 1.04, 0.93, 1.03] + [1.005] * (n - 5)      # in from clock 4 on
+    icore = [0.0, 0.3, 0.8, 0.97, 0.90] + [1.01] * (n - 5)      # in from clock 5 on
+    steady = bench(CLK_1MHZ, STARTUP, [0.1 * UA] * 7 + [1 * NA, 1.001 * UA] + [1.001 * UA] * 3)
+    # N: 150 uA more idd and 4 uA more icore over its first 2 clocks, steady after
+    base = steps([(0.0, STARTUP_IDD + 150 * UA), (2 * US, STARTUP_IDD)])
+    steady["idd"] = add(base, [(t, v * STARTUP_IDD_PHI1 / VDD) for t, v in steady["phi1"]])
+    steady["icore"] = held_wave(CLK_1MHZ, [STARTUP_ICORE + 4 * UA] * 2
+                                + [STARTUP_ICORE] * (n - 2))
+    steady.update(cm_columns(constant(2e-3)))
+    return {
+        "startup_n": steady,
+        # settles at 5 us, increment 0.98 uA, CM 10 mV at the end: startup_ok 1
+        "startup_ok": startup_case(idd, icore, 0.98 * UA, 10e-3),
+        # settles at 5 us, increment 0.5 uA: startup_ok 0
+        "startup_bad_increment": startup_case(idd, icore, 0.5 * UA, 10e-3),
+        # settles at 5 us, CM error 80 mV at the end: startup_ok 0
+        "startup_bad_cm": startup_case(idd, icore, 0.98 * UA, 80e-3),
+        # icore off by 10 % in the last clock: never settled, settle_us 12.0
+        "startup_unsettled": startup_case(idd, icore[:-1] + [0.9], 0.98 * UA, 10e-3),
+    }
+
+
+def failure_cases():
+    """Step records broken one way each; all must be refused."""
+    clk, y = CLK_1MHZ, [2.5 * UA, 0.0] + [k * UA for k in range(1, 9)]
+    good = bench(clk, STEP, y)
+    good.update(cm_columns(constant(1e-3)))
+    cases = {}
+
+    cases["fail_swapped_phases"] = dict(good, phi1=good["phi2"], phi2=good["phi1"])
+    cases["fail_no_dump"] = dict(good, dump=constant(0.0))
+    cases["fail_dump_clock1"] = dict(good, dump=dump_wave(clk, [1], len(STEP)))
+    cases["fail_extra_dump"] = dict(good, dump=dump_wave(clk, [0, 5], len(STEP)))
+    wide = Clocking(clk.period, clk.td1, clk.td1 + 470 * NS, 470 * NS)
+    cases["fail_overlap"] = dict(good, phi2=phase(wide, wide.td2, len(STEP)))
+    early = Clocking(clk.period, clk.td1, clk.td2 - 15 * NS, 470 * NS)
+    cases["fail_early_phi2"] = dict(good, phi2=phase(early, early.td2, len(STEP)))
+    cases["fail_no_phi2"] = dict(good, phi2=constant(0.0))
+    cases["fail_missing_column"] = {k: v for k, v in good.items() if k != "vcm"}
+    return good, cases
+
+
+def write_all(outdir):
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+
+    def put(name, lines):
+        (outdir / f"{name}.txt").write_text("".join(lines))
+
+    def put_case(name, cols, clk, schedule):
+        put(name, render(cols, stop(clk, schedule)))
+
+    for name, cols in step_cases().items():
+        put_case(name, cols, CLK_1MHZ, STEP)
+    put_case("gain_asym", bench(CLK_1MHZ, GAIN, gain_y(8.1 * UA, -7.7 * UA)), CLK_1MHZ, GAIN)
+    put_case("gain2m_asym", bench(CLK_2MHZ, GAIN, gain_y(7.8 * UA, -7.9 * UA)), CLK_2MHZ, GAIN)
+    leak = leak_cases()
+    put_case("leak_a", leak["leak_a"], CLK_1MHZ, LEAK_A)
+    put_case("leak_b", leak["leak_b"], CLK_1MHZ, LEAK_B)
+    put_case("linearity_bend_low", linearity_case(1, -50 * NA), CLK_1MHZ, LINEARITY)
+    put_case("linearity_bend_high", linearity_case(7, 30 * NA), CLK_1MHZ, LINEARITY)
+    put_case("offset_pos", offset_case([5 * NA, 40 * NA, 25 * NA], 3 * NA), CLK_1MHZ, OFFSET)
+    put_case("offset_neg", offset_case([-6 * NA, 15 * NA, 8 * NA], -2.5 * NA), CLK_1MHZ, OFFSET)
+    put_case("supply", supply_case(), CLK_1MHZ, SUPPLY)
+    for name, cols in startup_cases().items():
+        put_case(name, cols, CLK_1MHZ, STARTUP)
+
+    good, cases = failure_cases()
+    for name, cols in cases.items():
+        put_case(name, cols, CLK_1MHZ, STEP)
+    # one clock too many
+    extra = bench(CLK_1MHZ, STEP + [I], [2.5 * UA, 0.0] + [k * UA for k in range(1, 10)])
+    extra.update(cm_columns(constant(1e-3)))
+    put_case("fail_extra_clock", extra, CLK_1MHZ, STEP + [I])
+    # cut at 9.5 us, half a clock short
+    put("fail_truncated", render(good, 9.5 * US))
+
+    # text-level damage to a good step record
+    lines = render(good, stop(CLK_1MHZ, STEP))
+    put("fail_no_header", lines[1:])
+    put("fail_garbled", lines[:100] + [lines[100].replace("e-0", "e-O", 1)] + lines[101:])
+    put("fail_short_row", lines[:200] + [" ".join(lines[200].split()[:4]) + "\n"] + lines[201:])
+    put("fail_time_order", lines[:300] + [lines[301], lines[300]] + lines[302:])
+    put("fail_empty", [])
+
+
+if __name__ == "__main__":
+    write_all(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

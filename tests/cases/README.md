@@ -1,0 +1,51 @@
+# Synthetic bench records
+
+Every `*.txt` file in this folder is written by `make_cases.py`:
+
+    python3 tests/cases/make_cases.py          # rewrites them here
+    python3 tests/cases/make_cases.py OUTDIR   # writes them elsewhere
+
+The records follow the ngspice `wrdata` format of the benches (vector names on
+the first line, `time` first, no comment lines), so they carry no mark of their
+origin; this list is it. `tests/test_measure.py` checks that the script still
+writes exactly these files and holds the expected figures.
+
+Waveforms are piecewise linear: phi1, phi2 and dump as the decks' PULSE
+sources with 5 ns edges, the output of an integrator with given sample values
+and a 0.3 uA glitch from 2 ns before each phi2 fall, and CM error, idd and
+icore profiles. Rows are about 2 ns apart around every corner and 50 ns apart
+elsewhere.
+
+| file | bench | content | expected |
+| --- | --- | --- | --- |
+| step_gain098.txt | step | increments 0.98 uA, Y(1) = 3 nA, CM bumps -12 mV (dump clock), 7 mV (clock 1), 30 mV (clock 4) | incr_err_pct 2.0, dump_out_na 3.0, cm_excursion_mv 12.0 |
+| step_worst_first.txt | step | increments 0.97 then 7 x 0.99 uA, Y(1) = -4 nA, CM 5 mV (dump clock), -9 mV (clock 1), 25 mV (clock 6) | 3.0, 4.0, 9.0 |
+| step_worst_last.txt | step | increments 7 x 0.995 then 1.025 uA, Y(1) = 1.5 nA, CM 11 mV (dump clock), -6 mV (clock 1), 40 mV at 2.2 us | 2.5, 1.5, 11.0 |
+| gain_asym.txt | gain | Y(9) = 8.1 uA, Y(18) = -7.7 uA | err_pct 1.25 |
+| gain2m_asym.txt | gain2m | 2 MHz, Y(9) = 7.8 uA, Y(18) = -7.9 uA | err_pct 1.875 |
+| leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A's 8 uA sum loses 5 nA per clock from Y(9) | drift_ua 0.245 |
+| linearity_bend_low.txt | linearity | finals 0.99 * 8 x_i + 20 nA, point 1 moved by -50 nA | inl_ua 0.050 * (1 - 1/9 - 9/60) |
+| linearity_bend_high.txt | linearity | as above, point 7 moved by +30 nA | inl_ua 0.030 * (1 - 1/9 - 9/60) |
+| offset_pos.txt | offset | Y(1..3) = 5, 40, 25 nA, Y(4..7) = 10, 13, 16, 19 nA | per_cycle_na 3.0 |
+| offset_neg.txt | offset | Y(1..3) = -6, 15, 8 nA, Y(4..7) = -7, -9.5, -12, -14.5 nA | per_cycle_na -2.5 |
+| supply.txt | supply | idd 150 uA to 1.55 us, 80 uA to 5 us, 90 uA after, plus 40 uA while phi1 is high | idd_ua 101.5 |
+| startup_n.txt | startup (N) | idd 100 uA + 30 uA while phi1 is high, icore 20 uA, both higher (+150 uA, +4 uA) over the first 2 clocks; 12 clocks, dump at clock 6 | reference |
+| startup_ok.txt | startup (R) | idd settled from clock 4, icore from clock 5; increment 0.98 uA; CM 10 mV at the end | settle_us 5.0, startup_ok 1 |
+| startup_bad_increment.txt | startup (R) | as startup_ok, increment 0.5 uA | settle_us 5.0, startup_ok 0 |
+| startup_bad_cm.txt | startup (R) | as startup_ok, CM error 80 mV at the end | settle_us 5.0, startup_ok 0 |
+| startup_unsettled.txt | startup (R) | as startup_ok, icore 10 % low in the last clock | settle_us 12.0, startup_ok 0 |
+| fail_truncated.txt | step | stops at 9.5 us | refused |
+| fail_swapped_phases.txt | step | phi1 and phi2 columns swapped | refused |
+| fail_no_dump.txt | step | dump never high | refused |
+| fail_dump_clock1.txt | step | dump at clock 1 instead of 0 | refused |
+| fail_extra_dump.txt | step | a second dump at clock 5 | refused |
+| fail_overlap.txt | step | phi2 rises 5 ns before phi1 falls | refused |
+| fail_early_phi2.txt | step | phi2 15 ns early | refused |
+| fail_no_phi2.txt | step | phi2 never high | refused |
+| fail_extra_clock.txt | step | 11 clocks | refused |
+| fail_missing_column.txt | step | no vcm column | refused |
+| fail_no_header.txt | step | first line removed | refused |
+| fail_garbled.txt | step | a non-numeric field on line 101 | refused |
+| fail_short_row.txt | step | line 201 cut to 4 fields | refused |
+| fail_time_order.txt | step | lines 301 and 302 swapped | refused |
+| fail_empty.txt | step | empty file | refused |
