@@ -12,7 +12,7 @@
 .subckt quota_cell vdd vss inp inn outp outn phi1 phi2 dump vbn vbnc vbp vbpc vcm
 XCLK vdd vss phi1 phi2 dump p1 p1b p1l p1lb p2 p2b d db quota_clk
 XCORE vdd vss inp inn ta ba tb bb vbp vbpc vbn vbnc quota_core
-XCMFB vdd vss inp inn vcm vbp vbpc vbn vbnc quota_cmfb
+XCMFB vdd vss inp inn inp inn vcm vbp vbpc vbn vbnc quota_cmfb
 * side A
 XPMA vdd ta ua p2 p2b vbpc quota_pmem
 XNMA vss ba la p2 p2b vbnc quota_nmem

@@ -468,10 +468,15 @@ def gain_figures(record, schedule):
 
 
 def leak_figures(record_a, schedule_a, record_b, schedule_b):
-    """drift_ua: change of yA - yB from Y(9) to Y(58), over the zero-input clocks."""
+    """drift_ua: change of yA - yB from Y(9) to Y(58), over the zero-input clocks; r_in_kohm."""
     ya = output_samples(record_a, schedule_a)
     yb = output_samples(record_b, schedule_b)
-    return {"drift_ua": abs((ya[58] - yb[58]) - (ya[9] - yb[9])) * 1e6}
+    # r_in a side: the summing nodes' differential voltage over the differential
+    # current fed back into them at Y(9), run A against run B (design review R1)
+    at = sample_instants(record_a, schedule_a)[9], sample_instants(record_b, schedule_b)[9]
+    vd = [r.at("vinp", t) - r.at("vinn", t) for r, t in zip((record_a, record_b), at)]
+    return {"drift_ua": abs((ya[58] - yb[58]) - (ya[9] - yb[9])) * 1e6,
+            "r_in_kohm": abs((vd[0] - vd[1]) / (ya[9] - yb[9])) / 1e3}
 
 
 def linearity_figures(record, schedule):
@@ -540,7 +545,7 @@ COLUMNS = {
     "step": ("iop", "ion", "vinp", "vinn", "vcm"),
     "gain": ("iop", "ion"),
     "gain2m": ("iop", "ion"),
-    "leak": ("iop", "ion"),
+    "leak": ("iop", "ion", "vinp", "vinn"),
     "linearity": ("iop", "ion"),
     "offset": ("iop", "ion"),
     "supply": ("idd",),

@@ -32,7 +32,7 @@ FIGURE_CASES = [
      {"incr_err_pct": 2.5, "dump_out_na": 1.5, "cm_excursion_mv": 11.0}),
     ("gain", ["gain_asym"], {}, {"err_pct": 1.25}),
     ("gain2m", ["gain2m_asym"], {}, {"err_pct": 1.875}),
-    ("leak", ["leak_a", "leak_b"], {}, {"drift_ua": 0.245}),
+    ("leak", ["leak_a", "leak_b"], {}, {"drift_ua": 0.245, "r_in_kohm": 8.0}),
     ("linearity", ["linearity_bend_low"], {}, {"inl_ua": 0.050 * BEND_LEVERAGE}),
     ("linearity", ["linearity_bend_high"], {}, {"inl_ua": 0.030 * BEND_LEVERAGE}),
     ("offset", ["offset_pos"], {}, {"per_cycle_na": 3.0}),

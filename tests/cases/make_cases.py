@@ -32,6 +32,7 @@ EDGE = 5 * NS       # PULSE rise and fall times
 GLITCH = 0.3 * UA   # output glitch from 2 ns before the phi2 fall to 20 ns after
 COARSE = 50 * NS
 FINE = 2 * NS
+R_IN = 8e3        # summing-node resistance a side in the leak cases
 
 
 @dataclass(frozen=True)
@@ -225,10 +226,19 @@ def leak_cases():
     common = [0.5 * UA] + [2 * NA * (m - 1) for m in range(1, 60)]    # 2 nA per clock
     excess = [0.0, 0.0] + [k * UA for k in range(1, 9)]                # S(9) = 8 uA
     excess += [8 * UA - 5 * NA * (m - 9) for m in range(10, 60)]       # -5 nA per clock
-    return {
+    cases = {
         "leak_a": bench(CLK_1MHZ, LEAK_A, [c + s for c, s in zip(common, excess)]),
         "leak_b": bench(CLK_1MHZ, LEAK_B, common),
     }
+    # summing nodes: each side moves by R_IN times its own current y/2, so the
+    # differential voltage is R_IN * y (r_in_kohm = 8.0)
+    for cols, y in ((cases["leak_a"], [c + s for c, s in zip(common, excess)]),
+                    (cases["leak_b"], common)):
+        out = held_wave(CLK_1MHZ, y, GLITCH)
+        cols.update({"vinp": add(constant(VCM), out, R_IN / 2),
+                     "vinn": add(constant(VCM), out, -R_IN / 2),
+                     "vcm": constant(VCM)})
+    return cases
 
 
 def linearity_case(bent, bend):

@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Writes the transient bench decks of quota-accumulator from the schedules in quota/measure.py.
+
+The decks share their surroundings (supplies, reference, clocks through 100 ohm, input sources with
+1 Gohm and 100 fF, the next cell as the load) and differ in their schedule, so they are typed out
+here from the same schedules that the measurement code checks. Run `python3 benches/make_benches.py`
+from the project's root after changing a schedule; the decks it writes say so in their first lines.
+"""
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from quota import measure  # noqa: E402
+
+EDGE = 5e-9          # clock, dump and input edges
+TAIL = 10e-9         # the run goes this far past the schedule's end (the last phi2 falls 2.5 ns after it)
+
+
+def _t(seconds):
+    return f"{seconds * 1e9:.4f}n"
+
+
+def clocks(timing, scale="{vdd}"):
+    """PULSE sources whose 50 % crossings are the timing's."""
+    t = timing
+    width = t.phi1_fall - t.phi1_rise - EDGE
+    return (f"Vph1 ph1s 0 PULSE(0 {scale} {_t(t.phi1_rise - EDGE / 2)} {_t(EDGE)} {_t(EDGE)} {_t(width)} {_t(t.period)})\n"
+            f"Vph2 ph2s 0 PULSE(0 {scale} {_t(t.phi2_rise - EDGE / 2)} {_t(EDGE)} {_t(EDGE)} {_t(width)} {_t(t.period)})\n")
+
+
+def mid_phi1(timing, m):
+    return m * timing.period + (timing.phi1_rise + timing.phi1_fall) / 2
+
+
+def pwl(points):
+    """A PWL list from (time, value) steps, each taking EDGE."""
+    text, last = ["0 0"], "0"
+    for time, value in points:
+        text.append(f"{_t(time - EDGE / 2)} {last} {_t(time + EDGE / 2)} {value}")
+        last = value
+    return "PWL(" + " ".join(text) + ")"
+
+
+def dump_pwl(schedule, level="{vdd}"):
+    steps, high = [], False
+    for m, clock in enumerate(schedule.clocks):
+        if clock.dump != high:
+            steps.append((mid_phi1(schedule.timing, m), level if clock.dump else "0"))
+            high = clock.dump
+    if high:
+        steps.append((mid_phi1(schedule.timing, len(schedule.clocks)), "0"))
+    return pwl(steps)
+
+
+def input_pwl(schedule, sign, scale=""):
+    steps, now = [], 0.0
+    for m, clock in enumerate(schedule.clocks):
+        if clock.x != now:
+            steps.append((mid_phi1(schedule.timing, m), f"{{{scale}{sign * clock.x / 2:.6g}}}"))
+            now = clock.x
+    return pwl(steps)
+
+
+HOLD_IC = """* The hold nodes have no DC path while both phases are low at t = 0: start them near their
+* quiescent values (N memories near vbn, P memories near vbp); the first dump sets the state measured.
+"""
+
+
+def hold_ic(scale=""):
+    lines = []
+    for cell in ("xdut", "xnxt"):
+        for side in "ab":
+            lines.append(f".ic v({cell}.xcell.xnm{side}.h)={{{scale}0.85}} v({cell}.xcell.xpm{side}.h)={{{scale}(vdd-0.9)}}"
+                         f" v({cell}.xcell.xno{side}.h)={{{scale}0.85}} v({cell}.xcell.xpo{side}.h)={{{scale}(vdd-0.9)}}")
+    return HOLD_IC + "\n".join(lines) + "\n"
+
+
+def surroundings(schedule, xscale="", ramp=False):
+    """Supplies, reference, clocks, dump and input of one cell, and the next cell as its load."""
+    supply = ("Vdd vdd 0 PWL(0 {vdd*(1-ramp)} 5u {vdd})\nVdd2 vdd2 0 PWL(0 {vdd*(1-ramp)} 5u {vdd})\n"
+              "Vref vref 0 PWL(0 {vdd*(1-ramp)} 5u {vdd})\n"
+              "Iref vref iref PWL(0 {5u*(1-ramp)} 5u 5u)\nIref2 vref iref2 PWL(0 {5u*(1-ramp)} 5u 5u)\n") if ramp else (
+              "Vdd vdd 0 {vdd}\nVdd2 vdd2 0 {vdd}\nVref vref 0 {vdd}\nIref vref iref 5u\nIref2 vref iref2 5u\n")
+    drive = clocks(schedule.timing) + f"Vdmp dmps 0 {dump_pwl(schedule)}\n"
+    if ramp:
+        drive = ("* the clock generator's own supply is up: the clocks run at full level from t = 0\n"
+                 "* (they reach only inverter gates in quota_clk)\n" + drive)
+    return f"""* cell supply (its current is the supply figure), the next cell's supply, and the reference
+* (5 uA into each iref pin, from a supply of its own: the reference is not counted in idd)
+{supply}* clocks and dump through 100 ohm, 5 ns edges
+{drive}Rph1 ph1s phi1 100
+Rph2 ph2s phi2 100
+Rdmp dmps dump 100
+* input: +x/2 into inp and -x/2 into inn, from sources with 1 Gohm and 100 fF beside them
+Iinp 0 inp {input_pwl(schedule, +1, xscale)}
+Iinn 0 inn {input_pwl(schedule, -1, xscale)}
+Rsp inp 0 1G
+Rsn inn 0 1G
+Csp inp 0 100f
+Csn inn 0 100f
+XDUT vdd 0 iref inp inn outp outn phi1 phi2 dump quota_accu
+* the next cell: its summing nodes load the outputs through 0 V sources that read them; its
+* dump is held high and its own outputs rest on a mid-supply source
+Vop outp nxp 0
+Von outn nxn 0
+XNXT vdd2 0 iref2 nxp nxn nxo1 nxo2 phi1 phi2 vdd2 quota_accu
+Vnx1 nxo1 0 {{vdd/2}}
+Vnx2 nxo2 0 {{vdd/2}}
+"""
+
+
+VECTORS = """let phi1 = v(phi1)
+let phi2 = v(phi2)
+let dump = v(dump)
+let iop = i(vop)
+let ion = i(von)
+let vinp = v(inp)
+let vinn = v(inn)
+let vcm = v(xdut.vcm)
+let idd = -i(vdd)
+"""
+COLUMNS = "phi1 phi2 dump iop ion vinp vinn vcm idd"
+# only what the records need is kept in memory
+SAVE = ".save v(phi1) v(phi2) v(dump) i(vop) i(von) v(inp) v(inn) v(xdut.vcm) i(vdd)\n"
+
+
+def head(name, what, schedule_text):
+    return f"""quota-accumulator {name} bench: {what}
+* Generated by benches/make_benches.py from the schedule in quota/measure.py; do not edit by hand.
+* Schedule: {schedule_text}
+* Clock timing as quota/measure.py states it; 5 ns edges through 100 ohm.
+.include ../cells/quota_accu.spice
+.include ../cells/quota_cell.spice
+.param vdd=3.3
+"""
+
+
+def one_run(name, what, schedule, text, tstep):
+    stop = schedule.stop_time + TAIL
+    return (head(name, what, text) + surroundings(schedule) + hold_ic()
+            + SAVE + f".tran {_t(tstep)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            + VECTORS + f"wrdata record.txt {COLUMNS}\n.endc\n.end\n")
+
+
+def leak_deck():
+    a, b = measure.schedules("leak")
+    stop = a.stop_time + TAIL
+    return (head("leak", "change of the held output over 50 zero-input clocks, less a zero-input run",
+                 "run A: dump, 8 clocks of +1 uA, 51 clocks of 0; run B: the same with x = 0")
+            + ".param xon=1\n" + surroundings(a, "xon*") + hold_ic()
+            + SAVE + f".tran {_t(5e-9)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
+            + f"wrdata recA.txt {COLUMNS}\nalterparam xon=0\nreset\nrun\n" + VECTORS
+            + f"wrdata recB.txt {COLUMNS}\n.endc\n.end\n")
+
+
+STARTUP_CLOCKS, STARTUP_DUMP = 20, 5
+
+
+def startup_deck():
+    sched, _ = measure.schedules("startup", STARTUP_CLOCKS, STARTUP_DUMP)
+    stop = sched.stop_time + TAIL
+    return (head("startup", "supply and reference ramp from 0 in 5 us with the clocks running",
+                 f"{STARTUP_CLOCKS} clocks; dump at clock {STARTUP_DUMP} (vdd is past 90 % from 4.5 us), "
+                 f"+1 uA at clock {STARTUP_DUMP + 1}; run R ramps, run N starts from the operating point")
+            + ".param ramp=1\n" + surroundings(sched, ramp=True)
+            + "* hold nodes start at zero with the supply (run R), near their quiescent values in run N\n"
+            + hold_ic("(1-ramp)*")
+            + SAVE + f".tran {_t(5e-9)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
+            + "let icore = @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids]\n"
+            + f"wrdata recR.txt {COLUMNS} icore\nalterparam ramp=0\nreset\nrun\n" + VECTORS
+            + "let icore = @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids]\n"
+            + f"wrdata recN.txt {COLUMNS} icore\n.endc\n.end\n").replace(
+                ".save v(phi1)", ".save @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids] v(phi1)", 1)
+
+
+DECKS = {
+    "step": lambda: one_run("step", "the whole cell integrating a known step", measure.schedules("step")[0],
+                            "dump (x = 0), 8 clocks of +1 uA, one clock of 0", 2e-9),
+    "gain": lambda: one_run("gain", "half of (8 clocks of +1 uA minus 8 clocks of -1 uA) against 8 uA",
+                            measure.schedules("gain")[0],
+                            "dump, 8 clocks of +1 uA, dump, 8 clocks of -1 uA, one clock of 0", 2e-9),
+    "gain2m": lambda: one_run("gain2m", "the gain record at a 2 MHz clock", measure.schedules("gain2m")[0],
+                              "as gain, at T = 0.5 us with phases of 3/8 T and gaps of 1/8 T", 2e-9),
+    "linearity": lambda: one_run("linearity", "nine inputs from -1.25 to +1.25 uA for 8 clocks each",
+                                 measure.schedules("linearity")[0],
+                                 "for each of nine x from -1.25 to +1.25 uA: dump, 8 clocks of x; then one clock of 0",
+                                 5e-9),
+    "offset": lambda: one_run("offset", "per-cycle offset with zero input (one mismatch sample a run)",
+                              measure.schedules("offset")[0], "dump, 7 clocks of 0", 2e-9),
+    "supply": lambda: one_run("supply", "mean supply current over whole clocks of a transient",
+                              measure.schedules("supply")[0], "dump, 5 clocks of 0", 2e-9),
+    "leak": leak_deck,
+    "startup": startup_deck,
+}
+
+
+def main():
+    for name, make in DECKS.items():
+        (ROOT / "benches" / f"{name}.sp").write_text(make())
+    print(f"wrote {len(DECKS)} decks in benches/")
+
+
+if __name__ == "__main__":
+    main()

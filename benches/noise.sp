@@ -1,0 +1,105 @@
+quota-accumulator noise bench: input-referred noise per held sample (an estimate from .noise plus kT/C)
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the
+* noise of a held sample is estimated, and labelled so:
+*  - each memory block is biased as it tracks (switch closed), its reader or memory fed by a
+*    bench current equal to the held value, so no hold node floats in the operating point
+*    (design review R8): at I_Q and at 3 I_Q (5 uA, the high side near full scale);
+*  - .noise gives the noise voltage of each hold node, integrated from 1 kHz to 1 GHz (the
+*    node's own pole limits it); times the gm of a copy on it, that is the noise current of a
+*    held sample, n_h;
+*  - each held current is read by the next memory, whose hold node filters the copy's own
+*    channel noise with a pole like its own: that adds about n_h again, so each memory
+*    counts twice, and stage B's main output copy once more;
+*  - per held sample, y = yA - yB: on each side 2 (n_nmem^2 + n_pmem^2) + 3 (n_nout^2 +
+*    n_pout^2), sides added in power;
+*  - kT/C of each hold node (gm of the copy times sqrt(kT/C), C the gates on it) is printed
+*    beside, for the reader of the estimate; it is already inside the tracked noise.
+* Not in this estimate yet: the floating pairs' sources and the servo's correction sources,
+* whose imbalance reaches the summing nodes (each about 1 nA by hand).
+.include ../cells/quota_accu.spice
+.include ../cells/quota_cell.spice
+.param vdd=3.3
+.param iq=1.6667u
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Iref vref iref 5u
+XBIAS vdd 0 iref vbn vbnc vbp vbpc vcm quota_bias
+Vhi hi 0 {vdd}
+Vmid mid 0 {vdd/2}
+* stage A, lower: switch closed (p2 high), reader fed with iq
+Ira vdd ra {iq} ac 1
+XNM 0 ra oa hi 0 vbnc quota_nmem
+Vma mid oa 0
+* stage A, upper
+Irb rb 0 {iq} ac 1
+XPM vdd rb ob hi 0 vbpc quota_pmem
+Vmb ob mid 0
+* stage B, lower: tracking (p1 and p1l high), memory fed with iq; summing node and vcm at mid
+Irc vdd inc {iq} ac 1
+XNO 0 inc mid oc mid hi 0 hi 0 0 hi vbnc quota_nout
+Vmc mid oc 0
+* stage B, upper
+Ird ind 0 {iq} ac 1
+XPO vdd ind mid od mid hi 0 hi 0 0 hi vbpc quota_pout
+Vmd od mid 0
+* the temperature, for kT/C
+Btemp tk 0 V = temper + 273.15
+Rtk tk 0 1
+.control
+set sqrnoise
+* results are kept in ngspice variables, which outlive the plots that each analysis makes
+foreach level 1 3
+  alterparam iq = $level*1.6667e-6
+  reset
+  op
+  let cha = @n.xnm.xc.nsg13_hv_nmos[cgg]
+  let gma = @n.xnm.xc.nsg13_hv_nmos[gm]
+  let chb = @n.xpm.xc.nsg13_hv_pmos[cgg]
+  let gmb = @n.xpm.xc.nsg13_hv_pmos[gm]
+  let chc = @n.xno.xm.nsg13_hv_nmos[cgg] + @n.xno.xo.nsg13_hv_nmos[cgg] + @n.xno.xe.nsg13_hv_nmos[cgg]
+  let gmc = @n.xno.xo.nsg13_hv_nmos[gm]
+  let chd = @n.xpo.xm.nsg13_hv_pmos[cgg] + @n.xpo.xo.nsg13_hv_pmos[cgg] + @n.xpo.xe.nsg13_hv_pmos[cgg]
+  let gmd = @n.xpo.xo.nsg13_hv_pmos[gm]
+  let kt = 1.380649e-23 * v(tk)
+  let ka = gma * sqrt(kt / cha) * 1e9
+  let kb = gmb * sqrt(kt / chb) * 1e9
+  let kc = gmc * sqrt(kt / chc) * 1e9
+  let kd = gmd * sqrt(kt / chd) * 1e9
+  set ka$level = $&ka
+  set kb$level = $&kb
+  set kc$level = $&kc
+  set kd$level = $&kd
+  set gna$level = $&gma
+  set gnb$level = $&gmb
+  set gnc$level = $&gmc
+  set gnd$level = $&gmd
+  noise v(xnm.h) Ira dec 20 1k 1G
+  set na$level = $&onoise_total
+  noise v(xpm.h) Irb dec 20 1k 1G
+  set nb$level = $&onoise_total
+  noise v(xno.h) Irc dec 20 1k 1G
+  set nc$level = $&onoise_total
+  noise v(xpo.h) Ird dec 20 1k 1G
+  set nd$level = $&onoise_total
+end
+setplot const
+* per held sample: stage A's two copies once and stage B's memories twice, on each of two sides
+let h1 = $na1 * $gna1^2 + $nb1 * $gnb1^2
+let h3 = $na3 * $gna3^2 + $nb3 * $gnb3^2
+let o1 = $nc1 * $gnc1^2 + $nd1 * $gnd1^2
+let o3 = $nc3 * $gnc3^2 + $nd3 * $gnd3^2
+let in_rms_na_iq = sqrt(2 * (2 * h1 + 3 * o1)) * 1e9
+let in_rms_na_fs = sqrt(2 * (2 * h3 + 3 * o3)) * 1e9
+let in_rms_na = max(in_rms_na_iq, in_rms_na_fs)
+let nmem_na = sqrt($na1) * $gna1 * 1e9
+let pmem_na = sqrt($nb1) * $gnb1 * 1e9
+let nout_na = sqrt($nc1) * $gnc1 * 1e9
+let pout_na = sqrt($nd1) * $gnd1 * 1e9
+let ktc_nmem_na = $ka1
+let ktc_pmem_na = $kb1
+let ktc_nout_na = $kc1
+let ktc_pout_na = $kd1
+print in_rms_na in_rms_na_iq in_rms_na_fs nmem_na pmem_na nout_na pout_na
+print ktc_nmem_na ktc_pmem_na ktc_nout_na ktc_pout_na
+.endc
+.end

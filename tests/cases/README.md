@@ -23,7 +23,7 @@ elsewhere.
 | step_worst_last.txt | step | increments 7 x 0.995 then 1.025 uA, Y(1) = 1.5 nA, CM 11 mV (dump clock), -6 mV (clock 1), 40 mV at 2.2 us | 2.5, 1.5, 11.0 |
 | gain_asym.txt | gain | Y(9) = 8.1 uA, Y(18) = -7.7 uA | err_pct 1.25 |
 | gain2m_asym.txt | gain2m | 2 MHz, Y(9) = 7.8 uA, Y(18) = -7.9 uA | err_pct 1.875 |
-| leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A's 8 uA sum loses 5 nA per clock from Y(9) | drift_ua 0.245 |
+| leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A's 8 uA sum loses 5 nA per clock from Y(9); summing nodes at 8 kohm a side | drift_ua 0.245, r_in_kohm 8.0 |
 | linearity_bend_low.txt | linearity | finals 0.99 * 8 x_i + 20 nA, point 1 moved by -50 nA | inl_ua 0.050 * (1 - 1/9 - 9/60) |
 | linearity_bend_high.txt | linearity | as above, point 7 moved by +30 nA | inl_ua 0.030 * (1 - 1/9 - 9/60) |
 | offset_pos.txt | offset | Y(1..3) = 5, 40, 25 nA, Y(4..7) = 10, 13, 16, 19 nA | per_cycle_na 3.0 |
