@@ -36,7 +36,7 @@ XPM vdd rb ob hi 0 vbpc quota_pmem
 Vmb ob mid 0
 * stage B, lower: tracking (p1 and p1l high), memory fed with iq; summing node and vcm at mid
 Irc vdd inc {iq} ac 1
-XNO 0 inc mid oc mid hi 0 hi 0 0 hi vbnc quota_nout
+XNO 0 inc mid oc mid hi hi 0 0 hi vbnc quota_nout
 Vmc mid oc 0
 * stage B, upper
 Ird ind 0 {iq} ac 1

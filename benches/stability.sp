@@ -40,9 +40,9 @@ Ina vdd ina {iq}
 Ipa ipa 0 {iq}
 Inb vdd inb {iq}
 Ipb ipb 0 {iq}
-XNOA 0 ina inp outp vcm hi 0 hi 0 0 hi vbnc quota_nout
+XNOA 0 ina inp outp vcm hi hi 0 0 hi vbnc quota_nout
 XPOA vdd ipa inp outp vcm hi 0 hi 0 0 hi vbpc quota_pout
-XNOB 0 inb inn outn vcm hi 0 hi 0 0 hi vbnc quota_nout
+XNOB 0 inb inn outn vcm hi hi 0 0 hi vbnc quota_nout
 XPOB vdd ipb inn outn vcm hi 0 hi 0 0 hi vbpc quota_pout
 * wire loads as in quota_cell
 XW1 inp 0 cparasitic c=20f

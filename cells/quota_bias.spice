@@ -26,10 +26,10 @@ XN1 vbp vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XP1 vbp vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 * vbpc: P diode W5 L5 (W/L 1, half the unit) fed by an N unit
 XN2 vbpc vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-XP2 vbpc vbpc vdd vdd sg13_hv_pmos w=3u l=5u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+XP2 vbpc vbpc vdd vdd sg13_hv_pmos w=1.2u l=6u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 * vbnc: N diode W2 L10 (W/L 0.2) fed by a P unit
 XP3 vbnc vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-XN3 vbnc vbnc vss vss sg13_hv_nmos w=1.2u l=10u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+XN3 vbnc vbnc vss vss sg13_hv_nmos w=0.7u l=10u as=0.28p ad=0.28p ps=2.2u pd=2.2u
 * vcmr: vdd/2 from two equal rhigh resistors (1360 ohm/sq, 405 squares each)
 XRA vdd vcmr vss rhigh w=0.5u l=202u
 XRB vcmr vss vss rhigh w=0.5u l=202u
@@ -38,9 +38,9 @@ XRB vcmr vss vss rhigh w=0.5u l=202u
 XDN gn gn vcmr vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 XDP gp gp vcmr vcmr sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
 XSP1 sp vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-XSP2 gn vbpc sp vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XSP2 gn vbpc sp vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 XSN1 sn vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-XSN2 gp vbnc sn vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
+XSN2 gp vbnc sn vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 * follower pair, 4x the diodes (4 I_Q quiescent), sources on vcm
 XFN vdd gn vcm vss sg13_hv_nmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
 XFP vss gp vcm vcm sg13_hv_pmos w=256u l=1u as=102.4p ad=102.4p ps=512.8u pd=512.8u

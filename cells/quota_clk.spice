@@ -7,7 +7,7 @@
 * has opened.
 * p1 and p1b (p2, p2b) come from one input through one and two inverters; the
 * skew is one inverter delay, a few ns, against 25 ns gaps.
-.subckt quota_clk vdd vss phi1 phi2 dump p1 p1b p1l p1lb p2 p2b d db
+.subckt quota_clk vdd vss phi1 phi2 dump p1 p1b p1l p1lb p2 p2b p2d d db
 * inverters: N W1 L0.45, P W2 L0.4 (hv minimum length; loads are a few small
 * switch gates, well under 100 fF)
 XI1N p1b phi1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -26,6 +26,11 @@ XI3N p2b phi2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XI3P p2b phi2 vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XI4N p2 p2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XI4P p2 p2b vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* p2d = not p2, one inverter after p2: drives quota_nmem's dummies, which must turn on
+* after the NMOS switches (driven by p2) have turned off; the PMOS switches (p2b) turn
+* off before their dummies (p2) turn on by the same chain
+XI7N p2d p2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XI7P p2d p2 vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * dumpb = not dump
 XI5N dumpb dump vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XI5P dumpb dump vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u

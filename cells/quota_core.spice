@@ -19,22 +19,25 @@ XNA ta gna inp vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 XPA ba gpa inp inp sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
 XNB tb gnb inn vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 XPB bb gpb inn inn sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
-* floating diode pairs, equal to the core pairs at I_B = I_Q (quiescent ratio 1)
+* floating diode pairs, a quarter of the core pairs (W4 L1, W16 L1) at I_B = I_Q/4: the
+* core pairs carry 4 I_B = I_Q. Any imbalance of a pair's two sources flows into its
+* summing node and is integrated as offset, so I_B is kept small
 * pair at inn sets the gates of side A ...
-XDNB gna gna inn vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
-XDPB gpa gpa inn inn sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
+XDNB gna gna inn vss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XDPB gpa gpa inn inn sg13_hv_pmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * ... and the pair at inp sets the gates of side B
-XDNA gnb gnb inp vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
-XDPA gpb gpb inp inp sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
-* cascoded sources feeding the floating pairs (I_Q each): the unit source of the
-* bias (P W10 L5, N W5 L10) under a cascode, well above 1 Gohm, so that their
-* conductance on the summing nodes stays far below 1/r_in (design review R1)
-XSPA1 spa vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-XSPA2 gnb vbpc spa vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
-XSNA1 sna vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-XSNA2 gpb vbnc sna vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
-XSPB1 spb vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-XSPB2 gna vbpc spb vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
-XSNB1 snb vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-XSNB2 gpa vbnc snb vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
+XDNA gnb gnb inp vss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XDPA gpb gpb inp inp sg13_hv_pmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+* cascoded sources feeding the floating pairs (I_Q/4 each): a quarter of the bias's
+* unit source (P W2.5 L5, N W1.25 L10, same current density, about 5 nA sigma each)
+* under a cascode, well above 1 Gohm, so that their conductance on the summing nodes
+* stays far below 1/r_in (design review R1)
+XSPA1 spa vbp vdd vdd sg13_hv_pmos w=2.5u l=5u as=1p ad=1p ps=5.8u pd=5.8u
+XSPA2 gnb vbpc spa vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+XSNA1 sna vbn vss vss sg13_hv_nmos w=1.25u l=10u as=0.5p ad=0.5p ps=3.3u pd=3.3u
+XSNA2 gpb vbnc sna vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
+XSPB1 spb vbp vdd vdd sg13_hv_pmos w=2.5u l=5u as=1p ad=1p ps=5.8u pd=5.8u
+XSPB2 gna vbpc spb vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+XSNB1 snb vbn vss vss sg13_hv_nmos w=1.25u l=10u as=0.5p ad=0.5p ps=3.3u pd=3.3u
+XSNB2 gpa vbnc snb vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 .ends quota_core

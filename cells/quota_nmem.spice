@@ -6,18 +6,20 @@
 * held current from o (stage B's PMOS memory, quota_pout).
 * The NMOS switch opens on the same edge as quota_pmem's PMOS switch, so their
 * charge injection partly cancels in the differential output.
-.subckt quota_nmem vss r o p2 p2b vbnc
+.subckt quota_nmem vss r o p2 p2d vbnc
 * reader and copy: N unit W5 L10 (long: NMOS A_VT is 7 mV um; WL 50 um2 gives
 * about 1 mV sigma a device) at I_Q = 5/3 uA, about 0.15 V overdrive
 XR q r vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XC c h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 * cascodes: W5 L2, biased by vbnc so that XR and XC keep about 0.3 V drain voltage
-XRC r vbnc q vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
-XCC o vbnc c vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
+XRC r vbnc q vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
+XCC o vbnc c vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 * switch, near minimum (charge injection scales with W L), and its half-size
-* dummy on the hold side, driven by the complement
+* dummy on the hold side, driven by p2d, the complement of p2 one inverter later:
+* the dummy's channel forms just after the switch's has gone, and takes back the
+* charge that the switch left on the hold node
 XS r p2 h vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSD h p2b h vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XSD h p2d h vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * estimated wire load on the hold node
 XCH h vss cparasitic c=3f
 .ends quota_nmem

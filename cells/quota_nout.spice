@@ -13,18 +13,19 @@
 * out) and XE, which feeds the summing node in phi1 while XM is busy tracking, so
 * that stage A's readers carry x + y in both phases and each memory steps by x,
 * not by y, each clock; in phi2 XE goes to vcm.
-.subckt quota_nout vss in fb out vcm p1 p1b p1l p1lb d db vbnc
+.subckt quota_nout vss in fb out vcm p1 p1l p1lb d db vbnc
 * memory and its two equal copies: N unit W5 L10 (see quota_nmem)
 XM m h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XO co h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XE ce h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 * cascodes W5 L2 on vbnc: equal drain voltages for memory and copies (R4)
-XMC k vbnc m vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
-XOC out vbnc co vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
-XEC e vbnc ce vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
-* track switch (phi1) with half-size dummy: near minimum, as in quota_nmem
+XMC k vbnc m vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
+XOC out vbnc co vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
+XEC e vbnc ce vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
+* track switch (phi1) with half-size dummy: near minimum, as in quota_nmem; the
+* dummy is driven by p1lb, which rises after p1 has fallen (see quota_nmem)
 XS k p1 h vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSD h p1b h vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XSD h p1lb h vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * steering switches, W2 L0.45: up to 5 uA at a few tens of kohm, off the hold node
 XIN in p1l k vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XID in p1lb kd vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
@@ -35,6 +36,6 @@ XE1 e p1l fb vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XE2 e p1lb vcm vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * dummy reader for stage A's copy in phi2: the same high-swing diode as XM
 XDM md kd vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-XDMC kd vbnc md vss sg13_hv_nmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
+XDMC kd vbnc md vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 XCH h vss cparasitic c=3f
 .ends quota_nout

@@ -8,8 +8,8 @@
 XR q r vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XC c h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 * cascodes W10 L1 on vbpc
-XRC r vbpc q vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
-XCC o vbpc c vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XRC r vbpc q vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+XCC o vbpc c vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 * switch (on while p2b is low) and its half-size dummy, driven by p2
 XS r p2b h vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XSD h p2 h vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u

@@ -11,9 +11,9 @@ XM m h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XO co h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XE ce h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 * cascodes W10 L1 on vbpc
-XMC k vbpc m vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
-XOC out vbpc co vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
-XEC e vbpc ce vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XMC k vbpc m vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+XOC out vbpc co vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+XEC e vbpc ce vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 * track switch (on in phi1) with half-size dummy
 XS k p1b h vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XSD h p1 h vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
@@ -27,6 +27,6 @@ XE1 e p1lb fb vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XE2 e p1l vcm vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * dummy reader for stage A's copy in phi2
 XDM md kd vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-XDMC kd vbpc md vdd sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+XDMC kd vbpc md vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 XCH h vdd cparasitic c=3f
 .ends quota_pout
