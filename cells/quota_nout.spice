@@ -2,30 +2,33 @@
 * stages (hand-written).
 * phi1: the switch XS makes XM a high-swing diode and XIN brings stage A's held
 *       upper copy (quota_pmem, sourcing I_Q - a) into it: XM tracks.
-* phi2: XM holds and, through XF1 and XF2, sinks its held current from the
-*       summing node fb: the transistor that tracked is the one that feeds back,
+* from the end of phi1 to the start of the next (phi2 and both gaps): XM holds
+*       and, through XF1 and XF2, sinks its held current from the summing node fb,
+*       so the feedback stays put while stage A holds at the end of phi2: the transistor that tracked is the one that feeds back,
 *       so no mirror mismatch enters the loop here (design review R2). Stage A's
 *       copy meanwhile goes to the dummy reader XDM, a high-swing diode at the
-*       same drain voltage as XM in phi1.
+*       same drain voltage as XM in phi1. The steering (XIN, XID, XF1, XE1, XE2)
+*       follows p1l/p1lb, late copies of phi1, so it moves after XS has opened.
 * dump: d = dump and not phi1 steers the feedback to vcm instead (XF3): stage A
 *       then tracks x alone and y(n+1) = x(n).
 * Equal output stages on the same hold node: XO (main copy, weight 1, always to
 * out) and XE, which feeds the summing node in phi1 while XM is busy tracking, so
 * that stage A's readers carry x + y in both phases and each memory steps by x,
-* not by y, each clock; in phi2 XE goes to vcm.
+* not by y, each clock; outside phi1 XE goes to vcm.
 .subckt quota_nout vss in fb out vcm p1 p1l p1lb d db vbnc
 * memory and its two equal copies: N unit W5 L10 (see quota_nmem)
 XM m h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XO co h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XE ce h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-* cascodes W5 L2 on vbnc: equal drain voltages for memory and copies (R4)
+* cascodes W5 L3 on vbnc: equal drain voltages for memory and copies (R4), about
+* 0.45 V at I_Q
 XMC k vbnc m vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 XOC out vbnc co vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 XEC e vbnc ce vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
-* track switch (phi1) with half-size dummy: near minimum, as in quota_nmem; the
-* dummy is driven by p1lb, which rises after p1 has fallen (see quota_nmem)
+* track switch (phi1) and its dummy, W 0.32 against 0.6 (see quota_nmem); the dummy is
+* driven by p1lb, which rises after p1 has fallen
 XS k p1 h vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSD h p1lb h vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XSD h p1lb h vss sg13_hv_nmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
 * steering switches, W2 L0.45: up to 5 uA at a few tens of kohm, off the hold node
 XIN in p1l k vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XID in p1lb kd vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u

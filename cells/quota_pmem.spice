@@ -7,11 +7,12 @@
 * 4.5 mV um, WL 50 um2) at I_Q = 5/3 uA, about 0.15 V overdrive
 XR q r vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XC c h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-* cascodes W10 L1 on vbpc
+* cascodes W10 L2 on vbpc: about 0.45 V source-drain voltage on XR and XC at I_Q
 XRC r vbpc q vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 XCC o vbpc c vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-* switch (on while p2b is low) and its half-size dummy, driven by p2
+* switch (on while p2b is low) and its dummy, W 0.32 against 0.6 (see quota_nmem),
+* driven by p2, which falls one inverter after p2b has turned the switch off
 XS r p2b h vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSD h p2 h vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XSD h p2 h vdd sg13_hv_pmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
 XCH h vdd cparasitic c=3f
 .ends quota_pmem

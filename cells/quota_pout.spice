@@ -3,20 +3,22 @@
 * copy (quota_nmem, sinking I_Q + b) in phi1 and sources it into the summing
 * node fb in phi2 (to vcm while d); XO is the main copy to out, XE feeds the
 * summing node in phi1 and vcm in phi2; XDM takes stage A's copy in phi2.
-* PMOS switches: on while their gate is low (p1b, p2b; d for the feedback, db
-* for the dump path).
+* PMOS switches: on while their gate is low (p1b: track; p1lb: input; p1l:
+* feedback, dummy reader and the spare copy's vcm path; d: feedback to the summing
+* node; db: feedback to vcm).
 .subckt quota_pout vdd in fb out vcm p1 p1b p1l p1lb d db vbpc
 * memory and copies: P unit W10 L5 (see quota_pmem)
 XM m h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XO co h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XE ce h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-* cascodes W10 L1 on vbpc
+* cascodes W10 L2 on vbpc, about 0.45 V on the memory and copies at I_Q
 XMC k vbpc m vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 XOC out vbpc co vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 XEC e vbpc ce vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-* track switch (on in phi1) with half-size dummy
+* track switch (on in phi1) and its dummy, W 0.32 against 0.6 (see quota_nmem),
+* driven by p1, which falls after p1b has turned the switch off
 XS k p1b h vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSD h p1 h vdd sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XSD h p1 h vdd sg13_hv_pmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
 * steering switches W2 L0.45
 XIN in p1lb k vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XID in p1l kd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
