@@ -3,12 +3,11 @@
 #   make test     everything: bench decks rebuilt from their generator, the measurement
 #                 tests, then `signoff run` on each configuration in signoff/; prints
 #                 signoff/pending. A verdict of FAIL or ERROR fails.
-#   make crossings  each block's shortest bench at the crossings the ranges allow (outside CI)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim decks check-decks unit test signoff crossings clean
+.PHONY: all sim decks check-decks unit test signoff clean
 
 all: test
 
@@ -43,9 +42,6 @@ signoff:
 test: check-decks unit
 	@mkdir -p build
 	$(MAKE) --no-print-directory signoff
-
-crossings:
-	bash benches/crossings.sh
 
 clean:
 	rm -rf build

@@ -52,19 +52,30 @@ foreach level 1 3
   alterparam iq = $level*1.6667e-6
   reset
   op
-  let cha = @n.xnm.xc.nsg13_hv_nmos[cgg]
-  let gma = @n.xnm.xc.nsg13_hv_nmos[gm]
+  let cha = @n.xnm.xc1.nsg13_hv_nmos[cgg] + @n.xnm.xc2.nsg13_hv_nmos[cgg]
   let chb = @n.xpm.xc.nsg13_hv_pmos[cgg]
-  let gmb = @n.xpm.xc.nsg13_hv_pmos[gm]
   let chc = @n.xno.xm.nsg13_hv_nmos[cgg] + @n.xno.xo.nsg13_hv_nmos[cgg] + @n.xno.xe.nsg13_hv_nmos[cgg]
-  let gmc = @n.xno.xo.nsg13_hv_nmos[gm]
   let chd = @n.xpo.xm.nsg13_hv_pmos[cgg] + @n.xpo.xo.nsg13_hv_pmos[cgg] + @n.xpo.xe.nsg13_hv_pmos[cgg]
-  let gmd = @n.xpo.xo.nsg13_hv_pmos[gm]
-  let kt = 1.380649e-23 * v(tk)
-  let ka = gma * sqrt(kt / cha) * 1e9
-  let kb = gmb * sqrt(kt / chb) * 1e9
-  let kc = gmc * sqrt(kt / chc) * 1e9
-  let kd = gmd * sqrt(kt / chd) * 1e9
+  let tkv = v(tk)
+  let qa = sqrt(1.380649e-23 * tkv / cha)
+  let qb = sqrt(1.380649e-23 * tkv / chb)
+  let qc = sqrt(1.380649e-23 * tkv / chc)
+  let qd = sqrt(1.380649e-23 * tkv / chd)
+  set qa = $&qa
+  set qb = $&qb
+  set qc = $&qc
+  set qd = $&qd
+  * each memory's transconductance seen from its hold node: the feeding source's
+  * 1 A of AC moves the hold node by 1/gm at low frequency (a stacked pair included)
+  ac lin 1 10 10
+  let gma = 1 / abs(v(xnm.h))
+  let gmb = 1 / abs(v(xpm.h))
+  let gmc = 1 / abs(v(xno.h))
+  let gmd = 1 / abs(v(xpo.h))
+  let ka = gma * $qa * 1e9
+  let kb = gmb * $qb * 1e9
+  let kc = gmc * $qc * 1e9
+  let kd = gmd * $qd * 1e9
   set ka$level = $&ka
   set kb$level = $&kb
   set kc$level = $&kc

@@ -12,13 +12,14 @@
 * tail: one N unit source, cascoded (5/3 uA)
 XT1 t1 vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XT2 t vbnc t1 vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
-* sense pair: W1 L8 each (5/12 uA each at balance): long and narrow, strong inversion,
-* to keep the servo's transconductance, and so its crossover, well below the pole of
-* the mirror node y (three W10 L5 PMOS gates)
-XM1A x sp t vss sg13_hv_nmos w=1u l=8u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XM1B x sn t vss sg13_hv_nmos w=1u l=8u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XM2A y vcm t vss sg13_hv_nmos w=1u l=8u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XM2B y vcm t vss sg13_hv_nmos w=1u l=8u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* sense pair: W4 L2 each (5/12 uA each at balance). Its transconductance sets the
+* crossover (about 1.5 MHz, 75 to 78 degrees: stability bench) below the pole of the
+* mirror node y (three PMOS gates), and the DC loop gain (about 18 dB), which holds the
+* summing nodes' common mode within about 25 mV of vcm (startup bench, tt)
+XM1A x sp t vss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM1B x sn t vss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2A y vcm t vss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2B y vcm t vss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 * loads: PMOS diodes W10 L5 (the P unit); MY's 5/6 uA is mirrored 1:2 (W5 L5)
 XMX x x vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XMY y y vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
