@@ -3,11 +3,13 @@
 * source on vbn carries I_Q = 5/3 uA. Every other level follows from it:
 *   vbn   N unit diode (gate of every N unit source)
 *   vbp   P unit diode fed by an N unit (gate of every P unit source)
-*   vbnc  N diode of W/L 1/2.5 of the unit fed by a P unit: about 0.3 V more than an N
-*         cascode's Vgs, so N memories and sources keep about 0.3 V drain voltage
-*   vbpc  the same for PMOS (P diode of W/L 1/2 of the unit)
+*   vbnc  N diode W0.7 L10 (W/L 0.07, 1/7 of the unit) fed by a P unit: about 0.45 V
+*         more than an N cascode's Vgs (W5 L3), so N memories and sources keep about
+*         0.45 V drain voltage at I_Q and 0.36 to 0.39 V at 3 I_Q, tt to ff_hot and ss_cold
+*   vbpc  the same for PMOS: P diode W1.2 L6 (W/L 0.2, 1/10 of the unit), with W10 L2
+*         cascodes
 *   vcm   the summing nodes' common-mode reference, and the node that takes
-*         the feedback while dumping and the spare output stages in phi2. So it
+*         the feedback while dumping and the spare output stages outside phi1. So it
 *         must hold its level while it sinks or sources a few uA: vdd/2 from two
 *         equal kit rhigh resistors (vcmr), buffered by a class-AB follower made
 *         like the core: a floating diode-connected CMOS pair on vcmr sets the
@@ -24,17 +26,17 @@ XRG iref vbn vss rppd w=0.5u l=1u
 * vbp: P unit diode fed by an N unit
 XN1 vbp vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XP1 vbp vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-* vbpc: P diode W5 L5 (W/L 1, half the unit) fed by an N unit
+* vbpc: P diode W1.2 L6 fed by an N unit
 XN2 vbpc vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XP2 vbpc vbpc vdd vdd sg13_hv_pmos w=1.2u l=6u as=0.48p ad=0.48p ps=3.2u pd=3.2u
-* vbnc: N diode W2 L10 (W/L 0.2) fed by a P unit
+* vbnc: N diode W0.7 L10 fed by a P unit
 XP3 vbnc vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XN3 vbnc vbnc vss vss sg13_hv_nmos w=0.7u l=10u as=0.28p ad=0.28p ps=2.2u pd=2.2u
 * vcmr: vdd/2 from two equal rhigh resistors (1360 ohm/sq, 405 squares each)
 XRA vdd vcmr vss rhigh w=0.5u l=202u
 XRB vcmr vss vss rhigh w=0.5u l=202u
-* floating diode pair on vcmr, equal to the core's (W16 L1, W64 L1), fed by
-* cascoded unit sources (I_Q each); the P diode's well is its source
+* floating diode pair on vcmr, of the core pairs' size (W16 L1, W64 L1) at I_Q,
+* fed by cascoded unit sources; the P diode's well is its source
 XDN gn gn vcmr vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 XDP gp gp vcmr vcmr sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
 XSP1 sp vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u

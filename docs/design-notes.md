@@ -49,10 +49,70 @@ Fix: vbnc and vbpc moved for about 0.4 V (increments then within 1.9 %, gain 0.0
 Seen: stability bench at tt: 44.4 degrees at 3 MHz.
 Cause: the sense pair (W4 L2, weak inversion) put the crossover on the pole of the mirror
 node y, which carries three W10 L5 PMOS gates.
-Fix: a long, narrow sense pair (W1 L8): crossover 1.3 MHz, 75 degrees at tt.
+Fix: a long, narrow sense pair (W1 L8): crossover 1.3 MHz, 75 degrees at tt. (Note 10 moved
+it back to W4 L2 once the correction current had been halved.)
 
 ## 7. Start-up record with invisible first clocks (benches/make_benches.py)
 Seen: startup bench at tt: "phases out of order": with the clocks scaled by the ramping
 supply, the first clocks stayed below half the final level.
 Fix: the clocks run at full level from t = 0, as from a clock generator whose supply is up
 (they reach only inverter gates in quota_clk).
+
+## 8. No operating point at ss_cold (signoff configuration)
+Seen: first whole `signoff run`: every transient bench at ss_cold ended in NaN node
+voltages; gmin and source stepping failed, as at tt before the `.ic` lines, but the
+transient fallback failed too.
+Cause: at -40 C the hold nodes, loose while both phases are low, leave the Newton iteration
+without a usable path. Fix: `rshunt=1e12` in the configuration's ngspice options (1 pS from
+every node to ground). It draws 1 to 2 pA from a hold node of 0.2 to 0.5 pF, a few uV a
+clock, about 0.2 nA a clock on y, against the leak limit of 8 nA a clock.
+
+## 9. Leak: the loop gain set by the memories' charge injection (three attempts)
+Seen: leak bench, tt, schematic, run by run:
+1. 1.20 uA, y growing by 19 nA a clock at 8 uA (loop gain 1 + 2.4e-3): stage A's NMOS copy
+   carried 0.24 % more than its reader at 4 uA, both close to triode. Fix: note 5's drain
+   voltages, then deeper (0.45 V) with longer cascodes (N L3, P L2). Result: 1.16 uA, but
+   now y fell by 25 nA a clock (1 - 3.2e-3).
+2. Device currents clock by clock showed the loss in the holds: the NMOS switches opened
+   after their dummies (p2b, one inverter) had already turned on, so those dummies took
+   back nothing, while the PMOS ones did; the error grows with y because the high half of
+   the class-AB pair has the larger gm. Fix: NMOS dummies on later drives (p2d, p1lb).
+   Result: 0.75 uA (-2e-3 a clock).
+3. The dummy size sets that slope: with every dummy at W 0.60 the loop gained 3 % a clock,
+   at 0.30 it lost 0.2 %. Fix: dummies at W 0.32 (0.34 for the stage-A NMOS memory after
+   note 11). Result: 0.075 uA at tt, 0.21 uA at ff_hot; with note 11, 0.31 uA at the worst
+   corner (sf_cold) in the run that README.md names.
+The balance rests on the four memory types together, so it moves when a hold node's
+capacitance moves (note 12), and will move again with the layout's wiring: the extracted
+re-simulation has to confirm it.
+
+## 10. Summing-node common mode 55 to 69 mV off vcm (quota_cmfb)
+Seen: whole run at commit ae6b438: startup_state 0 at every corner; the increment was right,
+but the summing nodes sat 55 to 69 mV above vcm at the end of the record.
+Cause: halving the servo's correction current (for offset) left a DC loop gain of 9 dB
+against a common-mode conductance of a few uS on the summing nodes.
+Fix: sense pair W4 L2 again: 18 dB, crossover 1.5 MHz, 75 to 78 degrees; 24 mV at tt.
+
+## 11. Offset 111 nA against 100 nA (quota_nmem; three attempts)
+Seen: offset bench, tt, 30 fixed-seed samples, schematic:
+1. sigma 38.5 nA (first cut): stage A's pairs (about 29 nA by hand) plus the floating
+   pairs' and the servo's sources (about 17 nA each, all at I_Q).
+2. Those sources to I_Q/4 (floating diodes W4 L1 and W16 L1 against the core's W16 L1 and
+   W64 L1): sigma 30.8 nA, then 35.7 nA (mean 3.9) with the dummies of note 9: 111 nA.
+3. Stage A's NMOS reader and copy as two W5 L10 units in series (L 20 in effect; the
+   model stops at L 10): sigma 26 nA, mean +- 3 sigma from -78.6 to 77.6 nA: met.
+
+## 12. A P stage-A memory at L 10 undid the injection balance (not kept)
+Seen: step bench, tt, schematic, with quota_pmem's reader and copy at W10 L10 (for less
+mismatch): the increments fell by 0.2 % a clock per uA of y again, and the summing-node
+common-mode spikes grew to 620 mV.
+Cause: the larger hold node takes less of the PMOS switch's charge, which had balanced the
+NMOS memories' residue. Kept at W10 L5.
+
+## 13. Summing-node common-mode spikes (open)
+Seen: step bench, every corner: 129 to 889 mV against the own row's 50 mV. At each phi1
+edge stage B's steering nodes swing about 0.8 V (a memory's cascode drain moves between its
+diode voltage and the summing node), and their charge kicks the summing nodes for tens of
+ns until the servo (crossover 1.5 MHz) takes it back; at ff_hot the first clock also
+carries the start from the `.ic` values. Settled, the common mode is within about 25 mV of
+vcm. Open: precharging the steering nodes, or balancing the N and P kicks, is the next step.
