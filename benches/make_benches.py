@@ -136,11 +136,41 @@ def head(name, what, schedule_text):
 """
 
 
-def one_run(name, what, schedule, text, tstep):
+def headroom_devices():
+    """(vector name, device path) of the memory, core and cascode devices whose margin beyond
+    Vdsat the linearity bench records (design review R3). Of a stacked pair (quota_nmem's
+    reader and copy, two units in series) the upper device stands for the pair."""
+    kinds = {"nmos": [], "pmos": []}
+    core = "xdut.xcell.xcore"
+    kinds["nmos"] += [f"{core}.{d}" for d in ("xna", "xnb", "xsna1", "xsna2", "xsnb1", "xsnb2")]
+    kinds["pmos"] += [f"{core}.{d}" for d in ("xpa", "xpb", "xspa1", "xspa2", "xspb1", "xspb2")]
+    for side in "ab":
+        cell = "xdut.xcell"
+        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xr1", "xc1", "xrc", "xcc")]
+        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xr", "xc", "xrc", "xcc")]
+        kinds["nmos"] += [f"{cell}.xno{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
+        kinds["pmos"] += [f"{cell}.xpo{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
+    return [("hr_" + path.replace("xdut.xcell.", "").replace(".", "_"), f"@n.{path}.nsg13_hv_{kind}")
+            for kind, paths in kinds.items() for path in paths]
+
+
+def headroom_lines():
+    """.save and let lines: each device's |vds| - |vdss| in V."""
+    devices = headroom_devices()
+    save = ".save " + " ".join(f"{dev}[vds] {dev}[vdss]" for _, dev in devices) + "\n"
+    lets = "".join(f"let {name} = abs({dev}[vds]) - abs({dev}[vdss])\n" for name, dev in devices)
+    return save, lets, " ".join(name for name, _ in devices)
+
+
+def one_run(name, what, schedule, text, tstep, headroom=False):
     stop = schedule.stop_time + TAIL
+    save, lets, names = headroom_lines() if headroom else ("", "", "")
+    if headroom:
+        save = ("* each memory, core and cascode device's drain-source voltage beyond its saturation\n"
+                "* voltage, for the headroom figure at the +-10 uA points (design review R3)\n" + save)
     return (head(name, what, text) + surroundings(schedule) + hold_ic()
-            + SAVE + f".tran {_t(tstep)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            + VECTORS + f"wrdata record.txt {COLUMNS}\n.endc\n.end\n")
+            + SAVE + save + f".tran {_t(tstep)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            + VECTORS + lets + f"wrdata record.txt {COLUMNS} {names}".rstrip() + "\n.endc\n.end\n")
 
 
 def leak_deck():
@@ -185,7 +215,7 @@ DECKS = {
     "linearity": lambda: one_run("linearity", "nine inputs from -1.25 to +1.25 uA for 8 clocks each",
                                  measure.schedules("linearity")[0],
                                  "for each of nine x from -1.25 to +1.25 uA: dump, 8 clocks of x; then one clock of 0",
-                                 5e-9),
+                                 5e-9, headroom=True),
     "offset": lambda: one_run("offset", "per-cycle offset with zero input (one mismatch sample a run)",
                               measure.schedules("offset")[0], "dump, 7 clocks of 0", 2e-9),
     "supply": lambda: one_run("supply", "mean supply current over whole clocks of a transient",

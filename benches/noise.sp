@@ -14,6 +14,8 @@ quota-accumulator noise bench: input-referred noise per held sample (an estimate
 *    n_pout^2), sides added in power;
 *  - kT/C of each hold node (gm of the copy times sqrt(kT/C), C the gates on it) is printed
 *    beside, for the reader of the estimate; it is already inside the tracked noise.
+* Also (design review R8): each hold node's .op voltage against a transient's 445 ns after
+* its switch has opened, the same current still fed: hold_op_mv, the largest of the four.
 * Not in this estimate yet: the floating pairs' sources and the servo's correction sources,
 * whose imbalance reaches the summing nodes (each about 1 nA by hand).
 .include ../cells/quota_accu.spice
@@ -26,21 +28,31 @@ Iref vref iref 5u
 XBIAS vdd 0 iref vbn vbnc vbp vbpc vcm quota_bias
 Vhi hi 0 {vdd}
 Vmid mid 0 {vdd/2}
+* switch drives: on (as they track) in the operating point and the .noise runs; with
+* clk = 1 they open at 1 us in the order of quota_clk (switch, then its dummy, then the
+* steering), for the hold-node comparison at the end (design review R8)
+.param clk=0
+Vsw sw 0 PULSE({vdd} {vdd*(1-clk)} 1u 5n 5n 10u 20u)
+Vswb swb 0 PULSE(0 {vdd*clk} 1.002u 5n 5n 10u 20u)
+Vswbp swbp 0 PULSE(0 {vdd*clk} 1u 5n 5n 10u 20u)
+Vswp swp 0 PULSE({vdd} {vdd*(1-clk)} 1.002u 5n 5n 10u 20u)
+Vswl swl 0 PULSE({vdd} {vdd*(1-clk)} 1.005u 5n 5n 10u 20u)
+Vswlb swlb 0 PULSE(0 {vdd*clk} 1.005u 5n 5n 10u 20u)
 * stage A, lower: switch closed (p2 high), reader fed with iq
 Ira vdd ra {iq} ac 1
-XNM 0 ra oa hi 0 vbnc quota_nmem
+XNM 0 ra oa sw swb vbnc quota_nmem
 Vma mid oa 0
 * stage A, upper
 Irb rb 0 {iq} ac 1
-XPM vdd rb ob hi 0 vbpc quota_pmem
+XPM vdd rb ob swp swbp vbpc quota_pmem
 Vmb ob mid 0
 * stage B, lower: tracking (p1 and p1l high), memory fed with iq; summing node and vcm at mid
 Irc vdd inc {iq} ac 1
-XNO 0 inc mid oc mid hi hi 0 0 hi vbnc quota_nout
+XNO 0 inc mid oc mid sw swl swlb 0 hi vbnc quota_nout
 Vmc mid oc 0
 * stage B, upper
 Ird ind 0 {iq} ac 1
-XPO vdd ind mid od mid hi 0 hi 0 0 hi vbpc quota_pout
+XPO vdd ind mid od mid swp swbp swl swlb 0 hi vbpc quota_pout
 Vmd od mid 0
 * the temperature, for kT/C
 Btemp tk 0 V = temper + 273.15
@@ -110,6 +122,37 @@ let ktc_nmem_na = $ka1
 let ktc_pmem_na = $kb1
 let ktc_nout_na = $kc1
 let ktc_pout_na = $kd1
+* R8: each hold node's .op voltage (switch closed, memory fed with I_Q) against the
+* transient's 445 ns after the switch has opened, the same current still fed
+alterparam iq = 1.6667e-6
+alterparam clk = 1
+reset
+op
+let oa = v(xnm.h)
+let ob = v(xpm.h)
+let oc = v(xno.h)
+let od = v(xpo.h)
+set oa = $&oa
+set ob = $&ob
+set oc = $&oc
+set od = $&od
+tran 1n 1.5u
+meas tran ta find v(xnm.h) at=1.45u
+meas tran tb find v(xpm.h) at=1.45u
+meas tran tc find v(xno.h) at=1.45u
+meas tran td find v(xpo.h) at=1.45u
+let dh = vector(4)
+let dh[0] = abs(ta - $oa) * 1e3
+let dh[1] = abs(tb - $ob) * 1e3
+let dh[2] = abs(tc - $oc) * 1e3
+let dh[3] = abs(td - $od) * 1e3
+let hold_op_mv = vecmax(dh)
+let hold_op_nmem_mv = dh[0]
+let hold_op_pmem_mv = dh[1]
+let hold_op_nout_mv = dh[2]
+let hold_op_pout_mv = dh[3]
+print hold_op_mv hold_op_nmem_mv hold_op_pmem_mv hold_op_nout_mv hold_op_pout_mv
+setplot const
 print in_rms_na in_rms_na_iq in_rms_na_fs nmem_na pmem_na nout_na pout_na
 print ktc_nmem_na ktc_pmem_na ktc_nout_na ktc_pout_na
 .endc

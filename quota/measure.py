@@ -479,13 +479,29 @@ def leak_figures(record_a, schedule_a, record_b, schedule_b):
             "r_in_kohm": abs((vd[0] - vd[1]) / (ya[9] - yb[9])) / 1e3}
 
 
+HEADROOM_PREFIX = "hr_"
+
+
 def linearity_figures(record, schedule):
-    """inl_ua: worst distance of the final outputs from their least-squares line."""
-    y = output_samples(record, schedule)
-    finals = np.array([y[d + 1 + LINEARITY_CLOCKS] for d in schedule.dump_clocks])
+    """inl_ua: worst distance of the final outputs from their least-squares line.
+
+    headroom_mv: the least of the record's hr_* columns (each a device's drain-source
+    voltage beyond its saturation voltage, in V) at the sample instants of the two
+    full-scale points (the first and the last point, 8 clocks of -1.25 and +1.25 uA).
+    """
+    instants = sample_instants(record, schedule)
+    y = record.at("iop", instants) - record.at("ion", instants)
+    ends = [d + 1 + LINEARITY_CLOCKS for d in schedule.dump_clocks]
+    finals = y[ends]
     ideal = np.array([schedule.clocks[d + 1].x for d in schedule.dump_clocks]) * LINEARITY_CLOCKS
     slope, intercept = np.polyfit(ideal, finals, 1)
-    return {"inl_ua": np.max(np.abs(finals - (slope * ideal + intercept))) * 1e6}
+    margins = [name for name in record.columns if name.startswith(HEADROOM_PREFIX)]
+    if not margins:
+        raise RecordError(f"{record.path}: no {HEADROOM_PREFIX}* column, so no headroom figure")
+    full_scale = instants[[ends[0], ends[-1]]]
+    headroom = min(float(np.min(record.at(name, full_scale))) for name in margins)
+    return {"inl_ua": np.max(np.abs(finals - (slope * ideal + intercept))) * 1e6,
+            "headroom_mv": headroom * 1e3}
 
 
 def offset_figures(record, schedule):

@@ -33,8 +33,8 @@ FIGURE_CASES = [
     ("gain", ["gain_asym"], {}, {"err_pct": 1.25}),
     ("gain2m", ["gain2m_asym"], {}, {"err_pct": 1.875}),
     ("leak", ["leak_a", "leak_b"], {}, {"drift_ua": 0.245, "r_in_kohm": 8.0}),
-    ("linearity", ["linearity_bend_low"], {}, {"inl_ua": 0.050 * BEND_LEVERAGE}),
-    ("linearity", ["linearity_bend_high"], {}, {"inl_ua": 0.030 * BEND_LEVERAGE}),
+    ("linearity", ["linearity_bend_low"], {}, {"inl_ua": 0.050 * BEND_LEVERAGE, "headroom_mv": 120.0}),
+    ("linearity", ["linearity_bend_high"], {}, {"inl_ua": 0.030 * BEND_LEVERAGE, "headroom_mv": 80.0}),
     ("offset", ["offset_pos"], {}, {"per_cycle_na": 3.0}),
     ("offset", ["offset_neg"], {}, {"per_cycle_na": -2.5}),
     ("supply", ["supply"], {}, {"idd_ua": 101.5}),
@@ -285,3 +285,15 @@ def test_startup_wrong_dump_clock_is_refused():
                      "--clocks", "12", "--dump-clock", "5")
     assert result.returncode != 0 and result.stdout == ""
     assert "dump of clock 5 missing" in result.stderr
+
+
+def test_linearity_without_device_margins_fails(tmp_path):
+    """A linearity record with no hr_* column gives no headroom figure: it must fail."""
+    lines = (CASES / "linearity_bend_low.txt").read_text().splitlines()
+    names = lines[0].split()
+    keep = [k for k, name in enumerate(names) if not name.startswith("hr_")]
+    text = "\n".join(" ".join(line.split()[k] for k in keep) for line in lines) + "\n"
+    path = tmp_path / "linearity_no_margins.txt"
+    path.write_text(text)
+    with pytest.raises(qm.RecordError, match="no hr_"):
+        qm.measure("linearity", [path])

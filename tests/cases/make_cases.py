@@ -241,13 +241,26 @@ def leak_cases():
     return cases
 
 
-def linearity_case(bent, bend):
-    """Finals 0.99 * 8 x_i + 20 nA, point `bent` moved by `bend`."""
+def linearity_case(bent, bend, headroom, worst_last):
+    """Finals 0.99 * 8 x_i + 20 nA, point `bent` moved by `bend`; two device margins
+    (hr_* columns) whose least value at the two full-scale samples is `headroom` (V),
+    found at the last full-scale sample if `worst_last`, else at the first. One device
+    dips lower at mid-scale, away from those samples, and must not count."""
     y = [0.7 * UA]
     for i, x in enumerate(LIN_X):
         final = 0.99 * 8 * x + 20 * NA + (bend if i == bent else 0.0)
         y += [0.0] + [final * k / 8 for k in range(1, 9)]
-    return bench(CLK_1MHZ, LINEARITY, y)
+    cols = bench(CLK_1MHZ, LINEARITY, y)
+    first_end = CLK_1MHZ.phi2_fall50(9) - 5 * NS
+    last_end = CLK_1MHZ.phi2_fall50(len(LINEARITY) - 1) - 5 * NS
+    mid = CLK_1MHZ.phi2_fall50(45) - 5 * NS
+    at_first, at_last = (headroom + 0.02, headroom) if worst_last else (headroom, headroom + 0.02)
+    cols["hr_a"] = pwl([(0.0, 0.3), (first_end - 20 * NS, 0.3), (first_end, at_first),
+                        (first_end + 20 * NS, 0.3), (mid - 20 * NS, 0.3), (mid, headroom - 0.1),
+                        (mid + 20 * NS, 0.3)])
+    cols["hr_b"] = pwl([(0.0, 0.25), (last_end - 20 * NS, 0.25), (last_end, at_last),
+                        (last_end + 20 * NS, 0.25)])
+    return cols
 
 
 def offset_case(settling, slope):
@@ -350,8 +363,8 @@ def write_all(outdir):
     leak = leak_cases()
     put_case("leak_a", leak["leak_a"], CLK_1MHZ, LEAK_A)
     put_case("leak_b", leak["leak_b"], CLK_1MHZ, LEAK_B)
-    put_case("linearity_bend_low", linearity_case(1, -50 * NA), CLK_1MHZ, LINEARITY)
-    put_case("linearity_bend_high", linearity_case(7, 30 * NA), CLK_1MHZ, LINEARITY)
+    put_case("linearity_bend_low", linearity_case(1, -50 * NA, 0.12, False), CLK_1MHZ, LINEARITY)
+    put_case("linearity_bend_high", linearity_case(7, 30 * NA, 0.08, True), CLK_1MHZ, LINEARITY)
     put_case("offset_pos", offset_case([5 * NA, 40 * NA, 25 * NA], 3 * NA), CLK_1MHZ, OFFSET)
     put_case("offset_neg", offset_case([-6 * NA, 15 * NA, 8 * NA], -2.5 * NA), CLK_1MHZ, OFFSET)
     put_case("supply", supply_case(), CLK_1MHZ, SUPPLY)

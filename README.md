@@ -51,7 +51,8 @@ limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_co
 | own: summing-node common mode through a dump (R7) | 50 mV | 889 mV (ff_hot) | 129 mV (ss_cold) | open: edge spikes of the steering nodes |
 | own: summing-node input resistance a side (R1) | 10 kohm | 6.7 kohm (ff_hot) | 5.3 kohm (sf_cold) | met |
 | own: after ramp and dump, a correct increment and CM within 50 mV | 1 | 1 (all) | | met |
-| own: headroom at +-10 uA (R3); hold-node .op against transient (R8) | | | | not built |
+| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 2.8 mV (ff_hot) | 1.2 mV (ss_cold) | met (noise bench, signoff sim at each corner, commit after e4c0d26) |
+| own: headroom at +-10 uA, least margin beyond Vdsat (R3) | 50 mV | -110.7 mV (tt) | | open: stage A's NMOS memory at L 20 leaves saturation at 5 uA (signoff sim linearity --corner tt, commit after e4c0d26) |
 | model, sequencer bench, reset test, flow slack and violations | | | | not built |
 
 signoff/pending lists every row not met, with its best figure, and every part of the

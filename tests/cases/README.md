@@ -24,8 +24,8 @@ elsewhere.
 | gain_asym.txt | gain | Y(9) = 8.1 uA, Y(18) = -7.7 uA | err_pct 1.25 |
 | gain2m_asym.txt | gain2m | 2 MHz, Y(9) = 7.8 uA, Y(18) = -7.9 uA | err_pct 1.875 |
 | leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A's 8 uA sum loses 5 nA per clock from Y(9); summing nodes at 8 kohm a side | drift_ua 0.245, r_in_kohm 8.0 |
-| linearity_bend_low.txt | linearity | finals 0.99 * 8 x_i + 20 nA, point 1 moved by -50 nA | inl_ua 0.050 * (1 - 1/9 - 9/60) |
-| linearity_bend_high.txt | linearity | as above, point 7 moved by +30 nA | inl_ua 0.030 * (1 - 1/9 - 9/60) |
+| linearity_bend_low.txt | linearity | finals 0.99 * 8 x_i + 20 nA, point 1 moved by -50 nA; device margins hr_a, hr_b least at the first full-scale sample (0.12 V), a lower dip at mid-scale that must not count | inl_ua 0.050 * (1 - 1/9 - 9/60), headroom_mv 120 |
+| linearity_bend_high.txt | linearity | as above, point 7 moved by +30 nA; margins least at the last full-scale sample (0.08 V) | inl_ua 0.030 * (1 - 1/9 - 9/60), headroom_mv 80 |
 | offset_pos.txt | offset | Y(1..3) = 5, 40, 25 nA, Y(4..7) = 10, 13, 16, 19 nA | per_cycle_na 3.0 |
 | offset_neg.txt | offset | Y(1..3) = -6, 15, 8 nA, Y(4..7) = -7, -9.5, -12, -14.5 nA | per_cycle_na -2.5 |
 | supply.txt | supply | idd 150 uA to 1.55 us, 80 uA to 5 us, 90 uA after, plus 40 uA while phi1 is high | idd_ua 101.5 |
