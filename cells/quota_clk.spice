@@ -1,6 +1,6 @@
 * quota_clk: clock buffers at vdd (hand-written). From the bench's (later the
 * level shifter's) phases phi1, phi2 and the dump request, it makes the switch
-* drives p1, p2 and their complements for PMOS switches and half-size dummies,
+* drives p1, p2 and their complements for PMOS switches and for the dummies,
 * and d = dump and not phi1 (design review R6), with db.
 * dump changes only while phi1 is high, so d rises as phi1 falls and falls as
 * phi1 rises: the feedback is steered to vcm from before phi2 until stage A

@@ -29,8 +29,9 @@ quota_accu (quota_bias + quota_cell, the deliverable).
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/quota.toml` on 2026-12-24 at commit
-e4c0d26, on the **schematic** (no block is drawn yet), at the five corners of the locked
+All figures below come from one run, `signoff run signoff/quota.toml` inside `.ci/run` on a
+clean clone of commit 9b15fab (2026-12-24; a run at e4c0d26 gave the same figures for every
+row they share), on the **schematic** (no block is drawn yet), at the five corners of the locked
 limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold 3.0 V
 -40 C). The noise figure is an estimate from .noise plus kT/C and is labelled so.
 
@@ -51,8 +52,8 @@ limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_co
 | own: summing-node common mode through a dump (R7) | 50 mV | 889 mV (ff_hot) | 129 mV (ss_cold) | open: edge spikes of the steering nodes |
 | own: summing-node input resistance a side (R1) | 10 kohm | 6.7 kohm (ff_hot) | 5.3 kohm (sf_cold) | met |
 | own: after ramp and dump, a correct increment and CM within 50 mV | 1 | 1 (all) | | met |
-| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 2.8 mV (ff_hot) | 1.2 mV (ss_cold) | met (noise bench, signoff sim at each corner, commit after e4c0d26) |
-| own: headroom at +-10 uA, least margin beyond Vdsat (R3) | 50 mV | -110.7 mV (tt) | | open: stage A's NMOS memory at L 20 leaves saturation at 5 uA (signoff sim linearity --corner tt, commit after e4c0d26) |
+| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 2.8 mV (ff_hot) | 1.2 mV (ss_cold) | met |
+| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -122.5 mV (ss_cold) | -109.2 mV (fs_cold) | open: stage A's NMOS memory at L 20 leaves saturation near 5 uA |
 | model, sequencer bench, reset test, flow slack and violations | | | | not built |
 
 signoff/pending lists every row not met, with its best figure, and every part of the

@@ -116,3 +116,20 @@ diode voltage and the summing node), and their charge kicks the summing nodes fo
 ns until the servo (crossover 1.5 MHz) takes it back; at ff_hot the first clock also
 carries the start from the `.ic` values. Settled, the common mode is within about 25 mV of
 vcm. Open: precharging the steering nodes, or balancing the N and P kicks, is the next step.
+
+## 14. Stage A's NMOS memory out of saturation at full scale (open)
+Seen: linearity bench, tt, schematic, once it printed each device's margin beyond Vdsat:
+-110.7 mV at +10 uA, on stage A's lower memory of side A (reader and copy alike, at about
+5 uA), and -23 mV on stage B's NMOS memories at their high side. Linearity stays at
+0.003 uA, since reader and copy leave saturation together.
+Cause: the memory of note 11 (two W5 L10 in series, L 20 in effect, for offset) needs about
+0.55 V of drain voltage at 5 uA, and the cascode bias gives it about 0.49 V.
+Tried (not kept; linearity and step benches, tt, schematic, on a copy of the project): a
+cascode bias of its own for stage A's NMOS memories (vbns, 1.5 V) and vbnc 0.05 V higher.
+The memories then kept 34 mV and more, the increments stayed within 0.2 %, but the least
+margin was still -74.8 mV: the reader's own cascode in stage A's high-swing diode on the low
+side (near cut-off its cascode leaves saturation by construction, while the reader does
+not) and -21 mV on the P cascode of a floating pair's source, whose drain rises with the
+summing node. Open: decide with the headroom row which devices a high-swing diode's own
+cascode counts as, give the floating pairs' sources their own cascode bias, and rerun the
+whole configuration, since each change moves the charge balance of note 9.

@@ -11,7 +11,7 @@ README.md's table.
 |---|---|---|---|
 | R1 | leak through a conductance on the summing nodes (G r_in per clock) | leak row; the leak bench prints r_in (own row input_resistance, at most 10 kohm); cascoded floating-pair and servo sources; 1 Gohm bench sources | see README table; the 10 Mohm source crossing not run yet (pending) |
 | R2 | offset and settling both bound by two mirror levels in the loop | stage B self-matching (quota_nout, quota_pout); offset row (30 fixed-seed samples); gain and function rows at ff_hot | offset: see README table |
-| R3 | headroom at full scale on the cold corners | own row headroom (linearity bench: each memory, core and cascode device's margin beyond Vdsat at the +-10 uA samples) | open: -110.7 mV at tt, stage A's NMOS memory at L 20 near 5 uA (pending) |
+| R3 | headroom at full scale on the cold corners | own row headroom (linearity bench: each memory, core and cascode device's margin beyond Vdsat at the +-10 uA samples) | open: -109.2 to -122.5 mV over the five corners, stage A's NMOS memory at L 20 near 5 uA (pending; docs/design-notes.md, 14) |
 | R4 | reader and copy at different drain voltages | high-swing readers in quota_nmem, quota_pmem and the stage-B memories; leak and gain rows at every corner | see README table |
 | R5 | mismatch sets the integrator's pole on real parts | leak under the 30 mismatch samples (own printed row) | not built (pending) |
 | R6 | dump released on stage A's sampling edge | d = dump and not phi1 in quota_clk; own row dump_residue (output after a dump with x = 0, at most 20 nA) | see README table |
