@@ -28,7 +28,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; rc=$$?; \
 	  tail -n 60 build/$$(basename $$config .toml).signoff.log; \
@@ -40,7 +40,6 @@ signoff:
 	echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
 test: check-decks unit
-	@mkdir -p build
 	$(MAKE) --no-print-directory signoff
 
 clean:
