@@ -133,3 +133,18 @@ not) and -21 mV on the P cascode of a floating pair's source, whose drain rises 
 summing node. Open: decide with the headroom row which devices a high-swing diode's own
 cascode counts as, give the floating pairs' sources their own cascode bias, and rerun the
 whole configuration, since each change moves the charge balance of note 9.
+
+## 15. Transient benches slower than the 3-minute aim (open, three attempts)
+Seen: the leak bench (two runs of 60 clocks) takes about 6.5 to 7 minutes on one thread,
+the linearity bench (82 clocks) about 5 minutes: ngspice needs about 3 to 5 s of CPU a
+simulated us for the cell and the next cell that loads it (the benches' surroundings ask
+for a whole second quota_accu there). Attempts, on the step bench at tt (10 us), with other
+runs on the machine:
+1. Print step (and so the largest time step) of 2, 10 and 25 ns: 45, 32 and 33 s wall, the
+   edges' breakpoints set the step count.
+2. Tolerances: reltol 1e-3 with gear, 20 s, but the increments moved by 0.08 percentage
+   points; trap with reltol 1e-4 moved them by 0.25 points, and trap with reltol 1e-3
+   stopped early ('timestep too small'). Kept: gear, reltol 1e-4.
+3. The KLU solver in the transient decks: 60 s of CPU against 67 s, not enough to matter.
+The whole configuration stays within 20 minutes on 8 cores; the aim stays open in
+signoff/pending.
