@@ -57,10 +57,10 @@ limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_co
 | model, sequencer bench, reset test, flow slack and violations | | | | not built |
 
 signoff/pending lists every row not met, with its best figure, and every part of the
-specification not built yet (the model, the sequencer, the layouts, the planted faults,
-the datasheet). docs/error-budget.md carries the error budget, docs/review.md the design
-review's cases with the test that answers each, docs/design-notes.md each design failure
-met with its cause and fix.
+specification not built yet (the model, the sequencer, the layouts, the planted faults, the
+datasheet). docs/error-budget.md carries the error budget, docs/review.md the design
+review's cases with the test that answers each (doc/design_review.rst a second review's),
+docs/design-notes.md each design failure met with its cause and fix.
 
 ## Commands
 

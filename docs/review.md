@@ -1,10 +1,10 @@
 # Review table
 
-The design review of the plan (R1 to R10) and a second reading of the plan (S1 to S3) found
-the cases below. Each names the test or run that answers it and where it stands now. Status
-words: met (the row or test passes in the run named), open (built, not met: in
-signoff/pending with its best figure), not built (in signoff/pending as a part to build).
-Figures come from the schematic (no block is drawn yet); the run of each is named in
+The design review of the plan (R1 to R10) found the cases below; a second review's three
+cases are in doc/design_review.rst. Each names the test or run that answers it and where it
+stands now. Status words: met (the row or test passes in the run named), open (built, not
+met: in signoff/pending with its best figure), not built (in signoff/pending as a part to
+build). Figures come from the schematic (no block is drawn yet); the run of each is named in
 README.md's table.
 
 | case | what can fail | answered by | status |
@@ -19,6 +19,3 @@ README.md's table.
 | R8 | .op-based benches with floating hold nodes | noise and stability benches bias every memory as it tracks, fed by a bench current equal to the held value; own row hold_op: the noise bench opens the switches in a transient and compares each hold node 445 ns into the hold with its .op voltage (at most 5 mV) | met: 1.2 to 2.8 mV over the five corners |
 | R9 | start-up figure that cannot settle | startup bench: per-clock mean of I(vdd) and a core current at a fixed phase instant, one dump after vdd passes 90 % | see README table |
 | R10 | measurement passing a truncated record | quota/measure.py checks schedule, stop time, phase order and dumps; tests/cases: truncated, swapped phases, missing dump, garbled file and more | met: tests/test_measure.py |
-| S1 | stage A resettling by y every clock is a leak | in phi1 an equal stage-B copy (XE in quota_nout and quota_pout) feeds the summing nodes, so stage A's readers carry x + y in both phases and step by x; stage A's readers are always diodes and do not move while they hold | built; leak row |
-| S2 | the finished sum lasts one phi2 only | the sequencer's hold of the sum until a conversion is done, and the datasheet's longest hold time with its droop | not built (the sequencer is pending) |
-| S3 | start-up passing a cell settled in a wrong state | startup bench: settling measured against the same cell started from its operating point at the same corner, and own row startup_state: after the ramp and one dump, a correct 1 uA increment and summing nodes within 50 mV of vcm | built; see README table |
