@@ -46,13 +46,13 @@ Vma mid oa 0
 Irb rb 0 {iq} ac 1
 XPM vdd rb ob swp swbp vbpc quota_pmem
 Vmb ob mid 0
-* stage B, lower: tracking (p1 and p1l high), memory fed with iq; summing node and vcm at mid
+* stage B, lower: tracking (p1 and s high), memory fed with iq; summing node and vcm at mid
 Irc vdd inc {iq} ac 1
-XNO 0 inc mid oc mid sw swl swlb 0 hi vbnc quota_nout
+XNO 0 inc mid oc mid sw swl swlb swlb 0 hi vbnc quota_nout
 Vmc mid oc 0
 * stage B, upper
 Ird ind 0 {iq} ac 1
-XPO vdd ind mid od mid swp swbp swl swlb 0 hi vbpc quota_pout
+XPO vdd ind mid od mid swp swbp swl swlb swl 0 hi vbpc quota_pout
 Vmd od mid 0
 * the temperature, for kT/C
 Btemp tk 0 V = temper + 273.15

@@ -35,15 +35,15 @@ Vua ua 0 0.9
 Vla la 0 {vdd-0.9}
 Vub ub 0 0.9
 Vlb lb 0 {vdd-0.9}
-* stage B: memories fed with I_Q, the equal copies XE into the summing nodes (p1, p1l high)
+* stage B: memories fed with I_Q, the equal copies XE into the summing nodes (p1 and s high, sb and sd at their phi1 levels)
 Ina vdd ina {iq}
 Ipa ipa 0 {iq}
 Inb vdd inb {iq}
 Ipb ipb 0 {iq}
-XNOA 0 ina inp outp vcm hi hi 0 0 hi vbnc quota_nout
-XPOA vdd ipa inp outp vcm hi 0 hi 0 0 hi vbpc quota_pout
-XNOB 0 inb inn outn vcm hi hi 0 0 hi vbnc quota_nout
-XPOB vdd ipb inn outn vcm hi 0 hi 0 0 hi vbpc quota_pout
+XNOA 0 ina inp outp vcm hi hi 0 0 0 hi vbnc quota_nout
+XPOA vdd ipa inp outp vcm hi 0 hi 0 hi 0 hi vbpc quota_pout
+XNOB 0 inb inn outn vcm hi hi 0 0 0 hi vbnc quota_nout
+XPOB vdd ipb inn outn vcm hi 0 hi 0 hi 0 hi vbpc quota_pout
 * wire loads as in quota_cell
 XW1 inp 0 cparasitic c=20f
 XW2 inn 0 cparasitic c=20f

@@ -10,19 +10,19 @@
 * (20 fF on long nets: summing nodes, outputs, clocks, bias; 10 fF between
 * neighbouring blocks).
 .subckt quota_cell vdd vss inp inn outp outn phi1 phi2 dump vbn vbnc vbp vbpc vcm
-XCLK vdd vss phi1 phi2 dump p1 p1b p1l p1lb p2 p2b p2d d db quota_clk
+XCLK vdd vss phi1 phi2 dump p1 p1b sn snb sp spb sdn sdp p2 p2b p2d d db quota_clk
 XCORE vdd vss inp inn ta ba tb bb vbp vbpc vbn vbnc quota_core
 XCMFB vdd vss inp inn inp inn vcm vbp vbpc vbn vbnc quota_cmfb
 * side A
 XPMA vdd ta ua p2 p2b vbpc quota_pmem
 XNMA vss ba la p2 p2d vbnc quota_nmem
-XNOA vss ua inp outp vcm p1 p1l p1lb d db vbnc quota_nout
-XPOA vdd la inp outp vcm p1 p1b p1l p1lb d db vbpc quota_pout
+XNOA vss ua inp outp vcm p1 sn snb sdn d db vbnc quota_nout
+XPOA vdd la inp outp vcm p1 p1b sp spb sdp d db vbpc quota_pout
 * side B
 XPMB vdd tb ub p2 p2b vbpc quota_pmem
 XNMB vss bb lb p2 p2d vbnc quota_nmem
-XNOB vss ub inn outn vcm p1 p1l p1lb d db vbnc quota_nout
-XPOB vdd lb inn outn vcm p1 p1b p1l p1lb d db vbpc quota_pout
+XNOB vss ub inn outn vcm p1 sn snb sdn d db vbnc quota_nout
+XPOB vdd lb inn outn vcm p1 p1b sp spb sdp d db vbpc quota_pout
 * estimated wire loads
 XW1 inp vss cparasitic c=20f
 XW2 inn vss cparasitic c=20f
@@ -41,8 +41,12 @@ XW14 p1b vss cparasitic c=20f
 XW15 p2 vss cparasitic c=20f
 XW16 p2b vss cparasitic c=20f
 XW22 p2d vss cparasitic c=10f
-XW20 p1l vss cparasitic c=20f
-XW21 p1lb vss cparasitic c=20f
+XW20 sn vss cparasitic c=20f
+XW21 snb vss cparasitic c=20f
+XW23 sp vss cparasitic c=20f
+XW24 spb vss cparasitic c=20f
+XW25 sdn vss cparasitic c=10f
+XW26 sdp vss cparasitic c=10f
 XW17 d vss cparasitic c=20f
 XW18 db vss cparasitic c=20f
 XW19 vcm vss cparasitic c=20f

@@ -8,14 +8,16 @@
 *       so no mirror mismatch enters the loop here (design review R2). Stage A's
 *       copy meanwhile goes to the dummy reader XDM, a high-swing diode at the
 *       same drain voltage as XM in phi1. The steering (XIN, XID, XF1, XE1, XE2)
-*       follows p1l/p1lb, late copies of phi1, so it moves after XS has opened.
+*       follows s, sb and sd (quota_clk's sn, snb, sdn) in the order that
+*       quota_clk describes: after XS has opened, the feedback joins fb before the
+*       input leaves, and the dummy reader takes the input last.
 * dump: d = dump and not phi1 steers the feedback to vcm instead (XF3): stage A
 *       then tracks x alone and y(n+1) = x(n).
 * Equal output stages on the same hold node: XO (main copy, weight 1, always to
 * out) and XE, which feeds the summing node in phi1 while XM is busy tracking, so
 * that stage A's readers carry x + y in both phases and each memory steps by x,
 * not by y, each clock; outside phi1 XE goes to vcm.
-.subckt quota_nout vss in fb out vcm p1 p1l p1lb d db vbnc
+.subckt quota_nout vss in fb out vcm p1 s sb sd d db vbnc
 * memory and its two equal copies: N unit W5 L10 (see quota_nmem)
 XM m h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XO co h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
@@ -25,18 +27,18 @@ XE ce h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XMC k vbnc m vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 XOC out vbnc co vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 XEC e vbnc ce vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
-* track switch (phi1) and its dummy, W 0.32 against 0.6 (see quota_nmem); the dummy is
-* driven by p1lb, which rises after p1 has fallen
+* track switch (phi1) and its dummy, W 0.30 against 0.6 (see quota_nmem; 0.30 balances the increments with the steering order of quota_clk); the dummy is
+* driven by sb, which rises after p1 has fallen
 XS k p1 h vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSD h p1lb h vss sg13_hv_nmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
+XSD h sb h vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * steering switches, W2 L0.45: up to 5 uA at a few tens of kohm, off the hold node
-XIN in p1l k vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XID in p1lb kd vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XF1 k p1lb j vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XIN in s k vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XID in sd kd vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XF1 k sb j vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XF2 j db fb vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XF3 j d vcm vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XE1 e p1l fb vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XE2 e p1lb vcm vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XE1 e s fb vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XE2 e sb vcm vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * dummy reader for stage A's copy in phi2: the same high-swing diode as XM
 XDM md kd vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XDMC kd vbnc md vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u

@@ -3,10 +3,11 @@
 * copy (quota_nmem, sinking I_Q + b) in phi1 and sources it into the summing
 * node fb in phi2 (to vcm while d); XO is the main copy to out, XE feeds the
 * summing node in phi1 and vcm in phi2; XDM takes stage A's copy in phi2.
-* PMOS switches: on while their gate is low (p1b: track; p1lb: input; p1l:
-* feedback, dummy reader and the spare copy's vcm path; d: feedback to the summing
-* node; db: feedback to vcm).
-.subckt quota_pout vdd in fb out vcm p1 p1b p1l p1lb d db vbpc
+* PMOS switches: on while their gate is low (p1b: track; sb: input and the spare
+* copy's summing-node path; s: feedback and the spare copy's vcm path; sd: dummy
+* reader; d: feedback to the summing node; db: feedback to vcm). s, sb and sd are
+* quota_clk's sp, spb and sdp, in the order that quota_clk describes.
+.subckt quota_pout vdd in fb out vcm p1 p1b s sb sd d db vbpc
 * memory and copies: P unit W10 L5 (see quota_pmem)
 XM m h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XO co h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
@@ -20,13 +21,13 @@ XEC e vbpc ce vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 XS k p1b h vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XSD h p1 h vdd sg13_hv_pmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
 * steering switches W2 L0.45
-XIN in p1lb k vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XID in p1l kd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XF1 k p1l j vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XIN in sb k vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XID in sd kd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XF1 k s j vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XF2 j d fb vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XF3 j db vcm vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XE1 e p1lb fb vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XE2 e p1l vcm vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XE1 e sb fb vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XE2 e s vcm vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * dummy reader for stage A's copy in phi2
 XDM md kd vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XDMC kd vbpc md vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u

@@ -25,7 +25,7 @@ Answer
 
 Run
    The leak bench is this case: 8 clocks of +1 uA (y = 8 uA), then 50 clocks of x = 0,
-   less a zero-input run. Met at all five corners, 0.046 to 0.31 uA against 0.4 uA.
+   less a zero-input run. Met at all five corners, 0.14 to 0.37 uA against 0.4 uA.
 
 Status
    Already handled; guarded by the leak row.

@@ -446,25 +446,31 @@ def cm_error(record):
 # ------------------------------------------------------------------ figures
 
 def step_figures(record, schedule):
-    """incr_err_pct, dump_out_na, cm_excursion_mv."""
+    """incr_err_pct, dump_out_na."""
     y = output_samples(record, schedule)
     errors = [abs((y[k + 1] - y[k]) - schedule.clocks[k].x) / schedule.clocks[k].x * 100
               for k in range(1, 9)]
     d = schedule.dump_clocks[0]
-    period = schedule.timing.period
     return {
         "incr_err_pct": max(errors),
         "dump_out_na": abs(y[d + 1]) * 1e9,
-        "cm_excursion_mv": window_max_abs(record.time, cm_error(record),
-                                          d * period, (d + 2) * period) * 1e3,
     }
 
 
 def gain_figures(record, schedule):
-    """err_pct from the sums after 8 clocks of +1 uA, Y(9), and of -1 uA, Y(18)."""
+    """err_pct from the sums after 8 clocks of +1 uA, Y(9), and of -1 uA, Y(18);
+    cm_excursion_mv, the largest summing-node common-mode error in the second dump clock
+    and the clock after it. The first dump starts the record from the bench's initial
+    values, so only the second is a dump of a running cell."""
     y = output_samples(record, schedule)
     nominal = 8 * UA
-    return {"err_pct": abs((y[9] - y[18]) / 2 - nominal) / nominal * 100}
+    d = schedule.dump_clocks[1]
+    period = schedule.timing.period
+    return {
+        "err_pct": abs((y[9] - y[18]) / 2 - nominal) / nominal * 100,
+        "cm_excursion_mv": window_max_abs(record.time, cm_error(record),
+                                          d * period, (d + 2) * period) * 1e3,
+    }
 
 
 def leak_figures(record_a, schedule_a, record_b, schedule_b):
@@ -558,9 +564,9 @@ def startup_figures(record_r, record_n, schedule):
 # ------------------------------------------------------------ bench runner
 
 COLUMNS = {
-    "step": ("iop", "ion", "vinp", "vinn", "vcm"),
-    "gain": ("iop", "ion"),
-    "gain2m": ("iop", "ion"),
+    "step": ("iop", "ion"),
+    "gain": ("iop", "ion", "vinp", "vinn", "vcm"),
+    "gain2m": ("iop", "ion", "vinp", "vinn", "vcm"),
     "leak": ("iop", "ion", "vinp", "vinn"),
     "linearity": ("iop", "ion"),
     "offset": ("iop", "ion"),

@@ -25,13 +25,13 @@ BEND_LEVERAGE = 1 - 1 / 9 - 9 / 60
 
 FIGURE_CASES = [
     ("step", ["step_gain098"], {},
-     {"incr_err_pct": 2.0, "dump_out_na": 3.0, "cm_excursion_mv": 12.0}),
+     {"incr_err_pct": 2.0, "dump_out_na": 3.0}),
     ("step", ["step_worst_first"], {},
-     {"incr_err_pct": 3.0, "dump_out_na": 4.0, "cm_excursion_mv": 9.0}),
+     {"incr_err_pct": 3.0, "dump_out_na": 4.0}),
     ("step", ["step_worst_last"], {},
-     {"incr_err_pct": 2.5, "dump_out_na": 1.5, "cm_excursion_mv": 11.0}),
-    ("gain", ["gain_asym"], {}, {"err_pct": 1.25}),
-    ("gain2m", ["gain2m_asym"], {}, {"err_pct": 1.875}),
+     {"incr_err_pct": 2.5, "dump_out_na": 1.5}),
+    ("gain", ["gain_asym"], {}, {"err_pct": 1.25, "cm_excursion_mv": 14.0}),
+    ("gain2m", ["gain2m_asym"], {}, {"err_pct": 1.875, "cm_excursion_mv": 13.0}),
     ("leak", ["leak_a", "leak_b"], {}, {"drift_ua": 0.245, "r_in_kohm": 8.0}),
     ("linearity", ["linearity_bend_low"], {}, {"inl_ua": 0.050 * BEND_LEVERAGE, "headroom_mv": 120.0}),
     ("linearity", ["linearity_bend_high"], {}, {"inl_ua": 0.030 * BEND_LEVERAGE, "headroom_mv": 80.0}),
@@ -58,7 +58,7 @@ FAILURE_CASES = [
     ("step", "fail_early_phi2", "clock 0 phi2 rise"),
     ("step", "fail_no_phi2", "phi2 never goes high"),
     ("step", "fail_extra_clock", "11 phi2 falling edges"),
-    ("step", "fail_missing_column", "missing column(s) vcm"),
+    ("step", "fail_missing_column", "missing column(s) ion"),
     ("step", "fail_no_header", "no header"),
     ("step", "fail_garbled", ":101: non-numeric"),
     ("step", "fail_short_row", ":201: 4 fields"),
@@ -171,8 +171,7 @@ def test_timings():
 
 def test_read_record():
     record = qm.read_record(case("step_gain098"))
-    assert list(record.columns) == ["time", "phi1", "phi2", "dump", "iop", "ion",
-                                    "vinp", "vinn", "vcm"]
+    assert list(record.columns) == ["time", "phi1", "phi2", "dump", "iop", "ion"]
     assert record.time[0] == 0.0 and record.time[-1] == pytest.approx(10e-6)
     assert np.all(np.diff(record.time) > 0)
 

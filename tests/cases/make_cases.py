@@ -190,29 +190,30 @@ def stop(clk, schedule):
 
 # ---------------------------------------------------------------------- cases
 
-def step_case(increments, residual, cm_bumps):
+def step_case(increments, residual):
     """Step record: Y(1) = residual, then the given 8 increments."""
     y = [2.5 * UA, residual]
     for inc in increments:
         y.append(y[-1] + inc)
-    cols = bench(CLK_1MHZ, STEP, y)
-    cols.update(cm_columns(bumps(cm_bumps)))
-    return cols
+    return bench(CLK_1MHZ, STEP, y)
 
 
 def step_cases():
     return {
-        # gain 0.98 per clock: incr_err_pct 2.0, dump_out_na 3.0, cm_excursion_mv 12.0
-        "step_gain098": step_case([0.98 * UA] * 8, 3 * NA,
-                                  [(0.6 * US, -12e-3), (1.45 * US, 7e-3), (4.3 * US, 30e-3)]),
-        # worst increment first: 3.0 %; dump_out_na 4.0; worst CM in clock 1: 9.0 mV
-        "step_worst_first": step_case([0.97 * UA] + [0.99 * UA] * 7, -4 * NA,
-                                      [(0.4 * US, 5e-3), (1.7 * US, -9e-3), (6.3 * US, 25e-3)]),
-        # worst increment last: 2.5 %; dump_out_na 1.5; worst CM in the dump clock: 11.0 mV,
-        # and 40 mV just after the window (2.15 us to 2.25 us)
-        "step_worst_last": step_case([0.995 * UA] * 7 + [1.025 * UA], 1.5 * NA,
-                                     [(0.3 * US, 11e-3), (1.2 * US, -6e-3), (2.2 * US, 40e-3)]),
+        # gain 0.98 per clock: incr_err_pct 2.0, dump_out_na 3.0
+        "step_gain098": step_case([0.98 * UA] * 8, 3 * NA),
+        # worst increment first: 3.0 %; dump_out_na 4.0
+        "step_worst_first": step_case([0.97 * UA] + [0.99 * UA] * 7, -4 * NA),
+        # worst increment last: 2.5 %; dump_out_na 1.5
+        "step_worst_last": step_case([0.995 * UA] * 7 + [1.025 * UA], 1.5 * NA),
     }
+
+
+def gain_case(clk, plus, minus, cm_bumps):
+    """Gain record with Y(9) = plus, Y(18) = minus and CM bumps (centre, peak)."""
+    cols = bench(clk, GAIN, gain_y(plus, minus))
+    cols.update(cm_columns(bumps(cm_bumps)))
+    return cols
 
 
 def gain_y(plus, minus):
@@ -330,7 +331,7 @@ def failure_cases():
     """Step records broken one way each; all must be refused."""
     clk, y = CLK_1MHZ, [2.5 * UA, 0.0] + [k * UA for k in range(1, 9)]
     good = bench(clk, STEP, y)
-    good.update(cm_columns(constant(1e-3)))
+    good.update(cm_columns(constant(1e-3)))      # so that the leak bench can read it too
     cases = {}
 
     cases["fail_swapped_phases"] = dict(good, phi1=good["phi2"], phi2=good["phi1"])
@@ -342,7 +343,7 @@ def failure_cases():
     early = Clocking(clk.period, clk.td1, clk.td2 - 15 * NS, 470 * NS)
     cases["fail_early_phi2"] = dict(good, phi2=phase(early, early.td2, len(STEP)))
     cases["fail_no_phi2"] = dict(good, phi2=constant(0.0))
-    cases["fail_missing_column"] = {k: v for k, v in good.items() if k != "vcm"}
+    cases["fail_missing_column"] = {k: v for k, v in good.items() if k != "ion"}
     return good, cases
 
 
@@ -358,8 +359,17 @@ def write_all(outdir):
 
     for name, cols in step_cases().items():
         put_case(name, cols, CLK_1MHZ, STEP)
-    put_case("gain_asym", bench(CLK_1MHZ, GAIN, gain_y(8.1 * UA, -7.7 * UA)), CLK_1MHZ, GAIN)
-    put_case("gain2m_asym", bench(CLK_2MHZ, GAIN, gain_y(7.8 * UA, -7.9 * UA)), CLK_2MHZ, GAIN)
+    # CM: the worst bump inside the second dump clock and the clock after it counts;
+    # a larger one in the first (start) dump clock and one just after the window do not.
+    # gain_asym: worst in the dump clock (-14 mV at 9.6 us): cm_excursion_mv 14.0
+    put_case("gain_asym", gain_case(CLK_1MHZ, 8.1 * UA, -7.7 * UA,
+                                    [(0.4 * US, -150e-3), (9.6 * US, -14e-3),
+                                     (10.5 * US, 6e-3), (11.3 * US, 40e-3)]), CLK_1MHZ, GAIN)
+    # gain2m_asym (0.5 us clocks): worst in the clock after the dump (-13 mV at 5.2 us):
+    # cm_excursion_mv 13.0
+    put_case("gain2m_asym", gain_case(CLK_2MHZ, 7.8 * UA, -7.9 * UA,
+                                      [(0.2 * US, 100e-3), (4.7 * US, 5e-3),
+                                       (5.2 * US, -13e-3), (5.8 * US, 30e-3)]), CLK_2MHZ, GAIN)
     leak = leak_cases()
     put_case("leak_a", leak["leak_a"], CLK_1MHZ, LEAK_A)
     put_case("leak_b", leak["leak_b"], CLK_1MHZ, LEAK_B)

@@ -13,7 +13,7 @@ lossless integrator z^-1/(1-z^-1) by two equal weight-1 output stages (feedback 
 
 ```
  iref --> quota_bias --(vbn vbnc vbp vbpc vcm)--> every block
- phi1 phi2 dump --> quota_clk --(p1 p1b p1l p1lb p2 p2b p2d d db)--> switches
+ phi1 phi2 dump --> quota_clk --(p1 p1b sn snb sp spb sdn sdp p2 p2b p2d d db)--> switches
 
  inp/inn ==> summing nodes ==> quota_core ==> stage A: quota_nmem + quota_pmem ==> stage B: quota_nout + quota_pout
    x          ^      ^        (class AB)     readers in the core branches,      self-matching memories, track in phi1
@@ -22,38 +22,39 @@ lossless integrator z^-1/(1-z^-1) by two equal weight-1 output stages (feedback 
               +------ quota_cmfb: holds the summing nodes' common mode at vcm in every phase
 ```
 
-Blocks (cells/, one hand-written SPICE subcircuit a file, with the reason for each size
-beside its devices): quota_bias, quota_core, quota_nmem, quota_pmem, quota_nout, quota_pout,
-quota_cmfb, quota_clk; the levels above, quota_cell (one integrator, bias nets as ports) and
+Blocks (cells/, one SPICE subcircuit a file, with the reason for each size beside its
+devices; hand-written, but for quota_clk, whose gates cells/make_clk.py types out):
+quota_bias, quota_core, quota_nmem, quota_pmem, quota_nout, quota_pout, quota_cmfb,
+quota_clk; the levels above, quota_cell (one integrator, bias nets as ports) and
 quota_accu (quota_bias + quota_cell, the deliverable).
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/quota.toml` inside `.ci/run` on a
-clean clone of commit 9b15fab (2026-12-24; a run at e4c0d26 gave the same figures for every
-row they share), on the **schematic** (no block is drawn yet), at the five corners of the locked
+All figures below come from one run, `signoff run signoff/quota.toml` on the sources of the
+commit that brought stage B's ordered steering, vcm's decoupling and the stronger servo
+(2026-12-24, 75 minutes on 8 cores), on the **schematic** (no block is drawn yet), at the five corners of the locked
 limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold 3.0 V
 -40 C). The noise figure is an estimate from .noise plus kT/C and is labelled so.
 
 | row | limit | worst (corner) | best (corner) | status |
 |---|---|---|---|---|
-| function_tt: worst increment of the +1 uA step | 5 % | 0.030 % (tt) | | met |
-| function: the same at every corner | 5 % | 0.80 % (ff_hot) | 0.030 % (tt) | met |
-| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.50 % (ff_hot) | 0.025 % (fs_cold) | met |
-| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.31 uA (sf_cold) | 0.046 uA (fs_cold) | met |
-| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.011 uA (ff_hot) | 0.0027 uA (fs_cold) | met |
+| function_tt: worst increment of the +1 uA step | 5 % | 0.21 % (tt) | | met |
+| function: the same at every corner | 5 % | 0.58 % (sf_cold) | 0.15 % (fs_cold) | met |
+| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.43 % (ff_hot) | 0.009 % (tt) | met |
+| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.37 uA (sf_cold) | 0.14 uA (fs_cold) | met |
+| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0072 uA (ff_hot) | 0.0019 uA (sf_cold) | met |
 | noise per held sample (estimate: .noise plus kT/C) | 60 nA | 14.6 nA (fs_cold) | 14.3 nA (ff_hot) | met |
-| per-cycle offset, mean +- 3 sigma of 30 fixed-seed samples | 100 nA | 78.6 nA (tt) | | met |
-| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 37.4 uA (tt) | | met |
-| phase margin, common-mode servo loop | 45 deg | 74.6 deg (ff_hot) | 88.2 deg (ss_cold) | met (the memories' local loops not shown yet) |
+| per-cycle offset, mean +- 3 sigma of 30 fixed-seed samples | 100 nA | -83.2 nA (tt; +80.4 on the other side) | | met |
+| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 41.8 uA (tt) | | met |
+| phase margin, common-mode servo loop | 45 deg | 55.9 deg (ff_hot) | 74.0 deg (ss_cold) | met (the memories' local loops not shown yet) |
 | start-up from a supply ramp | 20 us | 6 us (all) | | met |
-| stretch: gain error at a 2 MHz clock | 3 % | 11.6 % (ff_hot) | 5.7 % (ss_cold) | missed (stretch, gates nothing) |
-| own: output after a dump with zero input (R6) | 20 nA | 1.2e-5 nA (ss_cold) | | met |
-| own: summing-node common mode through a dump (R7) | 50 mV | 889 mV (ff_hot) | 129 mV (ss_cold) | open: edge spikes of the steering nodes |
+| stretch: gain error at a 2 MHz clock | 3 % | 8.5 % (ff_hot) | 4.5 % (sf_cold) | missed (stretch, gates nothing) |
+| own: output after a dump with zero input (R6) | 20 nA | 1.1e-5 nA (ss_cold) | | met |
+| own: summing-node common mode through a dump (R7), gain bench's second dump | 50 mV | 40.1 mV (tt) | 21.9 mV (ss_cold) | met |
 | own: summing-node input resistance a side (R1) | 10 kohm | 6.7 kohm (ff_hot) | 5.3 kohm (sf_cold) | met |
 | own: after ramp and dump, a correct increment and CM within 50 mV | 1 | 1 (all) | | met |
-| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 2.8 mV (ff_hot) | 1.2 mV (ss_cold) | met |
-| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -122.5 mV (ss_cold) | -109.2 mV (fs_cold) | open: stage A's NMOS memory at L 20 leaves saturation near 5 uA |
+| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 3.1 mV (ff_hot) | 1.4 mV (ss_cold) | met |
+| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -116.1 mV (ss_cold) | -108.6 mV (fs_cold) | open: stage A's NMOS memory at L 20 leaves saturation near 5 uA |
 | model, sequencer bench, reset test, flow slack and violations | | | | not built |
 
 signoff/pending lists every row not met, with its best figure, and every part of the
@@ -65,12 +66,13 @@ docs/design-notes.md each design failure met with its cause and fix.
 ## Commands
 
     make sim     # the main job: the step bench at typical, printing its figures
-    make test    # everything: bench decks checked against their generator, the measurement
+    make test    # everything: bench decks and quota_clk checked against their generators, the measurement
                  # tests, then `signoff run` on each configuration in signoff/, and the list
                  # signoff/pending
 
 `.ci/run` installs what the project uses (make, a Python environment with numpy, scipy and
-pytest) and calls `make test`. A full `signoff run` takes about 16 minutes on 8 cores.
+pytest) and calls `make test`. A full `signoff run` takes about 75 minutes on 8 cores, the
+leak bench alone about 45 of them (docs/design-notes.md, 15).
 
 ## Tools the project needs
 
@@ -84,7 +86,8 @@ pytest) and calls `make test`. A full `signoff run` takes about 16 minutes on 8 
 
 ## Layout of the project
 
-- cells/: the blocks and the two levels above them.
+- cells/: the blocks and the two levels above them; cells/make_clk.py types out
+  quota_clk.spice from its list of gates (`make decks`).
 - benches/: plain ngspice decks. The transient decks (step, gain, gain2m, leak, linearity,
   offset, supply, startup) are typed out by benches/make_benches.py from the schedules in
   quota/measure.py, and say so; noise.sp and stability.sp are hand-written;

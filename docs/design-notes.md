@@ -37,6 +37,7 @@ edge than stage A's NMOS switch at 0.85 V: stage A saw its feedback leave while 
 Fix: the feedback is steered by not-phi1, so it stays through the gap after phi2 and stage A
 holds with nothing moving; stage B's input and feedback steering use late copies of phi1
 (p1l, p1lb, long-channel inverters) that move after stage B's own track switches have opened.
+(Note 13 replaced p1l and p1lb by one ordered set of drives for each switch type.)
 
 ## 5. Memories too close to triode at the high side (quota_bias)
 Seen: step bench at tt, device currents: stage A's NMOS copy carried 0.67 % more than its
@@ -82,6 +83,11 @@ Seen: leak bench, tt, schematic, run by run:
    at 0.30 it lost 0.2 %. Fix: dummies at W 0.32 (0.34 for the stage-A NMOS memory after
    note 11). Result: 0.075 uA at tt, 0.21 uA at ff_hot; with note 11, 0.31 uA at the worst
    corner (sf_cold) in the run that README.md names.
+4. The steering order of note 13 moved the balance again: the increments grew with y (loop
+   gain about 1 + 5e-4 at tt, step bench). Stage B's NMOS dummy (quota_nout) at W 0.28,
+   0.30 and 0.32 gave falling, nearly flat and rising increments; the PMOS one at 0.30 was
+   worse. Fix: quota_nout's dummy at W 0.30. Result (whole run before commit, schematic):
+   0.184 uA at tt, 0.141 (fs_cold) to 0.366 uA (sf_cold) over the five corners.
 The balance rests on the four memory types together, so it moves when a hold node's
 capacitance moves (note 12), and will move again with the layout's wiring: the extracted
 re-simulation has to confirm it.
@@ -109,13 +115,43 @@ common-mode spikes grew to 620 mV.
 Cause: the larger hold node takes less of the PMOS switch's charge, which had balanced the
 NMOS memories' residue. Kept at W10 L5.
 
-## 13. Summing-node common-mode spikes (open)
-Seen: step bench, every corner: 129 to 889 mV against the own row's 50 mV. At each phi1
-edge stage B's steering nodes swing about 0.8 V (a memory's cascode drain moves between its
-diode voltage and the summing node), and their charge kicks the summing nodes for tens of
-ns until the servo (crossover 1.5 MHz) takes it back; at ff_hot the first clock also
-carries the start from the `.ic` values. Settled, the common mode is within about 25 mV of
-vcm. Open: precharging the steering nodes, or balancing the N and P kicks, is the next step.
+## 13. Summing-node common-mode spikes (met after three fixes)
+Seen: step bench, every corner, in the first whole runs: 129 to 889 mV against the own row's
+50 mV. The step bench's only dump is the first clock, which starts from the `.ic` values, so
+the row now reads the gain bench's second dump (clock 9) and the clock after it, a dump of a
+running cell; the first attempt below was judged there too. Each attempt was run with
+debug decks (a 0 V source on each block's summing-node port) and the gain bench at tt,
+schematic, then the whole configuration:
+1. Steering order. Stage B's steering pairs were driven by one complementary pair (p1l,
+   p1lb), so one switch type always made before it broke and the other broke before it
+   made. At the end of phi1 the input switch, the feedback switch and the dummy reader's
+   switch were all on for a moment: stage A's copy node and the dummy reader's gate (W5
+   L10, about 230 fF, idle at 0.49 V in phi1) were joined to the summing node, which took
+   about 98 fC from the NMOS side and gave 49 fC from the PMOS side: -240 mV a clock. At
+   the start of phi1 the track switch closed while the feedback switch still joined the
+   memory to the summing node. Fix: quota_clk gives each switch type its own drives in a
+   fixed order about 2 ns apart (track switch open, feedback and spare copy on, input and
+   spare copy off, dummy reader on; the reverse at the start of phi1), so the feedback
+   and spare copy make before they break, the dummy reader is never joined to a summing
+   node, and no memory drain is left open while it carries current. Result: 60 mV at tt,
+   of which 20 to 39 mV was the static error of item 3, the rest a 2 ns spike at the end
+   of the dump clock's phi1.
+2. The spike was vcm itself, not the summing nodes: while dumping, the steering joins
+   memory drains about 0.5 V away from vcm to it, and the N and P charges (about 10 fC
+   each) arrive 2 ns apart against the vcm follower's few kohm: -46 and +31 mV on vcm.
+   Fix: 4 pF of NMOS gate capacitance on vcm (quota_bias). Result, gain bench, schematic:
+   46.8 mV (tt), 50.8 (ff_hot), 36.5 (fs_cold), 34.0 (sf_cold), 34.9 mV (ss_cold).
+3. What was left is the servo's static error, 17 to 36 mV at tt and growing with the size
+   of y (an even-order common-mode current of the class-AB stages, about 100 nA at rest,
+   against the servo's 4 uS), plus the common-mode transient of stage B's full step in the
+   clock after a dump, when y moves from the whole sum to the dumped input at once.
+   Fix: the servo's correction current from I_Q/4 to I_Q/2 with its devices widened at the
+   same current densities (quota_cmfb): 24 dB of DC loop gain against 18, crossover 2.8
+   MHz, 57 degrees at tt. Result at tt: static error 9 to 18 mV, 40.1 mV through the dump
+   (the peak is the step's transient, 70 ns after phi1 starts). Over the five corners
+   (whole run before commit, schematic): 21.9 (ss_cold) to 40.1 mV (tt); phase margin
+   55.9 (ff_hot) to 74.0 degrees (ss_cold); offset mean +- 3 sigma -83.2 to 80.4 nA.
+The new order costs simulation time: about twice the Newton iterations a clock (note 15).
 
 ## 14. Stage A's NMOS memory out of saturation at full scale (open)
 Seen: linearity bench, tt, schematic, once it printed each device's margin beyond Vdsat:
@@ -134,7 +170,7 @@ summing node. Open: decide with the headroom row which devices a high-swing diod
 cascode counts as, give the floating pairs' sources their own cascode bias, and rerun the
 whole configuration, since each change moves the charge balance of note 9.
 
-## 15. Transient benches slower than the 3-minute aim (open, three attempts)
+## 15. Transient benches slower than the 3-minute aim (open, four attempts)
 Seen: the leak bench (two runs of 60 clocks) takes about 6.5 to 7 minutes on one thread,
 the linearity bench (82 clocks) about 5 minutes: ngspice needs about 3 to 5 s of CPU a
 simulated us for the cell and the next cell that loads it (the benches' surroundings ask
@@ -146,5 +182,17 @@ runs on the machine:
    points; trap with reltol 1e-4 moved them by 0.25 points, and trap with reltol 1e-3
    stopped early ('timestep too small'). Kept: gear, reltol 1e-4.
 3. The KLU solver in the transient decks: 60 s of CPU against 67 s, not enough to matter.
-The whole configuration stays within 20 minutes on 8 cores; the aim stays open in
-signoff/pending.
+The whole configuration then stayed within 20 minutes on 8 cores.
+Since note 13 the aim is further off: stage B's ordered steering adds events at each phi1
+edge, about 2 ns apart, and 46 devices to each quota_clk. On the step bench at tt (3 us,
+ngspice's rusage) the cell needs 15377 Newton iterations against 9635 before, with 909
+rejected time points against 414; the leak deck (5 ns print step) needs about 4000
+iterations a simulated us against 2100, about 10 s of CPU a us alone on the machine. The
+leak bench now takes about 20 minutes on one thread and about 45 minutes inside a whole run
+(eight runs sharing the machine), so leak and linearity carry `minutes = 60` in
+signoff/quota.toml, past signoff's 30-minute default.
+4. trtol 25 against the default 7, on the step bench at tt (10 us): 35339 iterations
+   against 46534, and the worst increment moved from 0.213 % to 0.200 %. Not kept: a quarter
+   is too little to bring the leak bench near the aim, for a looser truncation-error
+   check on every bench.
+The aim stays open in signoff/pending.

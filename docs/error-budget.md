@@ -15,7 +15,8 @@ come from a DC sweep of 10/10 devices at tt (gm/I about 7/V for the N unit at I_
   W10 L5, about 0.15 V overdrive at I_Q; drain voltages
   about 0.45 V at I_Q and 0.36 to 0.39 V at 3 I_Q, over tt, ss_cold and ff_hot (op runs of
   the memory blocks).
-- Summing nodes: r_in 5.3 to 6.7 kohm a side (leak bench, every corner), under the
+- Summing nodes: r_in 5.3 to 6.7 kohm a side (leak bench, every corner, the run README.md
+  names), under the
   10 kohm of the plan.
 
 ## 1. Mirror mismatch
@@ -28,12 +29,15 @@ transistor that tracked feeds back), so its copies' mismatch scales only the out
 - Stage A, per clock, differential: sqrt(2 x 8^2 + 2 x 13^2) = 22 nA sigma (29 nA with
   the NMOS pairs at L 10).
 - Floating-pair sources (I_Q/4, N W1.25 L10 and P W2.5 L5): 5.8 and 4.6 nA a source,
-  10.5 nA differential; servo correction (I_Q/4: P W5 L5, N W1.25 L10): 9.4 nA
-  differential. Total estimate: 26 nA sigma a clock (32 nA with L 10).
+  10.5 nA differential; servo correction (I_Q/2 since note 13 of docs/design-notes.md:
+  P W10 L5, N W2.5 L10; at I_Q/4 with P W5 L5 and N W1.25 L10 it was 9.4 nA): about
+  13 nA differential, twice the current on twice the area. Total estimate: 28 nA sigma a
+  clock (26 nA with the servo at I_Q/4, 32 nA with L 10).
 - Effect on gain: a pair's ratio error of 1 % moves the loop gain by about 1 % of the
   current it carries: a few 1e-3 a clock on parts, the R5 case (own row, not built yet).
 - Run (offset bench, tt, 30 fixed-seed samples, schematic, the run README.md names):
-  sigma 26 nA, mean +- 3 sigma from -78.6 to 77.6 nA against +-100 nA. With the NMOS
+  sigma 27.3 nA, mean +- 3 sigma from -83.2 to 80.4 nA against +-100 nA (sigma 26 nA,
+  -78.6 to 77.6 nA, with the servo at I_Q/4). With the NMOS
   pairs at L 10: sigma 35.7 nA, mean 3.9 nA, 111 nA (docs/design-notes.md, 11).
 
 ## 2. Output conductance
@@ -53,8 +57,9 @@ transistor that tracked feeds back), so its copies' mismatch scales only the out
 - The dummy size sets that slope: run step bench, tt, schematic, increments against y:
   dummy W 0.30: -0.2 % a clock per 1 uA of y; W 0.60: +3 %; W 0.32: -0.015 %. Leak with
   W 0.32 (leak bench): 0.075 uA at tt and 0.21 uA at ff_hot (limit 0.4 uA). As built (the
-  stage-A NMOS memory at L 20 with a W 0.34 dummy), the run README.md names gives 0.046
-  (fs_cold) to 0.31 uA (sf_cold).
+  stage-A NMOS memory at L 20 with a W 0.34 dummy, and stage B's NMOS dummy at W 0.30
+  for the ordered steering of docs/design-notes.md, 13), the run README.md names gives
+  0.14 (fs_cold) to 0.37 uA (sf_cold).
 - The slope comes from a balance of the four memory types, so it moves when a hold node's
   capacitance moves: a P stage-A memory of L 10 (for less mismatch) took it back to
   -0.2 % (step bench, tt, schematic); that change was not kept.

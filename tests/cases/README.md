@@ -18,11 +18,11 @@ elsewhere.
 
 | file | bench | content | expected |
 | --- | --- | --- | --- |
-| step_gain098.txt | step | increments 0.98 uA, Y(1) = 3 nA, CM bumps -12 mV (dump clock), 7 mV (clock 1), 30 mV (clock 4) | incr_err_pct 2.0, dump_out_na 3.0, cm_excursion_mv 12.0 |
-| step_worst_first.txt | step | increments 0.97 then 7 x 0.99 uA, Y(1) = -4 nA, CM 5 mV (dump clock), -9 mV (clock 1), 25 mV (clock 6) | 3.0, 4.0, 9.0 |
-| step_worst_last.txt | step | increments 7 x 0.995 then 1.025 uA, Y(1) = 1.5 nA, CM 11 mV (dump clock), -6 mV (clock 1), 40 mV at 2.2 us | 2.5, 1.5, 11.0 |
-| gain_asym.txt | gain | Y(9) = 8.1 uA, Y(18) = -7.7 uA | err_pct 1.25 |
-| gain2m_asym.txt | gain2m | 2 MHz, Y(9) = 7.8 uA, Y(18) = -7.9 uA | err_pct 1.875 |
+| step_gain098.txt | step | increments 0.98 uA, Y(1) = 3 nA | incr_err_pct 2.0, dump_out_na 3.0 |
+| step_worst_first.txt | step | increments 0.97 then 7 x 0.99 uA, Y(1) = -4 nA | 3.0, 4.0 |
+| step_worst_last.txt | step | increments 7 x 0.995 then 1.025 uA, Y(1) = 1.5 nA | 2.5, 1.5 |
+| gain_asym.txt | gain | Y(9) = 8.1 uA, Y(18) = -7.7 uA; CM bumps -150 mV in the first dump clock (0.4 us), -14 mV in the second (9.6 us), 6 mV in the clock after it (10.5 us), 40 mV just after that (11.3 us) | err_pct 1.25, cm_excursion_mv 14.0 |
+| gain2m_asym.txt | gain2m | 2 MHz, Y(9) = 7.8 uA, Y(18) = -7.9 uA; CM bumps 100 mV in the first dump clock (0.2 us), 5 mV in the second (4.7 us), -13 mV in the clock after it (5.2 us), 30 mV just after that (5.8 us) | err_pct 1.875, cm_excursion_mv 13.0 |
 | leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A's 8 uA sum loses 5 nA per clock from Y(9); summing nodes at 8 kohm a side | drift_ua 0.245, r_in_kohm 8.0 |
 | linearity_bend_low.txt | linearity | finals 0.99 * 8 x_i + 20 nA, point 1 moved by -50 nA; device margins hr_a, hr_b least at the first full-scale sample (0.12 V), a lower dip at mid-scale that must not count | inl_ua 0.050 * (1 - 1/9 - 9/60), headroom_mv 120 |
 | linearity_bend_high.txt | linearity | as above, point 7 moved by +30 nA; margins least at the last full-scale sample (0.08 V) | inl_ua 0.030 * (1 - 1/9 - 9/60), headroom_mv 80 |
@@ -43,7 +43,7 @@ elsewhere.
 | fail_early_phi2.txt | step | phi2 15 ns early | refused |
 | fail_no_phi2.txt | step | phi2 never high | refused |
 | fail_extra_clock.txt | step | 11 clocks | refused |
-| fail_missing_column.txt | step | no vcm column | refused |
+| fail_missing_column.txt | step | no ion column | refused |
 | fail_no_header.txt | step | first line removed | refused |
 | fail_garbled.txt | step | a non-numeric field on line 101 | refused |
 | fail_short_row.txt | step | line 201 cut to 4 fields | refused |
