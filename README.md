@@ -30,9 +30,9 @@ quota_accu (quota_bias + quota_cell, the deliverable).
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/quota.toml` on the sources of the
-commit that brought stage B's ordered steering, vcm's decoupling and the stronger servo
-(2026-12-24, 75 minutes on 8 cores), on the **schematic** (no block is drawn yet), at the five corners of the locked
+All figures below come from one run, `signoff run signoff/quota.toml` inside `.ci/run` on a
+clean clone of commit 7f254bd (2026-12-24, 78 minutes on 8 cores; a run on the same sources
+before that commit gave the same figures for every row), on the **schematic** (no block is drawn yet), at the five corners of the locked
 limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold 3.0 V
 -40 C). The noise figure is an estimate from .noise plus kT/C and is labelled so.
 
@@ -71,7 +71,7 @@ docs/design-notes.md each design failure met with its cause and fix.
                  # signoff/pending
 
 `.ci/run` installs what the project uses (make, a Python environment with numpy, scipy and
-pytest) and calls `make test`. A full `signoff run` takes about 75 minutes on 8 cores, the
+pytest) and calls `make test`. A full `signoff run` takes about 78 minutes on 8 cores, the
 leak bench alone about 45 of them (docs/design-notes.md, 15).
 
 ## Tools the project needs

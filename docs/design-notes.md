@@ -86,7 +86,7 @@ Seen: leak bench, tt, schematic, run by run:
 4. The steering order of note 13 moved the balance again: the increments grew with y (loop
    gain about 1 + 5e-4 at tt, step bench). Stage B's NMOS dummy (quota_nout) at W 0.28,
    0.30 and 0.32 gave falling, nearly flat and rising increments; the PMOS one at 0.30 was
-   worse. Fix: quota_nout's dummy at W 0.30. Result (whole run before commit, schematic):
+   worse. Fix: quota_nout's dummy at W 0.30. Result (the run README.md names, schematic):
    0.184 uA at tt, 0.141 (fs_cold) to 0.366 uA (sf_cold) over the five corners.
 The balance rests on the four memory types together, so it moves when a hold node's
 capacitance moves (note 12), and will move again with the layout's wiring: the extracted
@@ -149,7 +149,7 @@ schematic, then the whole configuration:
    same current densities (quota_cmfb): 24 dB of DC loop gain against 18, crossover 2.8
    MHz, 57 degrees at tt. Result at tt: static error 9 to 18 mV, 40.1 mV through the dump
    (the peak is the step's transient, 70 ns after phi1 starts). Over the five corners
-   (whole run before commit, schematic): 21.9 (ss_cold) to 40.1 mV (tt); phase margin
+   (the run README.md names, schematic): 21.9 (ss_cold) to 40.1 mV (tt); phase margin
    55.9 (ff_hot) to 74.0 degrees (ss_cold); offset mean +- 3 sigma -83.2 to 80.4 nA.
 The new order costs simulation time: about twice the Newton iterations a clock (note 15).
 
