@@ -1,13 +1,20 @@
 # quota-accumulator: build, simulate and sign off.
-#   make sim      the main job: the step bench at typical, printing its figures
-#   make test     everything: bench decks and quota_clk rebuilt from their generators, the measurement
-#                 tests, then `signoff run` on each configuration in signoff/; prints
-#                 signoff/pending. A verdict of FAIL or ERROR fails.
+#   make sim          the main job: the step bench at typical, printing its figures
+#   make test         everything: bench decks and quota_clk rebuilt from their generators, the
+#                     measurement tests, then `signoff run` on each configuration in signoff/ with
+#                     its wall time and the summed CPU of its simulations; prints signoff/pending.
+#                     A verdict of FAIL or ERROR fails.
+#   make mismatch30   leak, gain and drift over 30 mismatch samples at tt, offset also at ss_cold
+#   make hold-spread  the leak bench at every corner with each hold node 10 % larger and smaller
+#   make load-check   step and leak at tt with a whole next cell as the load, beside CI's load
+# These run outside CI; their tables go to doc/sweeps/.
 PYTHON ?= python3
 SIGNOFF ?= signoff
+TIME ?= /usr/bin/time
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SWEEPS := build/sweeps
 
-.PHONY: all sim decks check-decks unit test signoff clean
+.PHONY: all sim decks check-decks unit test signoff mismatch30 hold-spread load-check clean
 
 all: test
 
@@ -22,8 +29,10 @@ decks:
 
 # the committed decks must be exactly what the generator writes
 check-decks:
-	@tmp=$$(mktemp -d) && cp benches/*.sp $$tmp/ && $(PYTHON) benches/make_benches.py >/dev/null && \
-	for f in $$tmp/*.sp; do cmp -s $$f benches/$$(basename $$f) || { echo "benches/$$(basename $$f) differs from its generator's output"; cp $$tmp/*.sp benches/; exit 1; }; done; \
+	@tmp=$$(mktemp -d) && mkdir $$tmp/benches $$tmp/sweeps && cp benches/*.sp $$tmp/benches/ && cp sweeps/*.sp $$tmp/sweeps/ && \
+	$(PYTHON) benches/make_benches.py >/dev/null && \
+	for f in benches/*.sp sweeps/*.sp; do cmp -s $$tmp/$$f $$f || { echo "$$f differs from its generator's output"; \
+	  cp $$tmp/benches/*.sp benches/; cp $$tmp/sweeps/*.sp sweeps/; exit 1; }; done; \
 	rm -rf $$tmp; echo "bench decks: equal to benches/make_benches.py's output"
 	@tmp=$$(mktemp -d) && cp cells/quota_clk.spice $$tmp/ && $(PYTHON) cells/make_clk.py >/dev/null && \
 	{ cmp -s $$tmp/quota_clk.spice cells/quota_clk.spice || { echo "cells/quota_clk.spice differs from its generator's output"; cp $$tmp/quota_clk.spice cells/; exit 1; }; }; \
@@ -32,20 +41,43 @@ check-decks:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# CPU is the user and system time of signoff and every simulation it waits for
 signoff:
-	@mkdir -p build; status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; rc=$$?; \
-	  tail -n 60 build/$$(basename $$config .toml).signoff.log; \
-	  echo "signoff run $$config: exit $$rc, $$(( $$(date +%s) - start )) s wall"; \
-	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	@mkdir -p build; status=0; : > build/signoff.times; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(TIME) -f "%e %U %S" -o build/$$name.time $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; rc=$$?; \
+	  tail -n 60 build/$$name.signoff.log; \
+	  tail -n 1 build/$$name.time >> build/signoff.times; \
+	  echo "signoff run $$config: exit $$rc, $$(tail -n 1 build/$$name.time | awk '{printf "%.0f s wall, %.0f s CPU summed over its runs", $$1, $$2 + $$3}')"; \
+	  verdict=$$(tail -n 1 build/$$name.signoff.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; status=1;; esac; \
 	  [ $$rc -eq 0 ] || status=1; \
 	done; \
+	echo; awk -v cores=$$(nproc) 'NF != 3 { bad = 1 } { wall += $$1; cpu += $$2 + $$3 } \
+	  END { if (bad || NR == 0) { print "the run times were not recorded"; exit 1 } \
+	        printf "all signoff runs on %d cores: %.1f minutes wall (aim 35 on 8 cores), %.1f CPU-minutes summed (aim 150)\n", cores, wall / 60, cpu / 60 }' \
+	  build/signoff.times || status=1; \
 	echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
 test: check-decks unit
 	$(MAKE) --no-print-directory signoff
+
+mismatch30:
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim sweeps/mismatch.toml leak gain drift offset --corner tt --samples 30 --out $(SWEEPS)/mismatch_tt; \
+	  cp $(SWEEPS)/mismatch_tt/spec/table.md doc/sweeps/mismatch30_tt.md; cp $(SWEEPS)/mismatch_tt/spec/values.csv doc/sweeps/mismatch30_tt.csv
+	$(SIGNOFF) sim sweeps/mismatch.toml offset --corner ss_cold --samples 30 --out $(SWEEPS)/mismatch_ss_cold; \
+	  cp $(SWEEPS)/mismatch_ss_cold/spec/table.md doc/sweeps/mismatch30_ss_cold.md; cp $(SWEEPS)/mismatch_ss_cold/spec/values.csv doc/sweeps/mismatch30_ss_cold.csv
+
+hold-spread:
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim sweeps/hold_spread.toml leak_hold_up leak_hold_down --out $(SWEEPS)/hold_spread; \
+	  cp $(SWEEPS)/hold_spread/spec/table.md doc/sweeps/hold_spread.md; cp $(SWEEPS)/hold_spread/spec/values.csv doc/sweeps/hold_spread.csv
+
+load-check:
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim sweeps/load_check.toml step step_whole_load leak leak_whole_load --corner tt -j 4 --out $(SWEEPS)/load_check; \
+	  cp $(SWEEPS)/load_check/spec/table.md doc/sweeps/load_check.md; cp $(SWEEPS)/load_check/spec/values.csv doc/sweeps/load_check.csv
 
 clean:
 	rm -rf build

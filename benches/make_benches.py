@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from quota import measure  # noqa: E402
 
 EDGE = 5e-9          # clock, dump and input edges
+TMAX = 20e-9         # largest time step: the held intervals need no finer one (doc/cpu.md)
 TAIL = 10e-9         # the run goes this far past the schedule's end (the last phi2 falls 2.5 ns after it)
 
 
@@ -64,15 +65,20 @@ def input_pwl(schedule, sign, scale=""):
 
 HOLD_IC = """* The hold nodes have no DC path while both phases are low at t = 0: start them near their
 * quiescent values (N memories near vbn, P memories near vbp); the first dump sets the state measured.
+* Stage A's parity latch starts with A reading: a latch left to the operating point can sit at
+* its metastable point, and with mismatch the operating point then fails to converge.
 """
 
 
 def hold_ic(scale=""):
     lines = []
-    for cell in ("xdut", "xnxt"):
-        for side in "ab":
-            lines.append(f".ic v({cell}.xcell.xnm{side}.h)={{{scale}0.85}} v({cell}.xcell.xpm{side}.h)={{{scale}(vdd-0.9)}}"
-                         f" v({cell}.xcell.xno{side}.h)={{{scale}0.85}} v({cell}.xcell.xpo{side}.h)={{{scale}(vdd-0.9)}}")
+    for side in "ab":
+        cell = "xdut.xcell"
+        lines.append(f".ic v({cell}.xnm{side}.ga)={{{scale}0.85}} v({cell}.xnm{side}.gb)={{{scale}0.85}}"
+                     f" v({cell}.xpm{side}.ga)={{{scale}(vdd-0.9)}} v({cell}.xpm{side}.gb)={{{scale}(vdd-0.9)}}")
+        lines.append(f".ic v({cell}.xno{side}.h)={{{scale}0.85}} v({cell}.xpo{side}.h)={{{scale}(vdd-0.9)}}")
+    clk = "xdut.xcell.xclk"
+    lines.append(f".ic v({clk}.par)=0 v({clk}.ps)={{{scale}vdd}} v({clk}.pm)=0 v({clk}.pmb)={{{scale}vdd}}")
     return HOLD_IC + "\n".join(lines) + "\n"
 
 
@@ -100,13 +106,11 @@ Rsn inn 0 1G
 Csp inp 0 100f
 Csn inn 0 100f
 XDUT vdd 0 iref inp inn outp outn phi1 phi2 dump quota_accu
-* the next cell: its summing nodes load the outputs through 0 V sources that read them; its
-* dump is held high and its own outputs rest on a mid-supply source
+* the next cell's input stage: its summing nodes load the outputs through 0 V sources
+* that read them
 Vop outp nxp 0
 Von outn nxn 0
-XNXT vdd2 0 iref2 nxp nxn nxo1 nxo2 phi1 phi2 vdd2 quota_accu
-Vnx1 nxo1 0 {{vdd/2}}
-Vnx2 nxo2 0 {{vdd/2}}
+XNXT vdd2 0 iref2 nxp nxn quota_next
 """
 
 
@@ -121,6 +125,9 @@ let vcm = v(xdut.vcm)
 let idd = -i(vdd)
 """
 COLUMNS = "phi1 phi2 dump iop ion vinp vinn vcm idd"
+# the run's elapsed and analysis time and its step count in its log, for the table of run cost
+# (doc/cpu.md)
+RUSAGE = "rusage elapsed time traniter tranpoints\n"
 # only what the records need is kept in memory
 SAVE = ".save v(phi1) v(phi2) v(dump) i(vop) i(von) v(inp) v(inn) v(xdut.vcm) i(vdd)\n"
 
@@ -132,22 +139,29 @@ def head(name, what, schedule_text):
 * Clock timing as quota/measure.py states it; 5 ns edges through 100 ohm.
 .include ../cells/quota_accu.spice
 .include ../cells/quota_cell.spice
+.include quota_next.spice
 .param vdd=3.3
 """
 
 
 def headroom_devices():
     """(vector name, device path) of the memory, core and cascode devices whose margin beyond
-    Vdsat the linearity bench records (design review R3). Of a stacked pair (quota_nmem's
-    reader and copy, two units in series) the upper device stands for the pair."""
+    Vdsat the linearity bench records (design review R3). Judged: every memory and copy, the
+    cascodes of stage B's memory and copies, the core pairs and the floating pairs' sources
+    with their cascodes. Not judged: the cascode inside a high-swing diode (stage A's reader,
+    and each of stage A's two memories in the clocks it reads), whose drain is the memory's
+    own gate: near the class-AB low side its current falls toward cut-off, its gate voltage
+    with it, and it leaves saturation by construction while the diode still sets the memory's
+    current. Stage A's cascodes take that role every other clock, so none of them is judged;
+    as copies' cascodes their drains sit at stage B's diode levels, far from saturation."""
     kinds = {"nmos": [], "pmos": []}
     core = "xdut.xcell.xcore"
-    kinds["nmos"] += [f"{core}.{d}" for d in ("xna", "xnb", "xsna1", "xsna2", "xsnb1", "xsnb2")]
-    kinds["pmos"] += [f"{core}.{d}" for d in ("xpa", "xpb", "xspa1", "xspa2", "xspb1", "xspb2")]
+    kinds["nmos"] += [f"{core}.{d}" for d in ("xna", "xnb", "xsna", "xsnb")]
+    kinds["pmos"] += [f"{core}.{d}" for d in ("xpa", "xpb", "xspa", "xspb")]
     for side in "ab":
         cell = "xdut.xcell"
-        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xr1", "xc1", "xrc", "xcc")]
-        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xr", "xc", "xrc", "xcc")]
+        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xa", "xb", "xbc")]
+        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xa", "xb", "xbc")]
         kinds["nmos"] += [f"{cell}.xno{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
         kinds["pmos"] += [f"{cell}.xpo{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
     return [("hr_" + path.replace("xdut.xcell.", "").replace(".", "_"), f"@n.{path}.nsg13_hv_{kind}")
@@ -169,8 +183,8 @@ def one_run(name, what, schedule, text, tstep, headroom=False):
         save = ("* each memory, core and cascode device's drain-source voltage beyond its saturation\n"
                 "* voltage, for the headroom figure at the +-10 uA points (design review R3)\n" + save)
     return (head(name, what, text) + surroundings(schedule) + hold_ic()
-            + SAVE + save + f".tran {_t(tstep)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            + VECTORS + lets + f"wrdata record.txt {COLUMNS} {names}".rstrip() + "\n.endc\n.end\n")
+            + SAVE + save + f".tran {_t(tstep)} {_t(stop)} 0 {_t(TMAX)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            + VECTORS + lets + f"wrdata record.txt {COLUMNS} {names}".rstrip() + "\n" + RUSAGE + ".endc\n.end\n")
 
 
 def leak_deck():
@@ -179,12 +193,34 @@ def leak_deck():
     return (head("leak", "change of the held output over 50 zero-input clocks, less a zero-input run",
                  "run A: dump, 8 clocks of +1 uA, 51 clocks of 0; run B: the same with x = 0")
             + ".param xon=1\n" + surroundings(a, "xon*") + hold_ic()
-            + SAVE + f".tran {_t(5e-9)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
+            + SAVE + f".tran {_t(5e-9)} {_t(stop)} 0 {_t(TMAX)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
             + f"wrdata recA.txt {COLUMNS}\nalterparam xon=0\nreset\nrun\n" + VECTORS
-            + f"wrdata recB.txt {COLUMNS}\n.endc\n.end\n")
+            + f"wrdata recB.txt {COLUMNS}\n" + RUSAGE + ".endc\n.end\n")
 
 
-STARTUP_CLOCKS, STARTUP_DUMP = 20, 5
+# hold-node capacitance of each memory type at tt, from an AC admittance at the held gate
+# (quota_nmem 151 fF, quota_pmem 250 fF, quota_nout 444 fF, quota_pout 486 fF: the gates on
+# the node, the switches' junctions and the wire load); the hold-spread decks add or take
+# 10 % of it, as the drawn blocks' wiring may
+HOLD_CAP = {"nm": (151e-15, ("ga", "gb")), "pm": (250e-15, ("ga", "gb")),
+            "no": (444e-15, ("h",)), "po": (486e-15, ("h",))}
+
+
+def hold_spread_deck(sign):
+    """The leak deck with every hold node of the cell 10 % larger (sign +1) or smaller (-1)."""
+    lines = [f"* hold nodes {'10 % larger' if sign > 0 else '10 % smaller'}: "
+             "a capacitor of a tenth of each node's own beside it"]
+    for block, (cap, nodes) in HOLD_CAP.items():
+        for side in "ab":
+            for node in nodes:
+                lines.append(f"Chs{block}{side}{node} xdut.xcell.x{block}{side}.{node} 0 "
+                             f"{sign * 0.1 * cap * 1e15:.1f}f")
+    deck = leak_deck().replace("quota-accumulator leak bench:",
+                               f"quota-accumulator leak bench, hold nodes {'+' if sign > 0 else '-'}10 %:", 1)
+    return deck.replace("XDUT vdd 0 iref", "\n".join(lines) + "\nXDUT vdd 0 iref", 1)
+
+
+STARTUP_CLOCKS, STARTUP_DUMP = 12, 5
 
 
 def startup_deck():
@@ -196,11 +232,11 @@ def startup_deck():
             + ".param ramp=1\n" + surroundings(sched, ramp=True)
             + "* hold nodes start at zero with the supply (run R), near their quiescent values in run N\n"
             + hold_ic("(1-ramp)*")
-            + SAVE + f".tran {_t(5e-9)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
+            + SAVE + f".tran {_t(5e-9)} {_t(stop)} 0 {_t(TMAX)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
             + "let icore = @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids]\n"
             + f"wrdata recR.txt {COLUMNS} icore\nalterparam ramp=0\nreset\nrun\n" + VECTORS
             + "let icore = @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids]\n"
-            + f"wrdata recN.txt {COLUMNS} icore\n.endc\n.end\n").replace(
+            + f"wrdata recN.txt {COLUMNS} icore\n" + RUSAGE + ".endc\n.end\n").replace(
                 ".save v(phi1)", ".save @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids] v(phi1)", 1)
 
 
@@ -220,15 +256,53 @@ DECKS = {
                               measure.schedules("offset")[0], "dump, 7 clocks of 0", 2e-9),
     "supply": lambda: one_run("supply", "mean supply current over whole clocks of a transient",
                               measure.schedules("supply")[0], "dump, 5 clocks of 0", 2e-9),
+    "drift": lambda: one_run("drift", "the drift of a held 8 uA against that of a held 0 (leak under mismatch)",
+                             measure.schedules("drift")[0],
+                             "dump loading 8 uA, 5 clocks of 0; dump loading 0, 5 clocks of 0; one clock of 0", 2e-9),
     "leak": leak_deck,
     "startup": startup_deck,
+}
+
+
+WHOLE_LOAD = """* the next cell whole: a second quota_accu whose summing nodes load the outputs through 0 V
+* sources that read them; its dump is held high and its outputs rest on a mid-supply source
+Vop outp nxp 0
+Von outn nxn 0
+XNXT vdd2 0 iref2 nxp nxn nxo1 nxo2 phi1 phi2 vdd2 quota_accu
+Vnx1 nxo1 0 {vdd/2}
+Vnx2 nxo2 0 {vdd/2}
+"""
+
+
+def whole_load(deck):
+    """A deck with a whole second quota_accu as the load in place of the next cell's input stage,
+    for the comparison of the two loads (make load-check). Its hold nodes and parity start as the
+    cell's own."""
+    start = deck.index("* the next cell's input stage")
+    end = deck.index("XNXT vdd2 0 iref2 nxp nxn quota_next\n") + len("XNXT vdd2 0 iref2 nxp nxn quota_next\n")
+    deck = deck[:start] + WHOLE_LOAD + deck[end:]
+    deck = deck.replace(".include quota_next.spice\n", "")
+    extra = [line.replace("xdut.", "xnxt.") for line in deck.splitlines() if line.startswith(".ic v(xdut.")]
+    marker = deck.index(".save ")
+    return deck[:marker] + "\n".join(extra) + "\n" + deck[marker:]
+
+
+SWEEP_DECKS = {
+    "step_whole_load": lambda: whole_load(DECKS["step"]()).replace(
+        "quota-accumulator step bench:", "quota-accumulator step bench, whole next cell as the load:", 1),
+    "leak_whole_load": lambda: whole_load(leak_deck()).replace(
+        "quota-accumulator leak bench:", "quota-accumulator leak bench, whole next cell as the load:", 1),
+    "leak_hold_up": lambda: hold_spread_deck(+1),
+    "leak_hold_down": lambda: hold_spread_deck(-1),
 }
 
 
 def main():
     for name, make in DECKS.items():
         (ROOT / "benches" / f"{name}.sp").write_text(make())
-    print(f"wrote {len(DECKS)} decks in benches/")
+    for name, make in SWEEP_DECKS.items():
+        (ROOT / "sweeps" / f"{name}.sp").write_text(make().replace(".include quota_next.spice", ".include ../benches/quota_next.spice"))
+    print(f"wrote {len(DECKS)} decks in benches/ and {len(SWEEP_DECKS)} in sweeps/")
 
 
 if __name__ == "__main__":

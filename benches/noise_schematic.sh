@@ -19,8 +19,13 @@ if grep -qiE '^(Error|.*aborted)' noise_schematic.log; then
   grep -iE '^(Error|.*aborted)' noise_schematic.log | head -5 >&2
   exit 1
 fi
-figures=$(grep -E '^(in_rms_na|in_rms_na_iq|in_rms_na_fs|(nmem|pmem|nout|pout)_na|ktc_(nmem|pmem|nout|pout)_na) = ' noise_schematic.log)
+figures=$(grep -E '^(in_rms_na(_iq|_fs)?|(nmem|pmem|nout|pout|core|servo|bias|bias_cm)_na_(iq|fs)|ktc_(nmem|pmem|nout|pout)_na|hold_c_(nmem|pmem|nout|pout)_ff|hold_op(_nmem|_pmem|_nout|_pout)?_mv) = ' noise_schematic.log)
 for name in in_rms_na in_rms_na_iq in_rms_na_fs; do
   grep -q "^$name = " <<< "$figures" || { echo "figure $name missing from noise_schematic.log" >&2; exit 1; }
+done
+for source in nmem pmem nout pout core servo bias; do
+  for level in iq fs; do
+    grep -q "^${source}_na_$level = " <<< "$figures" || { echo "figure ${source}_na_$level missing from noise_schematic.log" >&2; exit 1; }
+  done
 done
 echo "$figures"

@@ -10,17 +10,17 @@
 * (20 fF on long nets: summing nodes, outputs, clocks, bias; 10 fF between
 * neighbouring blocks).
 .subckt quota_cell vdd vss inp inn outp outn phi1 phi2 dump vbn vbnc vbp vbpc vcm
-XCLK vdd vss phi1 phi2 dump p1 p1b sn snb sp spb sdn sdp p2 p2b p2d d db quota_clk
+XCLK vdd vss phi1 phi2 dump p1 p1b sn snb sp spb sdn sdp p2 p2b p2d d db rna rnb roa rob quota_clk
 XCORE vdd vss inp inn ta ba tb bb vbp vbpc vbn vbnc quota_core
 XCMFB vdd vss inp inn inp inn vcm vbp vbpc vbn vbnc quota_cmfb
 * side A
-XPMA vdd ta ua p2 p2b vbpc quota_pmem
-XNMA vss ba la p2 p2d vbnc quota_nmem
+XPMA vdd ta ua p2 p2b rna rnb roa rob vbpc quota_pmem
+XNMA vss ba la p2 p2d rna rnb roa rob vbnc quota_nmem
 XNOA vss ua inp outp vcm p1 sn snb sdn d db vbnc quota_nout
 XPOA vdd la inp outp vcm p1 p1b sp spb sdp d db vbpc quota_pout
 * side B
-XPMB vdd tb ub p2 p2b vbpc quota_pmem
-XNMB vss bb lb p2 p2d vbnc quota_nmem
+XPMB vdd tb ub p2 p2b rna rnb roa rob vbpc quota_pmem
+XNMB vss bb lb p2 p2d rna rnb roa rob vbnc quota_nmem
 XNOB vss ub inn outn vcm p1 sn snb sdn d db vbnc quota_nout
 XPOB vdd lb inn outn vcm p1 p1b sp spb sdp d db vbpc quota_pout
 * estimated wire loads
@@ -47,6 +47,10 @@ XW23 sp vss cparasitic c=20f
 XW24 spb vss cparasitic c=20f
 XW25 sdn vss cparasitic c=10f
 XW26 sdp vss cparasitic c=10f
+XW27 rna vss cparasitic c=20f
+XW28 rnb vss cparasitic c=20f
+XW29 roa vss cparasitic c=20f
+XW30 rob vss cparasitic c=20f
 XW17 d vss cparasitic c=20f
 XW18 db vss cparasitic c=20f
 XW19 vcm vss cparasitic c=20f

@@ -11,7 +11,7 @@
 * I_Q/2: the loop's transconductance grows with it (the pair is near weak inversion),
 * and at I_Q/4 the static common-mode error (an even-order common-mode current of the
 * class-AB stages, about 100 nA at rest) left 17 to 36 mV of the 50 mV row
-* cm_excursion (gain bench, tt; docs/design-notes.md, 13).
+* cm_excursion (gain bench, tt; doc/design-notes.md, 13).
 .subckt quota_cmfb vdd vss sp sn cp cn vcm vbp vbpc vbn vbnc
 * tail: two N units' width in one source, cascoded (10/3 uA)
 XT1 t1 vbn vss vss sg13_hv_nmos w=10u l=10u as=4p ad=4p ps=20.8u pd=20.8u

@@ -1,18 +1,29 @@
-* quota_pmem: stage A, upper memory (hand-written). Sits in a top core branch.
-* Mirror image of quota_nmem: reader XR a high-swing PMOS diode (gate r = its
-* cascode's drain), switch in phi2 (PMOS, driven by p2b), copy XC holding through
-* phi1 and sourcing the held current into o (stage B's NMOS memory, quota_nout).
-.subckt quota_pmem vdd r o p2 p2b vbpc
-* reader and copy: P unit W10 L5 (PMOS k' is about 4x lower than NMOS; A_VT
-* 4.5 mV um, WL 50 um2) at I_Q = 5/3 uA, about 0.15 V overdrive
-XR q r vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-XC c h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
-* cascodes W10 L2 on vbpc: about 0.45 V source-drain voltage on XR and XC at I_Q
-XRC r vbpc q vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-XCC o vbpc c vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-* switch (on while p2b is low) and its dummy, W 0.32 against 0.6 (see quota_nmem),
-* driven by p2, which falls one inverter after p2b has turned the switch off
-XS r p2b h vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSD h p2 h vdd sg13_hv_pmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
-XCH h vdd cparasitic c=3f
+* quota_pmem: stage A, upper memory (hand-written). Mirror image of quota_nmem with PMOS
+* devices and switches: sits in a top core branch r and sources the held current into o
+* (stage B's NMOS memory, quota_nout). A PMOS switch conducts with its gate low: the
+* switches to the core branch take rnb and rna (never both high, so never both off) and
+* those to o take roa and rob (never both low, so never both on).
+.subckt quota_pmem vdd r o p2 p2b rna rnb roa rob vbpc
+* memories A and B: P unit W10 L5, the same gate area as quota_nmem's N unit
+XA qa ga vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XB qb gb vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+* cascodes W10 L2 on vbpc
+XAC da vbpc qa vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+XBC db vbpc qb vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+* role steering: W8 to the core branch (about 3 kohm with the body effect at 1.7 V, so
+* under 20 mV at 5 uA), W2 to o
+XRA da rnb r vdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+XRB db rna r vdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+XOA da roa o vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XOB db rob o vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* diode switches
+XDA ga rnb da vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XDB gb rna db vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+* link (on while p2b is low) and dummies driven by p2, which falls one inverter later;
+* W 0.335 with quota_nmem's 0.30 (see there)
+XL ga p2b gb vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+XSDA ga p2 ga vdd sg13_hv_pmos w=0.335u l=0.45u as=0.134p ad=0.134p ps=1.47u pd=1.47u
+XSDB gb p2 gb vdd sg13_hv_pmos w=0.335u l=0.45u as=0.134p ad=0.134p ps=1.47u pd=1.47u
+XCA ga vdd cparasitic c=3f
+XCB gb vdd cparasitic c=3f
 .ends quota_pmem

@@ -1,75 +1,143 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Three cases found by reading the plan and the specification (nothing was simulated in
-that review). Each is entered here in the project's own words, with the run that answers
-it and where it stands. The first review's cases, R1 to R10, are in docs/review.md; the
-figures named below are from the schematic, in the run that README.md's table names.
+Each case below was found by reading the plan or the built cell, before or after the first
+landing, and each names the row, test or run that answers it. R1 to R10 come from the review
+of the plan, S1 to S3 from a second reading of it, R11 to R15 from the review of the first
+landing, and H1 to H4 from a fresh reading of the stage-A role swap before it was built.
+Figures are from the schematic; README.md names the run that made each one.
 
-1. Stage A resettling by y every clock
---------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-Case
-   If stage B's feedback left the summing nodes while stage B tracks (phi1), stage A's
-   readers would fall to the input alone while their hold nodes keep x + y. When the
-   switch closed again, each hold node would have to resettle by about y/2, and
-   incomplete settling would then lose a fixed share of y every clock: a leak of the
-   order of the 0.4 uA the specification allows over 50 clocks, which the budget did not
-   count.
-
-Answer
-   The circuit has carried the suggested remedy since its first cut: quota_nout and
-   quota_pout hold a third equal copy (XE) on stage B's hold node, which feeds the
-   summing nodes in phi1 while the memory itself tracks, and goes to vcm otherwise. Stage
-   A's readers therefore carry x + y in both phases and step by x each clock.
-
-Run
-   The leak bench is this case: 8 clocks of +1 uA (y = 8 uA), then 50 clocks of x = 0,
-   less a zero-input run. Met at all five corners, 0.14 to 0.37 uA against 0.4 uA.
-
-Status
-   Already handled; guarded by the leak row.
-
-2. The finished sum lasts for one phi2 only
--------------------------------------------
-
-Case
-   After the last clock of a frame the sum is valid for one phi2 (under 0.5 us at a 1 MHz
-   clock). The next clock either dumps it (if a frame follows) or adds the live input to it
-   (if the clocks run on without a dump), so a converter started on done that needs longer
-   than that phase reads a wrong value, while every row and the sequencer's bench can still
-   pass.
-
-Rule
-   The sequencer (quota_seq.sv) holds the sum: the phi2 in which done is given is
-   stretched until a "converted" input arrives, and the datasheet states the longest hold
-   time with the droop measured over it.
-
-Status
-   Not built yet: the sequencer and the datasheet are on signoff/pending, and the
-   sequencer's row there carries this rule.
-
-3. A start-up figure that passes a cell settled in a wrong state
-----------------------------------------------------------------
-
-Case
-   A settling time taken as "the supply and core currents stay within 5 %" names no
-   correct value: a cell latched with its summing nodes near a rail and the servo
-   saturated has steady currents too, and the other benches start from a solved operating
-   point, so such a cell could meet every row.
-
-Answer
-   The startup bench runs the cell twice at the same corner: once on a supply ramp and
-   once started from its operating point. Settling is measured against the currents of
-   the second run, clock by clock. The project's own row startup_state also requires,
-   after the ramp and one dump, a +1 uA increment within 5 % and summing nodes within
-   50 mV of vcm.
-
-Run
-   startup_state caught a real miss (docs/design-notes.md, note 10): after a change to
-   the servo the summing nodes settled 55 to 69 mV above vcm at every corner, while the
-   increment was right. The servo's sense pair was restored; startup_state is now 1 at
-   all five corners and settling takes about 6 us against 20 us.
-
-Status
-   Fixed; guarded by the startup bench and the startup_state row.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - A conductance G on the summing nodes diverts G r_in of the fed-back sum every clock:
+       1.25e-3 a clock with 10 Mohm sources, beyond the leak limit
+     - high
+     - Core pairs at gm/I of 20/V (r_in under 10 kohm); servo sources cascoded; floating
+       pairs' sources at L 10 (about 9 nS a node since doc/design-notes.md 19); bench sources
+       of 1 Gohm with 100 fF
+     - leak row; own row input_resistance; the 10 Mohm crossing is not run yet (pending)
+   * - R2
+     - Two mismatched mirror levels in the loop: offset and settling cannot both hold
+     - high
+     - Stage B self-matching; stage A's mismatch alternates (R11)
+     - offset row, 30 samples; gain and function rows at ff_hot
+   * - R3
+     - Headroom at +-10 uA on the cold corners
+     - high
+     - High-swing readers; stage A's NMOS memory back to L 10; floating pairs' sources
+       without cascode. The NMOS memories stay near 0 mV beyond Vdsat at ss_cold after three
+       attempts (doc/design-notes.md 19)
+     - own row headroom (open, pending)
+   * - R4
+     - Reader and copy at different drain voltages
+     - medium
+     - High-swing readers, so reader and copy take their drain voltages from one cascode bias
+     - leak and gain rows at every corner
+   * - R5
+     - Mirror mismatch sets the integrator's pole on real parts
+     - high
+     - Stage A's roles swap every clock (R11)
+     - own row leak_mismatch (six samples); make mismatch30
+   * - R6
+     - Dump released on stage A's sampling edge keeps part of the sum
+     - medium
+     - d = dump and not phi1
+     - own row dump_residue, on the gain bench's second dump (R13)
+   * - R7
+     - The servo loses its actuator while dumping
+     - medium
+     - The servo acts on the summing nodes; vcm decoupled
+     - own row cm_excursion
+   * - R8
+     - Operating points with floating hold nodes read low noise
+     - medium
+     - Each memory biased as it tracks, fed by a current equal to the held value
+     - own row hold_op
+   * - R9
+     - A start-up figure that cannot settle on clock spikes
+     - low
+     - Per-clock means of I(vdd) and a core current at a fixed instant; one dump after the
+       ramp
+     - startup row
+   * - R10
+     - A truncated record passes the measurement
+     - high
+     - quota/measure.py checks schedule, stop time, phases and dumps
+     - tests/test_measure.py (truncated, swapped phases, missing dump, garbled file)
+   * - S1
+     - Stage A resettles by y every clock when the feedback leaves in phi1: a leak
+     - medium
+     - The spare stage-B copy XE feeds the summing nodes in phi1
+     - leak row
+   * - S2
+     - The finished sum lasts one phi2: a slow converter reads a wrong value
+     - medium
+     - The sequencer stretches the phi2 that gives done until a converted input arrives
+     - not built: sequencer (pending)
+   * - S3
+     - A start-up figure passes a cell settled in a wrong state
+     - medium
+     - The startup bench compares with the running cell and checks an increment and the
+       summing nodes' common mode
+     - own row startup_state
+   * - R11
+     - Stage A's reader-copy mismatch is a loop-gain error: 0.27 to 1.58 uA on six samples
+     - high
+     - A and B memories swap roles every clock (doc/design-notes.md 16)
+     - own row leak_mismatch; make mismatch30
+   * - R12
+     - About 10 s of CPU a simulated microsecond; 78 minutes for the whole run on 8 cores
+     - high
+     - The next cell's input stage as the load; a largest time step of 20 ns; shorter
+       start-up records (doc/cpu.md)
+     - make test prints the wall time and the summed CPU; make load-check
+   * - R13
+     - Leak read over 49 clocks; dump_residue reads a dump of the start state
+     - medium
+     - Y(59); the gain bench's second dump
+     - tests: leak_last_step, gain_asym and gain2m_asym cases
+   * - R14
+     - The leak rests on dummy sizes tuned to 0.02 um; drawn wiring can use the margin
+     - medium
+     - Dummies re-centred on the drift bench at all five corners (doc/design-notes.md 18)
+     - make hold-spread (each hold node +-10 % at every corner)
+   * - R15
+     - Benches probe device names and unlabelled nets that extraction removes
+     - medium
+     - Hold-node capacitance from an AC admittance in the noise bench; the rest comes with
+       the layout
+     - pending: the benches' probes with the drawn blocks
+   * - H1
+     - The swap cancels mismatch but not the injection, which has one sign in both roles;
+       the new hold node moves the balance
+     - high
+     - Dummies retuned at all corners (doc/design-notes.md 18)
+     - leak row; leak_mismatch; make hold-spread
+   * - H2
+     - One complementary role pair: at each swap one switch type shorts a core branch to o
+       and the other leaves it open
+     - medium
+     - Two pairs per switch type: core-branch switches make before they break, switches to o
+       break before they make
+     - own row cm_excursion; the order check of quota_clk's drives
+   * - H3
+     - The core-branch switch's drop and the NMOS memory's drain voltage cost headroom at
+       5 uA
+     - medium
+     - Core-branch switches at W4 (N) and W8 (P); the memory's drain voltage stays
+       (doc/design-notes.md 19)
+     - own row headroom (open)
+   * - H4
+     - An even frame cancels the pole and the offset, not the gain: gain 1 - e/2 on each
+       part, and an odd frame keeps one clock of stage A's offset
+     - low
+     - Within the gain row's 3 %: e is about 0.5 % a pair; stated in the error budget
+     - make mismatch30 (gain over 30 samples)

@@ -133,6 +133,19 @@ def linearity_schedule():
     return Schedule(tuple(clocks + [IDLE]))
 
 
+DRIFT_LOAD = 8 * UA
+DRIFT_CLOCKS = 4
+
+
+def drift_schedule():
+    """A dump that loads 8 uA, 5 clocks of 0; a dump that loads 0, 5 clocks of 0; one clock of 0.
+
+    The dump loads y = x in one clock (8 uA here, the leak row's state), so the drift of a
+    held 8 uA is read over clocks 2 to 6 and that of a held 0 over clocks 8 to 12."""
+    half = [Clock(True, DRIFT_LOAD)] + [IDLE] * (DRIFT_CLOCKS + 1)
+    return Schedule(tuple(half + [DUMP] + [IDLE] * (DRIFT_CLOCKS + 1) + [IDLE]))
+
+
 def offset_schedule():
     """Dump, 7 clocks of 0."""
     return Schedule(tuple([DUMP] + [IDLE] * 7))
@@ -152,7 +165,7 @@ def startup_schedule(clocks, dump_clock):
                           + [IDLE] * (clocks - dump_clock - 2)))
 
 
-BENCHES = ("step", "gain", "leak", "linearity", "offset", "supply", "gain2m", "startup")
+BENCHES = ("step", "gain", "leak", "linearity", "offset", "supply", "gain2m", "startup", "drift")
 
 
 def schedules(bench, clocks=None, dump_clock=None):
@@ -171,6 +184,8 @@ def schedules(bench, clocks=None, dump_clock=None):
         return (offset_schedule(),)
     if bench == "supply":
         return (supply_schedule(),)
+    if bench == "drift":
+        return (drift_schedule(),)
     if bench == "startup":
         if clocks is None or dump_clock is None:
             raise ValueError("startup needs the clock count and the dump clock")
@@ -446,22 +461,19 @@ def cm_error(record):
 # ------------------------------------------------------------------ figures
 
 def step_figures(record, schedule):
-    """incr_err_pct, dump_out_na."""
+    """incr_err_pct, the worst of the 8 increments Y(k+1) - Y(k) against x(k)."""
     y = output_samples(record, schedule)
     errors = [abs((y[k + 1] - y[k]) - schedule.clocks[k].x) / schedule.clocks[k].x * 100
               for k in range(1, 9)]
-    d = schedule.dump_clocks[0]
-    return {
-        "incr_err_pct": max(errors),
-        "dump_out_na": abs(y[d + 1]) * 1e9,
-    }
+    return {"incr_err_pct": max(errors)}
 
 
 def gain_figures(record, schedule):
     """err_pct from the sums after 8 clocks of +1 uA, Y(9), and of -1 uA, Y(18);
     cm_excursion_mv, the largest summing-node common-mode error in the second dump clock
-    and the clock after it. The first dump starts the record from the bench's initial
-    values, so only the second is a dump of a running cell."""
+    d and the clock after it; dump_out_na, the held output |Y(d+1)| that dump leaves with
+    zero input. The first dump starts the record from the bench's initial values, so only
+    the second is a dump of a running cell."""
     y = output_samples(record, schedule)
     nominal = 8 * UA
     d = schedule.dump_clocks[1]
@@ -470,19 +482,33 @@ def gain_figures(record, schedule):
         "err_pct": abs((y[9] - y[18]) / 2 - nominal) / nominal * 100,
         "cm_excursion_mv": window_max_abs(record.time, cm_error(record),
                                           d * period, (d + 2) * period) * 1e3,
+        "dump_out_na": abs(y[d + 1]) * 1e9,
     }
 
 
 def leak_figures(record_a, schedule_a, record_b, schedule_b):
-    """drift_ua: change of yA - yB from Y(9) to Y(58), over the zero-input clocks; r_in_kohm."""
+    """drift_ua: change of yA - yB from Y(9) to Y(59), over the 50 zero-input clocks; r_in_kohm."""
     ya = output_samples(record_a, schedule_a)
     yb = output_samples(record_b, schedule_b)
     # r_in a side: the summing nodes' differential voltage over the differential
     # current fed back into them at Y(9), run A against run B (design review R1)
     at = sample_instants(record_a, schedule_a)[9], sample_instants(record_b, schedule_b)[9]
     vd = [r.at("vinp", t) - r.at("vinn", t) for r, t in zip((record_a, record_b), at)]
-    return {"drift_ua": abs((ya[58] - yb[58]) - (ya[9] - yb[9])) * 1e6,
+    return {"drift_ua": abs((ya[59] - yb[59]) - (ya[9] - yb[9])) * 1e6,
             "r_in_kohm": abs((vd[0] - vd[1]) / (ya[9] - yb[9])) / 1e3}
+
+
+def drift_figures(record, schedule):
+    """leak_ua: the drift of a held 8 uA less that of a held 0, over DRIFT_CLOCKS clocks (an
+    even number, so that stage A's alternating roles cancel), scaled to the leak row's 50
+    clocks; drift_8ua_na and drift_0_na, the two drifts a clock."""
+    y = output_samples(record, schedule)
+    first, second = schedule.dump_clocks
+    loaded = (y[first + 2 + DRIFT_CLOCKS] - y[first + 2]) / DRIFT_CLOCKS
+    empty = (y[second + 2 + DRIFT_CLOCKS] - y[second + 2]) / DRIFT_CLOCKS
+    return {"leak_ua": abs(loaded - empty) * 50 * 1e6,
+            "drift_8ua_na": loaded * 1e9,
+            "drift_0_na": empty * 1e9}
 
 
 HEADROOM_PREFIX = "hr_"
@@ -571,6 +597,7 @@ COLUMNS = {
     "linearity": ("iop", "ion"),
     "offset": ("iop", "ion"),
     "supply": ("idd",),
+    "drift": ("iop", "ion"),
 }
 STARTUP_COLUMNS = (("iop", "ion", "vinp", "vinn", "vcm", "idd", "icore"),
                    ("idd", "icore"))
@@ -605,6 +632,8 @@ def measure(bench, paths, clocks=None, dump_clock=None):
         figures = offset_figures(records[0], scheds[0])
     elif bench == "supply":
         figures = supply_figures(records[0], scheds[0])
+    elif bench == "drift":
+        figures = drift_figures(records[0], scheds[0])
     else:
         figures = startup_figures(records[0], records[1], scheds[0])
 

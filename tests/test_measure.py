@@ -24,20 +24,22 @@ STARTUP_OPTS = {"clocks": 12, "dump_clock": 6}
 BEND_LEVERAGE = 1 - 1 / 9 - 9 / 60
 
 FIGURE_CASES = [
-    ("step", ["step_gain098"], {},
-     {"incr_err_pct": 2.0, "dump_out_na": 3.0}),
-    ("step", ["step_worst_first"], {},
-     {"incr_err_pct": 3.0, "dump_out_na": 4.0}),
-    ("step", ["step_worst_last"], {},
-     {"incr_err_pct": 2.5, "dump_out_na": 1.5}),
-    ("gain", ["gain_asym"], {}, {"err_pct": 1.25, "cm_excursion_mv": 14.0}),
-    ("gain2m", ["gain2m_asym"], {}, {"err_pct": 1.875, "cm_excursion_mv": 13.0}),
-    ("leak", ["leak_a", "leak_b"], {}, {"drift_ua": 0.245, "r_in_kohm": 8.0}),
+    ("step", ["step_gain098"], {}, {"incr_err_pct": 2.0}),
+    ("step", ["step_worst_first"], {}, {"incr_err_pct": 3.0}),
+    ("step", ["step_worst_last"], {}, {"incr_err_pct": 2.5}),
+    ("gain", ["gain_asym"], {},
+     {"err_pct": 1.25, "cm_excursion_mv": 14.0, "dump_out_na": 7.0}),
+    ("gain2m", ["gain2m_asym"], {},
+     {"err_pct": 1.875, "cm_excursion_mv": 13.0, "dump_out_na": 5.0}),
+    ("leak", ["leak_a", "leak_b"], {}, {"drift_ua": 0.250, "r_in_kohm": 8.0}),
+    ("leak", ["leak_last_step", "leak_b"], {}, {"drift_ua": 0.502, "r_in_kohm": 8.0}),
     ("linearity", ["linearity_bend_low"], {}, {"inl_ua": 0.050 * BEND_LEVERAGE, "headroom_mv": 120.0}),
     ("linearity", ["linearity_bend_high"], {}, {"inl_ua": 0.030 * BEND_LEVERAGE, "headroom_mv": 80.0}),
     ("offset", ["offset_pos"], {}, {"per_cycle_na": 3.0}),
     ("offset", ["offset_neg"], {}, {"per_cycle_na": -2.5}),
     ("supply", ["supply"], {}, {"idd_ua": 101.5}),
+    ("drift", ["drift_loss"], {}, {"leak_ua": 0.300, "drift_8ua_na": -5.0, "drift_0_na": 1.0}),
+    ("drift", ["drift_gain"], {}, {"leak_ua": 0.150, "drift_8ua_na": 2.0, "drift_0_na": -1.0}),
     ("startup", ["startup_ok", "startup_n"], STARTUP_OPTS,
      {"settle_us": 5.0, "startup_ok": 1.0}),
     ("startup", ["startup_bad_increment", "startup_n"], STARTUP_OPTS,
@@ -126,6 +128,7 @@ def test_readme_lists_every_case():
     ("linearity", 82, 82.0, list(range(0, 81, 9))),
     ("offset", 8, 8.0, [0]),
     ("supply", 6, 6.0, [0]),
+    ("drift", 13, 13.0, [0, 6]),
 ])
 def test_schedule_shape(bench, clocks, stop_us, dumps):
     (sched,) = qm.schedules(bench)
@@ -146,6 +149,12 @@ def test_schedule_inputs():
     assert np.allclose(qm.LINEARITY_POINTS, np.arange(-1.25, 1.26, 0.3125) * 1e-6)
     lin = qm.linearity_schedule()
     assert [c.x for c in lin.clocks[10:18]] == [qm.LINEARITY_POINTS[1]] * 8
+
+
+def test_drift_schedule_loads_8ua():
+    (sched,) = qm.schedules("drift")
+    assert [c.x for c in sched.clocks] == [8e-6] + [0.0] * 12
+    assert qm.DRIFT_CLOCKS % 2 == 0
 
 
 def test_startup_schedule():
@@ -200,6 +209,24 @@ def test_output_samples_follow_the_law():
     assert y == pytest.approx(expected, abs=1e-12)
 
 
+@pytest.mark.parametrize("name, bench, after_first, after_second", [
+    ("gain_asym", "gain", 2e-6, 7e-9),
+    ("gain2m_asym", "gain2m", -1.5e-6, -5e-9),
+])
+def test_gain_cases_leave_unequal_dump_residues(name, bench, after_first, after_second):
+    (sched,) = qm.schedules(bench)
+    y = qm.output_samples(qm.read_record(case(name)), sched)
+    assert y[[1, 10]] == pytest.approx([after_first, after_second], abs=1e-12)
+
+
+def test_leak_last_step_case_moves_in_the_last_clock():
+    sched_a, sched_b = qm.schedules("leak")
+    ya = qm.output_samples(qm.read_record(case("leak_last_step")), sched_a)
+    yb = qm.output_samples(qm.read_record(case("leak_b")), sched_b)
+    change = (ya - yb) - (ya[9] - yb[9])
+    assert change[[58, 59]] == pytest.approx([-98e-9, 502e-9], abs=1e-12)
+
+
 def test_window_mean_and_max():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     v = np.array([0.0, 2.0, 2.0, -4.0])
@@ -231,9 +258,10 @@ def test_cli_prints_figures(bench, files, opts, expected):
         assert float(match.group(2)) == pytest.approx(value, rel=1e-4, abs=1e-6)
 
 
-def test_leak_records_in_either_order():
-    figures = qm.measure("leak", [case("leak_b"), case("leak_a")])
-    assert figures["drift_ua"] == pytest.approx(0.245, rel=1e-4)
+@pytest.mark.parametrize("name, drift", [("leak_a", 0.250), ("leak_last_step", 0.502)])
+def test_leak_records_in_either_order(name, drift):
+    figures = qm.measure("leak", [case("leak_b"), case(name)])
+    assert figures["drift_ua"] == pytest.approx(drift, rel=1e-4)
 
 
 # ---------------------------------------------------------------- failures

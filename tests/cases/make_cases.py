@@ -179,6 +179,7 @@ LIN_X = np.linspace(-1.25, 1.25, 9) * UA
 LINEARITY = [c for x in LIN_X for c in [D] + [(False, x)] * 8] + [I]
 OFFSET = [D] + [I] * 7
 SUPPLY = [D] + [I] * 5
+DRIFT = [(True, 8 * UA)] + [I] * 5 + [D] + [I] * 5 + [I]
 STARTUP_CLOCKS, STARTUP_DUMP = 12, 6
 STARTUP = ([I] * STARTUP_DUMP + [D, (False, 1 * UA)]
            + [I] * (STARTUP_CLOCKS - STARTUP_DUMP - 2))
@@ -200,45 +201,53 @@ def step_case(increments, residual):
 
 def step_cases():
     return {
-        # gain 0.98 per clock: incr_err_pct 2.0, dump_out_na 3.0
+        # gain 0.98 per clock: incr_err_pct 2.0
         "step_gain098": step_case([0.98 * UA] * 8, 3 * NA),
-        # worst increment first: 3.0 %; dump_out_na 4.0
+        # worst increment first: 3.0 %
         "step_worst_first": step_case([0.97 * UA] + [0.99 * UA] * 7, -4 * NA),
-        # worst increment last: 2.5 %; dump_out_na 1.5
+        # worst increment last: 2.5 %
         "step_worst_last": step_case([0.995 * UA] * 7 + [1.025 * UA], 1.5 * NA),
     }
 
 
-def gain_case(clk, plus, minus, cm_bumps):
-    """Gain record with Y(9) = plus, Y(18) = minus and CM bumps (centre, peak)."""
-    cols = bench(clk, GAIN, gain_y(plus, minus))
+def gain_case(clk, plus, minus, residues, cm_bumps):
+    """Gain record with Y(9) = plus, Y(18) = minus, Y(1) and Y(10) = residues (what each
+    dump leaves) and CM bumps (centre, peak)."""
+    cols = bench(clk, GAIN, gain_y(plus, minus, *residues))
     cols.update(cm_columns(bumps(cm_bumps)))
     return cols
 
 
-def gain_y(plus, minus):
-    """Gain samples: Y(9) = plus, Y(18) = minus, evenly per clock."""
-    y = [-1 * UA, 0.0] + [plus * k / 8 for k in range(1, 9)]
-    y += [0.0] + [minus * k / 8 for k in range(1, 9)]
+def gain_y(plus, minus, first, second):
+    """Gain samples: Y(1) = first, Y(10) = second, Y(9) = plus, Y(18) = minus, evenly
+    per clock in between."""
+    y = [-1 * UA, first] + [first + (plus - first) * k / 8 for k in range(1, 9)]
+    y += [second] + [second + (minus - second) * k / 8 for k in range(1, 9)]
     return y
 
 
 def leak_cases():
-    common = [0.5 * UA] + [2 * NA * (m - 1) for m in range(1, 60)]    # 2 nA per clock
-    excess = [0.0, 0.0] + [k * UA for k in range(1, 9)]                # S(9) = 8 uA
-    excess += [8 * UA - 5 * NA * (m - 9) for m in range(10, 60)]       # -5 nA per clock
-    cases = {
-        "leak_a": bench(CLK_1MHZ, LEAK_A, [c + s for c, s in zip(common, excess)]),
-        "leak_b": bench(CLK_1MHZ, LEAK_B, common),
+    common = [0.5 * UA] + [2 * NA * (m - 1) for m in range(1, 60)]         # 2 nA per clock
+    ramp = [0.0, 0.0] + [k * UA for k in range(1, 9)]                       # S(9) = 8 uA
+    steady = ramp + [8 * UA - 5 * NA * (m - 9) for m in range(10, 60)]     # -5 nA per clock
+    last_step = ramp + [8 * UA - 2 * NA * (m - 9) for m in range(10, 59)]  # -2 nA per clock
+    last_step += [last_step[-1] + 600 * NA]                                # Y(58) to Y(59)
+    samples = {
+        "leak_a": [c + s for c, s in zip(common, steady)],
+        "leak_last_step": [c + s for c, s in zip(common, last_step)],
+        "leak_b": common,
     }
-    # summing nodes: each side moves by R_IN times its own current y/2, so the
-    # differential voltage is R_IN * y (r_in_kohm = 8.0)
-    for cols, y in ((cases["leak_a"], [c + s for c, s in zip(common, excess)]),
-                    (cases["leak_b"], common)):
+    cases = {}
+    for name, y in samples.items():
+        cols = bench(CLK_1MHZ, LEAK_B if name == "leak_b" else LEAK_A, y)
+
+        # summing nodes: each side moves by R_IN times its own current y/2, so the
+        # differential voltage is R_IN * y (r_in_kohm = 8.0)
         out = held_wave(CLK_1MHZ, y, GLITCH)
         cols.update({"vinp": add(constant(VCM), out, R_IN / 2),
                      "vinn": add(constant(VCM), out, -R_IN / 2),
                      "vcm": constant(VCM)})
+        cases[name] = cols
     return cases
 
 
@@ -269,6 +278,21 @@ def offset_case(settling, slope):
     start = settling[-1] - 15 * NA
     y = [1.2 * UA] + settling + [start + slope * k for k in range(4)]
     return bench(CLK_1MHZ, OFFSET, y)
+
+
+def drift_case(first, loaded, empty):
+    """Drift record: Y(1) = 8 uA loaded by the first dump, a first-clock step `first`, then
+    4 clocks alternating about `loaded` per clock (+-2 nA, as stage A's alternating roles
+    make it); Y(7) = 10 nA left by the second dump, 30 nA more at Y(8), then 4 clocks
+    alternating about `empty` per clock. Reading over an odd number of clocks, or from the
+    dump's own sample, gives another figure."""
+    y = [0.6 * UA, 8 * UA, 8 * UA + first]
+    for k in range(4):
+        y.append(y[-1] + loaded + (2 * NA if k % 2 == 0 else -2 * NA))
+    y += [10 * NA, 40 * NA]
+    for k in range(4):
+        y.append(y[-1] + empty + (2 * NA if k % 2 == 0 else -2 * NA))
+    return bench(CLK_1MHZ, DRIFT, y)
 
 
 def supply_case():
@@ -361,23 +385,33 @@ def write_all(outdir):
         put_case(name, cols, CLK_1MHZ, STEP)
     # CM: the worst bump inside the second dump clock and the clock after it counts;
     # a larger one in the first (start) dump clock and one just after the window do not.
-    # gain_asym: worst in the dump clock (-14 mV at 9.6 us): cm_excursion_mv 14.0
-    put_case("gain_asym", gain_case(CLK_1MHZ, 8.1 * UA, -7.7 * UA,
+    # Dump residue: the start state left by the first dump is far larger than what the
+    # second dump leaves, so a reading of the wrong dump cannot pass.
+    # gain_asym: worst in the dump clock (-14 mV at 9.6 us): cm_excursion_mv 14.0;
+    # Y(1) = 2 uA, Y(10) = 7 nA: dump_out_na 7.0
+    put_case("gain_asym", gain_case(CLK_1MHZ, 8.1 * UA, -7.7 * UA, (2 * UA, 7 * NA),
                                     [(0.4 * US, -150e-3), (9.6 * US, -14e-3),
                                      (10.5 * US, 6e-3), (11.3 * US, 40e-3)]), CLK_1MHZ, GAIN)
     # gain2m_asym (0.5 us clocks): worst in the clock after the dump (-13 mV at 5.2 us):
-    # cm_excursion_mv 13.0
-    put_case("gain2m_asym", gain_case(CLK_2MHZ, 7.8 * UA, -7.9 * UA,
+    # cm_excursion_mv 13.0; Y(1) = -1.5 uA, Y(10) = -5 nA: dump_out_na 5.0
+    put_case("gain2m_asym", gain_case(CLK_2MHZ, 7.8 * UA, -7.9 * UA, (-1.5 * UA, -5 * NA),
                                       [(0.2 * US, 100e-3), (4.7 * US, 5e-3),
                                        (5.2 * US, -13e-3), (5.8 * US, 30e-3)]), CLK_2MHZ, GAIN)
+    # leak_a: drift_ua 0.250 from Y(9) to Y(59)
+    # leak_last_step: drift_ua 0.502 at Y(59), only 0.098 one clock earlier
     leak = leak_cases()
     put_case("leak_a", leak["leak_a"], CLK_1MHZ, LEAK_A)
+    put_case("leak_last_step", leak["leak_last_step"], CLK_1MHZ, LEAK_A)
     put_case("leak_b", leak["leak_b"], CLK_1MHZ, LEAK_B)
     put_case("linearity_bend_low", linearity_case(1, -50 * NA, 0.12, False), CLK_1MHZ, LINEARITY)
     put_case("linearity_bend_high", linearity_case(7, 30 * NA, 0.08, True), CLK_1MHZ, LINEARITY)
     put_case("offset_pos", offset_case([5 * NA, 40 * NA, 25 * NA], 3 * NA), CLK_1MHZ, OFFSET)
     put_case("offset_neg", offset_case([-6 * NA, 15 * NA, 8 * NA], -2.5 * NA), CLK_1MHZ, OFFSET)
     put_case("supply", supply_case(), CLK_1MHZ, SUPPLY)
+    # drift_loss: -5 nA a clock at 8 uA against +1 at 0: leak_ua 0.300
+    # drift_gain: +2 nA a clock at 8 uA against -1 at 0: leak_ua 0.150
+    put_case("drift_loss", drift_case(50 * NA, -5 * NA, 1 * NA), CLK_1MHZ, DRIFT)
+    put_case("drift_gain", drift_case(-30 * NA, 2 * NA, -1 * NA), CLK_1MHZ, DRIFT)
     for name, cols in startup_cases().items():
         put_case(name, cols, CLK_1MHZ, STARTUP)
 

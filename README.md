@@ -59,9 +59,9 @@ limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_co
 
 signoff/pending lists every row not met, with its best figure, and every part of the
 specification not built yet (the model, the sequencer, the layouts, the planted faults, the
-datasheet). docs/error-budget.md carries the error budget, docs/review.md the design
+datasheet). doc/error-budget.md carries the error budget, doc/design_review.rst the design
 review's cases with the test that answers each (doc/design_review.rst a second review's),
-docs/design-notes.md each design failure met with its cause and fix.
+doc/design-notes.md each design failure met with its cause and fix.
 
 ## Commands
 
@@ -72,7 +72,7 @@ docs/design-notes.md each design failure met with its cause and fix.
 
 `.ci/run` installs what the project uses (make, a Python environment with numpy, scipy and
 pytest) and calls `make test`. A full `signoff run` takes about 78 minutes on 8 cores, the
-leak bench alone about 45 of them (docs/design-notes.md, 15).
+leak bench alone about 45 of them (doc/design-notes.md, 15).
 
 ## Tools the project needs
 

@@ -18,17 +18,20 @@ elsewhere.
 
 | file | bench | content | expected |
 | --- | --- | --- | --- |
-| step_gain098.txt | step | increments 0.98 uA, Y(1) = 3 nA | incr_err_pct 2.0, dump_out_na 3.0 |
-| step_worst_first.txt | step | increments 0.97 then 7 x 0.99 uA, Y(1) = -4 nA | 3.0, 4.0 |
-| step_worst_last.txt | step | increments 7 x 0.995 then 1.025 uA, Y(1) = 1.5 nA | 2.5, 1.5 |
-| gain_asym.txt | gain | Y(9) = 8.1 uA, Y(18) = -7.7 uA; CM bumps -150 mV in the first dump clock (0.4 us), -14 mV in the second (9.6 us), 6 mV in the clock after it (10.5 us), 40 mV just after that (11.3 us) | err_pct 1.25, cm_excursion_mv 14.0 |
-| gain2m_asym.txt | gain2m | 2 MHz, Y(9) = 7.8 uA, Y(18) = -7.9 uA; CM bumps 100 mV in the first dump clock (0.2 us), 5 mV in the second (4.7 us), -13 mV in the clock after it (5.2 us), 30 mV just after that (5.8 us) | err_pct 1.875, cm_excursion_mv 13.0 |
-| leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A's 8 uA sum loses 5 nA per clock from Y(9); summing nodes at 8 kohm a side | drift_ua 0.245, r_in_kohm 8.0 |
+| step_gain098.txt | step | increments 0.98 uA, Y(1) = 3 nA | incr_err_pct 2.0 |
+| step_worst_first.txt | step | increments 0.97 then 7 x 0.99 uA, Y(1) = -4 nA | 3.0 |
+| step_worst_last.txt | step | increments 7 x 0.995 then 1.025 uA, Y(1) = 1.5 nA | 2.5 |
+| gain_asym.txt | gain | Y(9) = 8.1 uA, Y(18) = -7.7 uA, Y(1) = 2 uA left by the first dump, Y(10) = 7 nA left by the second; CM bumps -150 mV in the first dump clock (0.4 us), -14 mV in the second (9.6 us), 6 mV in the clock after it (10.5 us), 40 mV just after that (11.3 us) | err_pct 1.25, cm_excursion_mv 14.0, dump_out_na 7.0 (2000 if read after the first dump) |
+| gain2m_asym.txt | gain2m | 2 MHz, Y(9) = 7.8 uA, Y(18) = -7.9 uA, Y(1) = -1.5 uA, Y(10) = -5 nA; CM bumps 100 mV in the first dump clock (0.2 us), 5 mV in the second (4.7 us), -13 mV in the clock after it (5.2 us), 30 mV just after that (5.8 us) | err_pct 1.875, cm_excursion_mv 13.0, dump_out_na 5.0 (1500 if read after the first dump) |
+| leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A's 8 uA sum loses 5 nA per clock from Y(9); summing nodes at 8 kohm a side | drift_ua 0.250 over the 50 zero-input clocks to Y(59) (0.245 if read at Y(58), one clock short), r_in_kohm 8.0 |
+| leak_last_step.txt | leak (A, with leak_b.txt as B) | as leak_a.txt, but the sum loses 2 nA per clock to Y(58) and rises 600 nA in the last zero-input clock | drift_ua 0.502 (0.098 if read at Y(58)), r_in_kohm 8.0 |
 | linearity_bend_low.txt | linearity | finals 0.99 * 8 x_i + 20 nA, point 1 moved by -50 nA; device margins hr_a, hr_b least at the first full-scale sample (0.12 V), a lower dip at mid-scale that must not count | inl_ua 0.050 * (1 - 1/9 - 9/60), headroom_mv 120 |
 | linearity_bend_high.txt | linearity | as above, point 7 moved by +30 nA; margins least at the last full-scale sample (0.08 V) | inl_ua 0.030 * (1 - 1/9 - 9/60), headroom_mv 80 |
 | offset_pos.txt | offset | Y(1..3) = 5, 40, 25 nA, Y(4..7) = 10, 13, 16, 19 nA | per_cycle_na 3.0 |
 | offset_neg.txt | offset | Y(1..3) = -6, 15, 8 nA, Y(4..7) = -7, -9.5, -12, -14.5 nA | per_cycle_na -2.5 |
 | supply.txt | supply | idd 150 uA to 1.55 us, 80 uA to 5 us, 90 uA after, plus 40 uA while phi1 is high | idd_ua 101.5 |
+| drift_loss.txt | drift | dump loading 8 uA; Y(1) to Y(2) +50 nA; then -5 nA a clock (-3, -7, -3, -7); second dump leaves 10 nA, 40 nA at Y(8), then +1 nA a clock (+3, -1, +3, -1) | leak_ua 0.300, drift_8ua_na -5.0, drift_0_na 1.0 |
+| drift_gain.txt | drift | as drift_loss with -30 nA, +2 and -1 nA a clock | leak_ua 0.150, drift_8ua_na 2.0, drift_0_na -1.0 |
 | startup_n.txt | startup (N) | idd 100 uA + 30 uA while phi1 is high, icore 20 uA, both higher (+150 uA, +4 uA) over the first 2 clocks; 12 clocks, dump at clock 6 | reference |
 | startup_ok.txt | startup (R) | idd settled from clock 4, icore from clock 5; increment 0.98 uA; CM 10 mV at the end | settle_us 5.0, startup_ok 1 |
 | startup_bad_increment.txt | startup (R) | as startup_ok, increment 0.5 uA | settle_us 5.0, startup_ok 0 |

@@ -29,7 +29,7 @@ transistor that tracked feeds back), so its copies' mismatch scales only the out
 - Stage A, per clock, differential: sqrt(2 x 8^2 + 2 x 13^2) = 22 nA sigma (29 nA with
   the NMOS pairs at L 10).
 - Floating-pair sources (I_Q/4, N W1.25 L10 and P W2.5 L5): 5.8 and 4.6 nA a source,
-  10.5 nA differential; servo correction (I_Q/2 since note 13 of docs/design-notes.md:
+  10.5 nA differential; servo correction (I_Q/2 since note 13 of doc/design-notes.md:
   P W10 L5, N W2.5 L10; at I_Q/4 with P W5 L5 and N W1.25 L10 it was 9.4 nA): about
   13 nA differential, twice the current on twice the area. Total estimate: 28 nA sigma a
   clock (26 nA with the servo at I_Q/4, 32 nA with L 10).
@@ -38,7 +38,7 @@ transistor that tracked feeds back), so its copies' mismatch scales only the out
 - Run (offset bench, tt, 30 fixed-seed samples, schematic, the run README.md names):
   sigma 27.3 nA, mean +- 3 sigma from -83.2 to 80.4 nA against +-100 nA (sigma 26 nA,
   -78.6 to 77.6 nA, with the servo at I_Q/4). With the NMOS
-  pairs at L 10: sigma 35.7 nA, mean 3.9 nA, 111 nA (docs/design-notes.md, 11).
+  pairs at L 10: sigma 35.7 nA, mean 3.9 nA, 111 nA (doc/design-notes.md, 11).
 
 ## 2. Output conductance
 - Every memory and copy works under a cascode (N W5 L3, P W10 L2) biased for about
@@ -46,7 +46,7 @@ transistor that tracked feeds back), so its copies' mismatch scales only the out
   (high-swing readers, R4).
 - Reader against copy at 3 I_Q, tt: +0.03 % (N), 0.00 % (P) (op of the memory blocks);
   before the drain voltage was raised from 0.26 V it was +0.24 % at 4 uA, which made the
-  loop gain 1 + 2.4e-3 (docs/design-notes.md, 5).
+  loop gain 1 + 2.4e-3 (doc/design-notes.md, 5).
 - Summing-node shunt: 1 Gohm sources and cascoded floating-pair and servo sources give
   G r_in of about 1e-5 a clock.
 
@@ -58,7 +58,7 @@ transistor that tracked feeds back), so its copies' mismatch scales only the out
   dummy W 0.30: -0.2 % a clock per 1 uA of y; W 0.60: +3 %; W 0.32: -0.015 %. Leak with
   W 0.32 (leak bench): 0.075 uA at tt and 0.21 uA at ff_hot (limit 0.4 uA). As built (the
   stage-A NMOS memory at L 20 with a W 0.34 dummy, and stage B's NMOS dummy at W 0.30
-  for the ordered steering of docs/design-notes.md, 13), the run README.md names gives
+  for the ordered steering of doc/design-notes.md, 13), the run README.md names gives
   0.14 (fs_cold) to 0.37 uA (sf_cold).
 - The slope comes from a balance of the four memory types, so it moves when a hold node's
   capacitance moves: a P stage-A memory of L 10 (for less mismatch) took it back to

@@ -196,3 +196,62 @@ signoff/quota.toml, past signoff's 30-minute default.
    is too little to bring the leak bench near the aim, for a looser truncation-error
    check on every bench.
 The aim stays open in signoff/pending.
+
+## 16. Stage A's mismatch in the loop gain (quota_nmem, quota_pmem, quota_clk)
+Seen: a short bench (drift of a held 8 uA less that of a held 0, scaled to 50 clocks) on six
+fixed-seed mismatch samples at tt gave 0.27 to 1.58 uA against the leak limit of 0.4 uA
+(design review R11). Every clock the whole sum passes stage A's reader and copy, so their
+mismatch error gm(I) dVt is a loop-gain error, and at nominal no row shows it.
+Fix: each stage-A memory is two equal memories, A and B, that swap reader and copy roles every
+clock, so the error alternates in sign and two clocks give (1 + e)(1 - e). The roles are set by
+a parity latch in quota_clk (master open in phi1, slave in phi2, so it cannot race), reset to
+A after a dump clock. The change was reviewed by reading before it was built (doc/design_review.rst,
+H1 to H4): the role drives became two pairs per switch type so that a core branch is never
+left open or joined to o at the swap, and the core-branch switches were widened. Stage A's
+NMOS memory went back to one W5 L10 unit, since its offset now cancels too.
+Result (drift bench, tt, six samples, schematic, with the P dummies of note 18 at 0.34):
+0.028 to 0.303 uA, every one positive; the alternation itself reads about +-50 nA a clock at
+8 uA and cancels over each pair of clocks. The residue follows the nominal balance of the
+dummies (note 18), not stage A's mismatch.
+
+## 17. No operating point with mismatch (benches)
+Seen: drift bench, tt, mismatch samples 1 to 3: "Transient op failed, timestep too small",
+every node NaN, while the nominal run converged. Narrower core-branch switches or removing
+the latch keepers each made sample 1 converge: the parity latch, with both its clocks low at
+t = 0, was left to the operating point and sat at its metastable point.
+Fix: the benches start the parity latch with `.ic` (A reads), as they start the hold nodes.
+Samples 1 to 3 then converged; the first dump sets the parity as in operation.
+
+## 18. The injection balance after the role swap (quota_nmem, quota_pmem)
+Seen: step bench, tt: increments falling from 998 to 991 nA over the step (loop gain about
+1 - 1.3e-3) with all four stage-A dummies at W 0.30. The review's finding H1 foresaw it: the
+swap cancels mismatch, not the injection, which has the same sign in both roles, and the new
+hold node (one W5 L10, a diode switch beside it) moved the balance.
+Fix: dummies retuned on the short schedule (dump, 4 clocks of +1 uA, 2 of 0) and then on the
+drift bench at 8 uA at all five corners. N 0.30 with P 0.32, 0.33 and 0.34 gave, over 50
+clocks at 8 uA: ff_hot -0.39, -0.21, -0.05 uA; fs_cold -0.31, -0.19, -0.08; sf_cold -0.09,
++0.05, +0.18; ss_cold -0.19, -0.08, +0.02; tt -0.14, -0.005, +0.14. The corners spread by
+about 0.3 uA whatever the dummies; P 0.335 centres tt, where the mismatch samples spread.
+
+## 19. Headroom at full scale (quota_core, quota_bias; three attempts)
+Seen: linearity bench, ss_cold, after note 16: -111 mV on the floating pairs' P cascode
+(XSPA2), whose drain is the N diode's gate about Vgs above the summing node; -5 mV on stage
+B's NMOS memories and +12 to +14 mV on stage A's at 5 uA; linearity 0.0004 uA all the same,
+since reader and copy leave saturation together. A DC fixture (the next cell's input stage
+with +-5 uA into its summing nodes, and stage B fed 5 uA) reproduced these within 20 mV and
+was used for the attempts below, with the drift bench at 8 uA for the leak:
+1. Note 14's attempt (an own cascode bias for stage A's NMOS memories, vbnc 50 mV higher):
+   -74.8 mV, on the old stage A.
+2. Floating pairs' sources without cascode (P W5 L10, N W1.25 L10) and vbnc from a W0.5
+   diode, vbpc from W1.0: every judged device 76 mV or more at every corner, but the leak
+   went to -0.99 uA at ff_hot and -0.38 uA at tt. Raising vbnc alone did it: a high-swing
+   diode's cascode falls into triode at the class-AB low side, where the memory's gate is
+   near Vt, so a memory's drain voltage differs between tracking and holding.
+3. vbnc from W0.6 (and vbpc from W1.1): N memories 51 to 57 mV, P 60 mV, but the leak -0.65 uA
+   at ff_hot.
+Kept: the floating pairs' sources without cascode (their margin is now 245 mV or more at
+ss_cold, at a conductance of about 9 nS on each summing node, G r_in about 5e-5 a clock),
+vbnc and vbpc as before. The row stays open with the NMOS memories near 0 mV: the vbnc that
+gives them 50 mV at 5 uA and ss_cold is above the one that keeps the low side's diode
+saturated. A wider NMOS memory (W/L 1) is the remaining lever; it doubles the hold nodes and
+moves the balance of note 18 again.

@@ -1,0 +1,1 @@
+# Run cost (filled from the whole run)
