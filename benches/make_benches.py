@@ -146,22 +146,21 @@ def head(name, what, schedule_text):
 
 def headroom_devices():
     """(vector name, device path) of the memory, core and cascode devices whose margin beyond
-    Vdsat the linearity bench records (design review R3). Judged: every memory and copy, the
-    cascodes of stage B's memory and copies, the core pairs and the floating pairs' sources
-    with their cascodes. Not judged: the cascode inside a high-swing diode (stage A's reader,
-    and each of stage A's two memories in the clocks it reads), whose drain is the memory's
-    own gate: near the class-AB low side its current falls toward cut-off, its gate voltage
-    with it, and it leaves saturation by construction while the diode still sets the memory's
-    current. Stage A's cascodes take that role every other clock, so none of them is judged;
-    as copies' cascodes their drains sit at stage B's diode levels, far from saturation."""
+    Vdsat the linearity bench records (design review R3). Judged: every memory and copy with its
+    cascode, the core pairs and the floating pairs' sources with their cascodes. Not judged:
+    the cascode inside a high-swing diode (stage A's reader), whose drain is the memory's own
+    gate: near the class-AB low side its current falls toward cut-off, its gate voltage with
+    it, and it leaves saturation by construction while the diode still sets the memory's
+    current. At both full-scale samples, nine clocks after a dump, stage A's memory B reads
+    and A copies, so A's cascode (xac) is judged and B's (xbc) is not."""
     kinds = {"nmos": [], "pmos": []}
     core = "xdut.xcell.xcore"
-    kinds["nmos"] += [f"{core}.{d}" for d in ("xna", "xnb", "xsna", "xsnb")]
-    kinds["pmos"] += [f"{core}.{d}" for d in ("xpa", "xpb", "xspa", "xspb")]
+    kinds["nmos"] += [f"{core}.{d}" for d in ("xna", "xnb", "xsna1", "xsna2", "xsnb1", "xsnb2")]
+    kinds["pmos"] += [f"{core}.{d}" for d in ("xpa", "xpb", "xspa1", "xspa2", "xspb1", "xspb2")]
     for side in "ab":
         cell = "xdut.xcell"
-        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xa", "xb", "xbc")]
-        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xa", "xb", "xbc")]
+        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xa", "xb", "xac")]
+        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xa", "xb", "xac")]
         kinds["nmos"] += [f"{cell}.xno{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
         kinds["pmos"] += [f"{cell}.xpo{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
     return [("hr_" + path.replace("xdut.xcell.", "").replace(".", "_"), f"@n.{path}.nsg13_hv_{kind}")

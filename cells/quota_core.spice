@@ -28,14 +28,16 @@ XDPB gpa gpa inn inn sg13_hv_pmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * ... and the pair at inp sets the gates of side B
 XDNA gnb gnb inp vss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XDPA gpb gpb inp inp sg13_hv_pmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
-* sources feeding the floating pairs (I_Q/4 each): P W5 L10 and N W1.25 L10, a quarter of
-* the unit's W/L. No cascode: a P cascode's drain here is the N diode's gate, about Vgs above
-* the summing node, and at ss_cold it left the cascode 111 mV inside triode at full scale
-* (linearity bench, schematic). Alone at L 10 the P source is about 740 Mohm and the N one
-* about 130 Mohm (DC sweep, tt to ff_hot): about 9 nS on each summing node, G r_in of about
-* 5e-5 a clock, half the leak budget's shunt line (design review R1)
-XSPA gnb vbp vdd vdd sg13_hv_pmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-XSNA gpb vbn vss vss sg13_hv_nmos w=1.25u l=10u as=0.5p ad=0.5p ps=3.3u pd=3.3u
-XSPB gna vbp vdd vdd sg13_hv_pmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-XSNB gpa vbn vss vss sg13_hv_nmos w=1.25u l=10u as=0.5p ad=0.5p ps=3.3u pd=3.3u
+* cascoded sources feeding the floating pairs (I_Q/4 each): a quarter of the bias's
+* unit source (P W2.5 L5, N W1.25 L10, same current density, about 5 nA sigma each)
+* under a cascode, well above 1 Gohm, so that their conductance on the summing nodes
+* stays far below 1/r_in (design review R1)
+XSPA1 spa vbp vdd vdd sg13_hv_pmos w=2.5u l=5u as=1p ad=1p ps=5.8u pd=5.8u
+XSPA2 gnb vbpc spa vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+XSNA1 sna vbn vss vss sg13_hv_nmos w=1.25u l=10u as=0.5p ad=0.5p ps=3.3u pd=3.3u
+XSNA2 gpb vbnc sna vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
+XSPB1 spb vbp vdd vdd sg13_hv_pmos w=2.5u l=5u as=1p ad=1p ps=5.8u pd=5.8u
+XSPB2 gna vbpc spb vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+XSNB1 snb vbn vss vss sg13_hv_nmos w=1.25u l=10u as=0.5p ad=0.5p ps=3.3u pd=3.3u
+XSNB2 gpa vbnc snb vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 .ends quota_core

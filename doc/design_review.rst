@@ -20,9 +20,9 @@ Figures are from the schematic; README.md names the run that made each one.
      - A conductance G on the summing nodes diverts G r_in of the fed-back sum every clock:
        1.25e-3 a clock with 10 Mohm sources, beyond the leak limit
      - high
-     - Core pairs at gm/I of 20/V (r_in under 10 kohm); servo sources cascoded; floating
-       pairs' sources at L 10 (about 9 nS a node since doc/design-notes.md 19); bench sources
-       of 1 Gohm with 100 fF
+     - Core pairs at gm/I of 20/V (r_in under 10 kohm); servo and floating pairs' sources
+       cascoded (doc/design-notes.md 19 shows why the latter keep their cascodes); bench
+       sources of 1 Gohm with 100 fF
      - leak row; own row input_resistance; the 10 Mohm crossing is not run yet (pending)
    * - R2
      - Two mismatched mirror levels in the loop: offset and settling cannot both hold
@@ -32,9 +32,9 @@ Figures are from the schematic; README.md names the run that made each one.
    * - R3
      - Headroom at +-10 uA on the cold corners
      - high
-     - High-swing readers; stage A's NMOS memory back to L 10; floating pairs' sources
-       without cascode. The NMOS memories stay near 0 mV beyond Vdsat at ss_cold after three
-       attempts (doc/design-notes.md 19)
+     - High-swing readers; stage A's NMOS memory back to L 10. The floating pairs' P cascode
+       and the NMOS memories stay short of 50 mV beyond Vdsat after three attempts
+       (doc/design-notes.md 19)
      - own row headroom (open, pending)
    * - R4
      - Reader and copy at different drain voltages

@@ -249,9 +249,42 @@ was used for the attempts below, with the drift bench at 8 uA for the leak:
    near Vt, so a memory's drain voltage differs between tracking and holding.
 3. vbnc from W0.6 (and vbpc from W1.1): N memories 51 to 57 mV, P 60 mV, but the leak -0.65 uA
    at ff_hot.
-Kept: the floating pairs' sources without cascode (their margin is now 245 mV or more at
-ss_cold, at a conductance of about 9 nS on each summing node, G r_in about 5e-5 a clock),
-vbnc and vbpc as before. The row stays open with the NMOS memories near 0 mV: the vbnc that
+The floating pairs' sources without cascode (their margin 245 mV or more at ss_cold, about
+9 nS on each summing node) were kept at first, with vbnc and vbpc as before, but the whole
+run then missed cm_excursion: 46.8 to 52.6 mV at the five corners against 50 mV, where the
+cascoded sources give 27.7 mV at sf_cold and 43.2 mV at tt (gain bench to the clock after the
+second dump). A source whose current falls as its drain rises with the summing nodes' common
+mode weakens the core's common-mode response in stage B's full step after a dump; the P
+source alone did most of it (51.3 mV at sf_cold with the N source cascoded). The sources keep
+their cascodes. The row stays open: the P cascode of the floating pairs and the NMOS
+memories are short at full scale on the cold corners, and the NMOS memories also at ff_hot
+(figures in README.md). For the memories, the vbnc that
 gives them 50 mV at 5 uA and ss_cold is above the one that keeps the low side's diode
 saturated. A wider NMOS memory (W/L 1) is the remaining lever; it doubles the hold nodes and
 moves the balance of note 18 again.
+
+## 20. Run cost (benches, quota_clk; four levers)
+Seen: the whole run took 78 minutes on 8 cores, about 10 s of CPU a simulated microsecond
+for the cell and a whole second cell as its load; the leak bench alone 45 minutes inside
+the run (design review R12). ngspice's matrix load, the model evaluation of every device at
+every Newton iteration, took 80 % of the analysis time, and the clock edges set the step
+count: about 1180 time points a clock, 450 of them at the 2 ns print step between edges.
+1. Load: the next cell's input stage (its bias, core, servo and stage A held as it tracks,
+   benches/quota_next.spice) in place of a whole quota_accu: 31.5 s against 57.7 s of CPU
+   on a 4-clock step deck at tt, increments within 0.1 nA. The recorded comparison (make
+   load-check, tt, schematic): function 0.174 % against 0.146 %, leak 0.006 uA against
+   0.017 uA, r_in 6.124 kohm both (doc/sweeps/load_check.md).
+2. Largest time step 20 ns (it defaulted to the 2 or 5 ns print step): 44 s against 57.7 s on
+   the same deck; increments moved by 0.1 to 0.2 nA, the drift at 4 uA by 0.1 nA a clock.
+3. The start-up records from 2 x 20 to 2 x 12 clocks: settling takes about 6 us.
+4. quota_clk's stage-B drives from one delay chain of three long-channel inverters in place of
+   eleven delay inverters (104 to 84 devices in the block): 18 to 20 % fewer iterations at
+   every corner on the short schedule (dump, 4 clocks of +1 uA, 2 of 0), the order of note 13
+   kept with at least 1.0 ns between steps at ss_cold and ff_hot. The increments moved by up
+   to 0.66 nA (sf_cold) at the configuration's reltol 1e-4 and by at most 0.42 nA at reltol
+   1e-5, where the old block's own figures lie within 0.25 nA of its 1e-4 ones: the move is
+   mostly the solver's resolution of the track switch opening.
+Tried, not kept: trtol 15 (20 % fewer iterations, the drift moved 0.13 nA) and 25 (the run
+stopped early). The role swap and the parity latch
+added 40 devices to the cell, so the cost a microsecond fell less than the levers alone would
+give. Figures of the whole run: README.md and doc/cpu.md.
