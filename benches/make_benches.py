@@ -193,7 +193,7 @@ def leak_deck():
                  "run A: dump, 8 clocks of +1 uA, 51 clocks of 0; run B: the same with x = 0")
             + ".param xon=1\n" + surroundings(a, "xon*") + hold_ic()
             + SAVE + f".tran {_t(5e-9)} {_t(stop)} 0 {_t(TMAX)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
-            + f"wrdata recA.txt {COLUMNS}\nalterparam xon=0\nreset\nrun\n" + VECTORS
+            + f"wrdata recA.txt {COLUMNS}\n" + RUSAGE + "alterparam xon=0\nreset\nrun\n" + VECTORS
             + f"wrdata recB.txt {COLUMNS}\n" + RUSAGE + ".endc\n.end\n")
 
 
@@ -231,9 +231,11 @@ def startup_deck():
             + ".param ramp=1\n" + surroundings(sched, ramp=True)
             + "* hold nodes start at zero with the supply (run R), near their quiescent values in run N\n"
             + hold_ic("(1-ramp)*")
-            + SAVE + f".tran {_t(5e-9)} {_t(stop)} 0 {_t(TMAX)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
+            + "* the largest step stays at the 5 ns print step: with 20 ns, the operating point of a\n"
+            + "* cold corner was lost on the supply ramp ('timestep too small' at iref, sf_cold)\n"
+            + SAVE + f".tran {_t(5e-9)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
             + "let icore = @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids]\n"
-            + f"wrdata recR.txt {COLUMNS} icore\nalterparam ramp=0\nreset\nrun\n" + VECTORS
+            + f"wrdata recR.txt {COLUMNS} icore\n" + RUSAGE + "alterparam ramp=0\nreset\nrun\n" + VECTORS
             + "let icore = @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids]\n"
             + f"wrdata recN.txt {COLUMNS} icore\n" + RUSAGE + ".endc\n.end\n").replace(
                 ".save v(phi1)", ".save @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids] v(phi1)", 1)

@@ -10,14 +10,19 @@ differential (8 clocks of 1.25 uA); the input-referred noise aim is 60 nA rms a 
 The cell is a cross-coupled class-AB current-mode op-amp built from CMOS pairs, biased by
 floating diode-connected CMOS pairs, with the memory switches in its branches, turned into a
 lossless integrator z^-1/(1-z^-1) by two equal weight-1 output stages (feedback and output).
+Each stage-A memory in a core branch is two equal memories that swap reader and copy roles
+every clock, so their mismatch alternates in sign and leaves the loop gain to first order
+(two clocks give 1 - e^2); stage B matches itself, since the transistor that tracked is the
+one that feeds back.
 
 ```
  iref --> quota_bias --(vbn vbnc vbp vbpc vcm)--> every block
- phi1 phi2 dump --> quota_clk --(p1 p1b sn snb sp spb sdn sdp p2 p2b p2d d db)--> switches
+ phi1 phi2 dump --> quota_clk --(p1 p1b sn snb sp spb sdn sdp p2 p2b p2d d db, roles rna rnb roa rob)--> switches
 
  inp/inn ==> summing nodes ==> quota_core ==> stage A: quota_nmem + quota_pmem ==> stage B: quota_nout + quota_pout
-   x          ^      ^        (class AB)     readers in the core branches,      self-matching memories, track in phi1
-              |      |                       copies held from the end of phi2   |-- main copy (weight 1) ==> outp/outn: y
+   x          ^      ^        (class AB)     memories A and B: one reads in the  self-matching memories, track in phi1
+              |      |                       core branch, the other copies and  |-- main copy (weight 1) ==> outp/outn: y
+              |      |                       holds; roles swap every clock      |
               |      +== feedback (weight 1) outside phi1, the spare copy in phi1 ==+   feedback to a vcm node while dumping
               +------ quota_cmfb: holds the summing nodes' common mode at vcm in every phase
 ```
@@ -65,14 +70,18 @@ doc/design-notes.md each design failure met with its cause and fix.
 
 ## Commands
 
-    make sim     # the main job: the step bench at typical, printing its figures
-    make test    # everything: bench decks and quota_clk checked against their generators, the measurement
-                 # tests, then `signoff run` on each configuration in signoff/, and the list
-                 # signoff/pending
+    make sim           # the main job: the step bench at typical, printing its figures
+    make test          # everything: bench decks and quota_clk checked against their generators,
+                       # the measurement tests, then `signoff run` on each configuration in
+                       # signoff/ with its wall time and the summed CPU of its simulations, and
+                       # the list signoff/pending
+    make mismatch30    # outside CI: leak, gain and drift over 30 mismatch samples at tt,
+                       # offset also at ss_cold; tables to doc/sweeps/
+    make hold-spread   # outside CI: the leak bench at every corner, each hold node +-10 %
+    make load-check    # outside CI: step and leak with a whole next cell as the load
 
-`.ci/run` installs what the project uses (make, a Python environment with numpy, scipy and
-pytest) and calls `make test`. A full `signoff run` takes about 78 minutes on 8 cores, the
-leak bench alone about 45 of them (doc/design-notes.md, 15).
+`.ci/run` installs what the project uses (make, time, a Python environment with numpy, scipy
+and pytest) and calls `make test`. Only signoff's last line SIGNOFF PASS is signed off.
 
 ## Tools the project needs
 
@@ -89,11 +98,18 @@ leak bench alone about 45 of them (doc/design-notes.md, 15).
 - cells/: the blocks and the two levels above them; cells/make_clk.py types out
   quota_clk.spice from its list of gates (`make decks`).
 - benches/: plain ngspice decks. The transient decks (step, gain, gain2m, leak, linearity,
-  offset, supply, startup) are typed out by benches/make_benches.py from the schedules in
-  quota/measure.py, and say so; noise.sp and stability.sp are hand-written;
-  noise_schematic.sh runs noise.sp on the schematic cells through signoff's header.
+  offset, supply, startup, drift) are typed out by benches/make_benches.py from the schedules
+  in quota/measure.py, and say so; each loads the cell with the next cell's input stage,
+  benches/quota_next.spice. noise.sp and stability.sp are hand-written; noise_schematic.sh
+  runs noise.sp on the schematic cells through signoff's header.
+- sweeps/: configurations and decks of the runs outside CI (the decks typed out by
+  benches/make_benches.py too); doc/sweeps/ holds their recorded tables.
 - quota/measure.py: reads each transient record, checks it against its bench's schedule
   (stop time, phase order, dump position) and prints the figures; tests/ holds its tests
   and the synthetic records they use (tests/cases/, written by tests/cases/make_cases.py).
+  quota/runcost.py tabulates each run's time from the run logs (doc/cpu.md).
+- tests/faults/: the planted circuit fault, a patch that signoff applies to a copy.
 - signoff/: quota.limits.toml (the locked limits, an unchanged copy), quota.toml (cells,
-  benches, the project's own rows) and pending.
+  benches, the project's own rows, the planted fault) and pending.
+- doc/: design-notes.md (each design failure with its cause and fix), design_review.rst
+  (the review table), error-budget.md, cpu.md (run cost) and sweeps/.
