@@ -98,7 +98,8 @@ Figures are from the schematic; README.md names the run that made each one.
      - high
      - The next cell's input stage as the load; a largest time step of 20 ns; shorter
        start-up records (doc/cpu.md)
-     - make test prints the wall time and the summed CPU; make load-check
+     - make test prints the wall time and the summed CPU: 30.5 minutes, 233.2 CPU-minutes
+       against 150 (open, pending); make load-check
    * - R13
      - Leak read over 49 clocks; dump_residue reads a dump of the start state
      - medium

@@ -36,37 +36,47 @@ quota_accu (quota_bias + quota_cell, the deliverable).
 ## Results
 
 All figures below come from one run, `signoff run signoff/quota.toml` inside `.ci/run` on a
-clean clone of commit 7f254bd (2026-12-24, 78 minutes on 8 cores; a run on the same sources
-before that commit gave the same figures for every row), on the **schematic** (no block is drawn yet), at the five corners of the locked
-limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold 3.0 V
--40 C). The noise figure is an estimate from .noise plus kT/C and is labelled so.
+clean clone of commit a6e62ce (2026-12-24, verdict SIGNOFF OPEN, 30.5 minutes on 8 cores,
+233.2 CPU-minutes), on the **schematic** (no block is drawn yet), at the five corners of the
+locked limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold
+3.0 V -40 C). Mismatch rows use fixed-seed samples at tt. The noise figure is an estimate
+from .noise plus kT/C and is labelled so. An earlier run of commit c94bafc, whose sources
+differ only in the start-up deck, gave the same figures for every other row.
 
 | row | limit | worst (corner) | best (corner) | status |
 |---|---|---|---|---|
-| function_tt: worst increment of the +1 uA step | 5 % | 0.21 % (tt) | | met |
-| function: the same at every corner | 5 % | 0.58 % (sf_cold) | 0.15 % (fs_cold) | met |
-| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.43 % (ff_hot) | 0.009 % (tt) | met |
-| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.37 uA (sf_cold) | 0.14 uA (fs_cold) | met |
-| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0072 uA (ff_hot) | 0.0019 uA (sf_cold) | met |
-| noise per held sample (estimate: .noise plus kT/C) | 60 nA | 14.6 nA (fs_cold) | 14.3 nA (ff_hot) | met |
-| per-cycle offset, mean +- 3 sigma of 30 fixed-seed samples | 100 nA | -83.2 nA (tt; +80.4 on the other side) | | met |
-| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 41.8 uA (tt) | | met |
-| phase margin, common-mode servo loop | 45 deg | 55.9 deg (ff_hot) | 74.0 deg (ss_cold) | met (the memories' local loops not shown yet) |
+| function_tt: worst increment of the +1 uA step | 5 % | 0.13 % (tt) | | met |
+| function: the same at every corner | 5 % | 0.46 % (ff_hot) | 0.10 % | met |
+| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.32 % (ff_hot) | 0.035 % | met |
+| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.134 uA (fs_cold) | 0.037 uA | met |
+| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0070 uA (tt) | 0.0008 uA | met |
+| noise per held sample (estimate: .noise plus kT/C), every source | 60 nA | 16.2 nA (fs_cold) | 16.0 nA | met |
+| per-cycle offset, mean +- 3 sigma of 30 samples | 100 nA | +62.7 nA (tt; -46.1 on the other side) | | met |
+| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 42.3 uA (tt) | | met |
+| phase margin, least of every loop (servo in both phases, memory loops) | 45 deg | 56.3 deg (ff_hot) | 68.4 deg | met |
 | start-up from a supply ramp | 20 us | 6 us (all) | | met |
-| stretch: gain error at a 2 MHz clock | 3 % | 8.5 % (ff_hot) | 4.5 % (sf_cold) | missed (stretch, gates nothing) |
-| own: output after a dump with zero input (R6) | 20 nA | 1.1e-5 nA (ss_cold) | | met |
-| own: summing-node common mode through a dump (R7), gain bench's second dump | 50 mV | 40.1 mV (tt) | 21.9 mV (ss_cold) | met |
-| own: summing-node input resistance a side (R1) | 10 kohm | 6.7 kohm (ff_hot) | 5.3 kohm (sf_cold) | met |
+| stretch: gain error at a 2 MHz clock | 3 % | 7.5 % (ff_hot) | 3.4 % | missed (stretch, gates nothing) |
+| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.162 uA (sample 3) | 0.002 uA | met |
+| own: output after the gain bench's second dump, zero input (R6) | 20 nA | 0.016 nA (ff_hot) | | met |
+| own: summing-node common mode through that dump (R7) | 50 mV | 43.2 mV (tt) | 21.4 mV | met |
+| own: summing-node input resistance a side (R1) | 10 kohm | 6.66 kohm (ff_hot) | 5.26 kohm | met |
+| own: servo loop with stage B tracking (phi1) | 45 deg | 56.7 deg (ff_hot) | 73.8 deg | met |
+| own: high-swing memory loops, least margin | 45 deg | 67.6 deg (ss_cold) | 73.8 deg | met |
+| own: memory loops' step overshoot | 23 % | 6.4 % (ss_cold) | 3.3 % | met |
 | own: after ramp and dump, a correct increment and CM within 50 mV | 1 | 1 (all) | | met |
-| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 3.1 mV (ff_hot) | 1.4 mV (ss_cold) | met |
-| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -116.1 mV (ss_cold) | -108.6 mV (fs_cold) | open: stage A's NMOS memory at L 20 leaves saturation near 5 uA |
+| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 3.1 mV (ff_hot) | 1.4 mV | met |
+| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -111.4 mV (ss_cold) | -23.9 mV | open after three attempts: the floating pairs' P cascode (cold corners) and the NMOS memories |
 | model, sequencer bench, reset test, flow slack and violations | | | | not built |
 
-signoff/pending lists every row not met, with its best figure, and every part of the
-specification not built yet (the model, the sequencer, the layouts, the planted faults, the
-datasheet). doc/error-budget.md carries the error budget, doc/design_review.rst the design
-review's cases with the test that answers each (doc/design_review.rst a second review's),
-doc/design-notes.md each design failure met with its cause and fix.
+The planted fault (stage A's NMOS dummies on the link's own phase, tests/faults/) is caught:
+function_tt fails. Outside CI, make load-check (tt, schematic) gave function 0.174 % and leak
+0.006 uA with CI's load against 0.146 % and 0.017 uA with a whole second cell
+(doc/sweeps/load_check.md, run on the cells of that time: the floating pairs' sources
+without cascodes and the earlier clock drives).
+doc/sweeps/ holds what the other sweeps recorded; signoff/pending lists every row not met,
+with its best figure, and every part of the specification not built or run yet.
+doc/error-budget.md carries the error budget, doc/design_review.rst the review table,
+doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md the run cost.
 
 ## Commands
 

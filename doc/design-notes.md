@@ -288,3 +288,12 @@ Tried, not kept: trtol 15 (20 % fewer iterations, the drift moved 0.13 nA) and 2
 stopped early). The role swap and the parity latch
 added 40 devices to the cell, so the cost a microsecond fell less than the levers alone would
 give. Figures of the whole run: README.md and doc/cpu.md.
+
+## 21. Start-up lost on the supply ramp (benches/make_benches.py)
+Seen: whole run, startup bench at ss_cold and sf_cold (then sf_cold alone): "Timestep too
+small ... trouble with node iref" about 1.8 us into the supply ramp, so startup and
+startup_state gave no value there.
+Cause: the largest time step of 20 ns (note 20) let the solver step across the ramp where
+the reference and the bias come up, and it could not recover.
+Fix: the startup deck keeps the 5 ns largest step of its print step; it met 6 us and
+startup_state at ss_cold, sf_cold and fs_cold (single-bench runs, schematic).

@@ -11,34 +11,33 @@ come from a DC sweep of 10/10 devices at tt (gm/I about 7/V for the N unit at I_
 ## Operating point (run: signoff sim, noise and stability benches, tt, schematic)
 - I_Q = 5/3 uA a branch (iref 5 uA = three N units); class AB carries a side to about
   3 I_Q before its low half nears cut-off at full scale (5 uA a side).
-- Memories: N unit W5 L10 (stage A's NMOS memory: two in series, L 20 in effect), P unit
-  W10 L5, about 0.15 V overdrive at I_Q; drain voltages
+- Memories: N unit W5 L10, P unit W10 L5, about 0.15 V overdrive at I_Q; drain voltages
   about 0.45 V at I_Q and 0.36 to 0.39 V at 3 I_Q, over tt, ss_cold and ff_hot (op runs of
   the memory blocks).
 - Summing nodes: r_in 5.3 to 6.7 kohm a side (leak bench, every corner, the run README.md
-  names), under the
-  10 kohm of the plan.
+  names), under the 10 kohm of the plan.
 
 ## 1. Mirror mismatch
-Only stage A's four reader-copy pairs are in the loop; stage B is self-matching (the
-transistor that tracked feeds back), so its copies' mismatch scales only the output.
-- N pair at L 10: sigma dVt = 7 / sqrt(50) x sqrt 2 = 1.40 mV; x 7/V = 0.98 %: 16 nA at
-  I_Q. At L 20 (two units in series, as built): twice the area and about 0.7 times gm/I:
-  about 8 nA.
-- P pair: sigma dVt = 4.5 / sqrt(50) x sqrt 2 = 0.90 mV; x 8.6/V = 0.77 %: 13 nA at I_Q.
-- Stage A, per clock, differential: sqrt(2 x 8^2 + 2 x 13^2) = 22 nA sigma (29 nA with
-  the NMOS pairs at L 10).
-- Floating-pair sources (I_Q/4, N W1.25 L10 and P W2.5 L5): 5.8 and 4.6 nA a source,
-  10.5 nA differential; servo correction (I_Q/2 since note 13 of doc/design-notes.md:
-  P W10 L5, N W2.5 L10; at I_Q/4 with P W5 L5 and N W1.25 L10 it was 9.4 nA): about
-  13 nA differential, twice the current on twice the area. Total estimate: 28 nA sigma a
-  clock (26 nA with the servo at I_Q/4, 32 nA with L 10).
-- Effect on gain: a pair's ratio error of 1 % moves the loop gain by about 1 % of the
-  current it carries: a few 1e-3 a clock on parts, the R5 case (own row, not built yet).
-- Run (offset bench, tt, 30 fixed-seed samples, schematic, the run README.md names):
-  sigma 27.3 nA, mean +- 3 sigma from -83.2 to 80.4 nA against +-100 nA (sigma 26 nA,
-  -78.6 to 77.6 nA, with the servo at I_Q/4). With the NMOS
-  pairs at L 10: sigma 35.7 nA, mean 3.9 nA, 111 nA (doc/design-notes.md, 11).
+Stage B is self-matching (the transistor that tracked feeds back), so its copies' mismatch
+scales only the output. Stage A's two memories in each core branch swap reader and copy roles
+every clock, so a pair's ratio error e enters the loop as (1 + e) and (1 - e) on alternate
+clocks.
+- Per pair, estimate: N at W5 L10, sigma dVt = 7 / sqrt(50) x sqrt 2 = 1.40 mV, x 7/V =
+  0.98 %; P at W10 L5, 0.90 mV x 8.6/V = 0.77 %.
+- Loop gain (leak): over two clocks 1 - e^2, about 1e-4 at e = 1 %, against the leak
+  budget's 1e-3 a clock. Before the swap the same term was e itself, a few 1e-3 a clock: the
+  short bench gave 0.27 to 1.58 uA on six samples (design review R11).
+- Gain: an input that enters on an odd clock of an even frame passes stage A an odd number
+  of times, so a frame of 8 clocks has gain 1 - e/2 on each part, about 0.5 % sigma; an odd
+  frame keeps one clock of stage A's offset (design review H4).
+- Offset: stage A's offset alternates too, so the per-cycle figure (least-squares slope over
+  the last 4 clocks) keeps about a fifth of it; what remains is the floating pairs' sources
+  (about 10.5 nA differential) and the servo's correction (about 13 nA).
+- Run, leak under mismatch (drift bench, tt, six fixed-seed samples, schematic, the run
+  README.md names): 0.002 to 0.162 uA over 50 clocks; the stage-A alternation reads about
+  +-50 nA a clock at 8 uA and cancels over each pair of clocks.
+- Run, offset (offset bench, tt, 30 samples, the same run): mean -+ 3 sigma from -46.1 to
+  62.7 nA against +-100 nA (before the swap -83.2 to 80.4 nA).
 
 ## 2. Output conductance
 - Every memory and copy works under a cascode (N W5 L3, P W10 L2) biased for about
@@ -49,29 +48,35 @@ transistor that tracked feeds back), so its copies' mismatch scales only the out
   loop gain 1 + 2.4e-3 (doc/design-notes.md, 5).
 - Summing-node shunt: 1 Gohm sources and cascoded floating-pair and servo sources give
   G r_in of about 1e-5 a clock.
+- A high-swing diode's cascode falls into triode at the class-AB low side when vbnc is
+  raised, so a memory's drain voltage differs between tracking and holding: raising vbnc
+  for headroom moved the leak to 0.99 uA at ff_hot (doc/design-notes.md, 19).
 
 ## 3. Charge injection and clock feedthrough
 - Switches W0.6 L0.45 on hold nodes of 0.2 to 0.5 pF. The N and P switches of a stage
   open on the same edge, so at y = 0 their errors cancel in the differential output; what
   remains grows with y, since the high half of the class-AB pair has the larger gm.
-- The dummy size sets that slope: run step bench, tt, schematic, increments against y:
-  dummy W 0.30: -0.2 % a clock per 1 uA of y; W 0.60: +3 %; W 0.32: -0.015 %. Leak with
-  W 0.32 (leak bench): 0.075 uA at tt and 0.21 uA at ff_hot (limit 0.4 uA). As built (the
-  stage-A NMOS memory at L 20 with a W 0.34 dummy, and stage B's NMOS dummy at W 0.30
-  for the ordered steering of doc/design-notes.md, 13), the run README.md names gives
-  0.14 (fs_cold) to 0.37 uA (sf_cold).
-- The slope comes from a balance of the four memory types, so it moves when a hold node's
-  capacitance moves: a P stage-A memory of L 10 (for less mismatch) took it back to
-  -0.2 % (step bench, tt, schematic); that change was not kept.
+- The dummy size sets that slope. With stage A's new hold nodes (doc/design-notes.md, 18),
+  stage-A dummies of N 0.30 with P 0.32, 0.33 and 0.34 gave up to 0.39, 0.21 and 0.18 uA over
+  50 clocks at 8 uA across the corners (drift bench, schematic); as built, N 0.30 with P
+  0.335, the leak bench gives 0.037 to 0.134 uA (fs_cold) over the five corners in the run
+  README.md names.
+- The slope is a balance of the four memory types, so it moves when a hold node's
+  capacitance moves: make hold-spread reruns the leak bench with every hold node 10 %
+  larger and smaller.
 
 ## 4. kT/C on the memory gates
-- Printed by the noise bench beside the estimate, at tt: 0.96 nA (stage A, NMOS, L 20),
-  2.0 nA (stage A, PMOS), 1.1 and 1.2 nA (stage B, three gates on the hold node); already
-  inside the tracked noise that .noise gives.
+- Printed by the noise bench beside the estimate, at tt: 1.8 nA (stage A, NMOS, 157 fF),
+  2.0 nA (stage A, PMOS, 165 fF), 1.1 nA (stage B, NMOS, 462 fF) and 1.1 nA (stage B, PMOS,
+  486 fF), each hold node's capacitance from an AC admittance; already inside the tracked
+  noise that .noise gives.
 
 ## 5. The rest
 - Settling: the readers carry x + y in both phases (the spare stage-B copy feeds the
   summing nodes in phi1), so each memory steps by x; hold-node time constants are a few
   tens of ns at I_Q against 475 ns phases.
-- Noise per held sample: estimate from .noise plus kT/C (noise bench), 14.3 to 14.6 nA
-  rms against 60 nA over the five corners.
+- Noise per held sample: estimate from .noise plus kT/C (noise bench), now with the core's
+  floating-pair sources, the servo and the bias lines: 16.0 to 16.2 nA rms against 60 nA over
+  the five corners (the run README.md names). The largest term is stage A's PMOS memory at
+  full scale, about 9.5 nA; core about 2.8 nA, servo about 2 nA, the bias lines under
+  0.1 nA in y (common to both sides).
