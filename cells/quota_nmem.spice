@@ -9,8 +9,8 @@
 * reader-copy mismatch e then alternates in sign, so the loop gain over two clocks is
 * (1 + e)(1 - e) = 1 - e^2 and stage A's mismatch offset cancels too.
 .subckt quota_nmem vss r o p2 p2d rna rnb roa rob vbnc
-* memories A and B: one N unit W5 L10 each (its mismatch now cancels, so no longer two
-* in series: L 10 keeps 50 mV beyond Vdsat at 5 uA with about 0.45 V of drain voltage)
+* memories A and B: one N unit W5 L10 each (their mismatch now cancels, so no longer two
+* in series, which left about 0.1 V less margin beyond Vdsat at 5 uA than one unit)
 XA qa ga vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XB qb gb vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 * cascodes W5 L3 on vbnc
