@@ -50,7 +50,8 @@ Figures are from the schematic; README.md names the run that made each one.
      - Dump released on stage A's sampling edge keeps part of the sum
      - medium
      - d = dump and not phi1
-     - own row dump_residue, on the gain bench's second dump (R13)
+     - own row dump_residue, on the gain bench's second dump (R13); under mismatch (make
+       mismatch30) up to 102 nA, stage A's dump-clock offset: open, pending
    * - R7
      - The servo loses its actuator while dumping
      - medium

@@ -73,7 +73,12 @@ function_tt fails. Outside CI, make load-check (tt, schematic) gave function 0.1
 0.006 uA with CI's load against 0.146 % and 0.017 uA with a whole second cell
 (doc/sweeps/load_check.md, run on the cells of that time: the floating pairs' sources
 without cascodes and the earlier clock drives).
-doc/sweeps/ holds what the other sweeps recorded; signoff/pending lists every row not met,
+make mismatch30 ran in part (doc/sweeps/, schematic): over 30 samples at tt the drift
+bench's leak is 0.002 to 0.194 uA and the gain error 0.03 to 0.73 %, and at ss_cold the
+offset's mean +- 3 sigma is -50.9 to +68.8 nA; the leak bench itself over 30 samples is not
+run yet. Those samples also show the dump residue at up to 102 nA and the common mode
+through the dump at up to 60 mV, above the own rows' limits, which CI holds at nominal only
+(signoff/pending). signoff/pending lists every row not met,
 with its best figure, and every part of the specification not built or run yet.
 doc/error-budget.md carries the error budget, doc/design_review.rst the review table,
 doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md the run cost.
