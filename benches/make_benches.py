@@ -125,8 +125,8 @@ let vcm = v(xdut.vcm)
 let idd = -i(vdd)
 """
 COLUMNS = "phi1 phi2 dump iop ion vinp vinn vcm idd"
-# the run's elapsed and analysis time and its step count in its log, for the table of run cost
-# (doc/cpu.md)
+# the run's analysis time and step count in its log, for the table of run cost (doc/cpu.md);
+# ngspice in batch prints no elapsed time
 RUSAGE = "rusage elapsed time traniter tranpoints\n"
 # only what the records need is kept in memory
 SAVE = ".save v(phi1) v(phi2) v(dump) i(vop) i(von) v(inp) v(inn) v(xdut.vcm) i(vdd)\n"
@@ -197,12 +197,12 @@ def leak_deck():
             + f"wrdata recB.txt {COLUMNS}\n" + RUSAGE + ".endc\n.end\n")
 
 
-# hold-node capacitance of each memory type at tt, from an AC admittance at the held gate
-# (quota_nmem 151 fF, quota_pmem 250 fF, quota_nout 444 fF, quota_pout 486 fF: the gates on
-# the node, the switches' junctions and the wire load); the hold-spread decks add or take
-# 10 % of it, as the drawn blocks' wiring may
-HOLD_CAP = {"nm": (151e-15, ("ga", "gb")), "pm": (250e-15, ("ga", "gb")),
-            "no": (444e-15, ("h",)), "po": (486e-15, ("h",))}
+# hold-node capacitance of each memory type at tt, from the noise bench's AC admittance at
+# the held gate (quota_nmem 157 fF, quota_pmem 165 fF, quota_nout 462 fF, quota_pout 486 fF:
+# the gates on the node, the switches' junctions and the wire load); the hold-spread decks
+# add or take 10 % of it, as the drawn blocks' wiring may
+HOLD_CAP = {"nm": (157e-15, ("ga", "gb")), "pm": (165e-15, ("ga", "gb")),
+            "no": (462e-15, ("h",)), "po": (486e-15, ("h",))}
 
 
 def hold_spread_deck(sign):
