@@ -6,6 +6,9 @@
 #                     A verdict of FAIL or ERROR fails.
 #   make mismatch30   leak, gain and drift over 30 mismatch samples at tt, offset also at ss_cold
 #   make hold-spread  the leak bench at every corner with each hold node 10 % larger and smaller
+#   make crossings    the shortest benches at two crossed corners (ss cold with best-case
+#                     passives, ff hot at 3.0 V with worst-case), the cell driven to 150 % of
+#                     full scale and dumped at every corner, the leak bench with 10 Mohm sources
 #   make load-check   step and leak at tt with a whole next cell as the load, beside CI's load
 # These run outside CI; their tables go to doc/sweeps/.
 PYTHON ?= python3
@@ -14,7 +17,7 @@ TIME ?= /usr/bin/time
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEPS := build/sweeps
 
-.PHONY: all sim decks check-decks unit test signoff mismatch30 hold-spread load-check clean
+.PHONY: all sim decks check-decks unit test signoff mismatch30 hold-spread crossings load-check clean
 
 all: test
 
@@ -73,6 +76,17 @@ hold-spread:
 	@mkdir -p $(SWEEPS) doc/sweeps
 	$(SIGNOFF) sim sweeps/hold_spread.toml leak_hold_up leak_hold_down --out $(SWEEPS)/hold_spread; \
 	  cp $(SWEEPS)/hold_spread/spec/table.md doc/sweeps/hold_spread.md; cp $(SWEEPS)/hold_spread/spec/values.csv doc/sweeps/hold_spread.csv
+
+crossings:
+	@mkdir -p $(SWEEPS) doc/sweeps
+	for c in x_ss_cold_pbcs x_ff_hot_lv_pwcs; do \
+	  $(SIGNOFF) sim sweeps/crossings.toml step drift gain stability noise --corner $$c -j 5 --out $(SWEEPS)/crossings_$$c; \
+	  cp $(SWEEPS)/crossings_$$c/spec/table.md doc/sweeps/crossings_$$c.md; cp $(SWEEPS)/crossings_$$c/spec/values.csv doc/sweeps/crossings_$$c.csv; \
+	done
+	$(SIGNOFF) sim sweeps/crossings.toml overrange -j 7 --out $(SWEEPS)/overrange; \
+	  cp $(SWEEPS)/overrange/spec/table.md doc/sweeps/overrange.md; cp $(SWEEPS)/overrange/spec/values.csv doc/sweeps/overrange.csv
+	$(SIGNOFF) sim sweeps/crossings.toml leak_10meg --corner tt --out $(SWEEPS)/leak_10meg; \
+	  cp $(SWEEPS)/leak_10meg/spec/table.md doc/sweeps/leak_10meg.md; cp $(SWEEPS)/leak_10meg/spec/values.csv doc/sweeps/leak_10meg.csv
 
 load-check:
 	@mkdir -p $(SWEEPS) doc/sweeps

@@ -151,16 +151,18 @@ def headroom_devices():
     the cascode inside a high-swing diode (stage A's reader), whose drain is the memory's own
     gate: near the class-AB low side its current falls toward cut-off, its gate voltage with
     it, and it leaves saturation by construction while the diode still sets the memory's
-    current. At both full-scale samples, nine clocks after a dump, stage A's memory B reads
-    and A copies, so A's cascode (xac) is judged and B's (xbc) is not."""
+    current. Memory A reads in the phi2 of every clock an even number of clocks after a dump
+    (quota_clk's parity), B in the others. Both full-scale samples are taken eight clocks
+    after their frame's dump, where A reads and B copies, so B's cascode (xbc) is judged and
+    A's (xac) is not."""
     kinds = {"nmos": [], "pmos": []}
     core = "xdut.xcell.xcore"
     kinds["nmos"] += [f"{core}.{d}" for d in ("xna", "xnb", "xsna1", "xsna2", "xsnb1", "xsnb2")]
     kinds["pmos"] += [f"{core}.{d}" for d in ("xpa", "xpb", "xspa1", "xspa2", "xspb1", "xspb2")]
     for side in "ab":
         cell = "xdut.xcell"
-        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xa", "xb", "xac")]
-        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xa", "xb", "xac")]
+        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xa", "xb", "xbc")]
+        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xa", "xb", "xbc")]
         kinds["nmos"] += [f"{cell}.xno{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
         kinds["pmos"] += [f"{cell}.xpo{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
     return [("hr_" + path.replace("xdut.xcell.", "").replace(".", "_"), f"@n.{path}.nsg13_hv_{kind}")
@@ -235,7 +237,9 @@ def startup_deck():
             + "* cold corner was lost on the supply ramp ('timestep too small' at iref, sf_cold)\n"
             + SAVE + f".tran {_t(5e-9)} {_t(stop)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
             + "let icore = @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids]\n"
-            + f"wrdata recR.txt {COLUMNS} icore\n" + RUSAGE + "alterparam ramp=0\nreset\nrun\n" + VECTORS
+            + f"wrdata recR.txt {COLUMNS} icore\n" + RUSAGE + "alterparam ramp=0\nreset\n"
+            + "* run N has no ramp to cross: the 20 ns largest step of the other benches\n"
+            + f"tran {_t(5e-9)} {_t(stop)} 0 {_t(TMAX)}\n" + VECTORS
             + "let icore = @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids]\n"
             + f"wrdata recN.txt {COLUMNS} icore\n" + RUSAGE + ".endc\n.end\n").replace(
                 ".save v(phi1)", ".save @n.xdut.xcell.xcore.xna.nsg13_hv_nmos[ids] v(phi1)", 1)
@@ -251,10 +255,11 @@ DECKS = {
                               "as gain, at T = 0.5 us with phases of 3/8 T and gaps of 1/8 T", 2e-9),
     "linearity": lambda: one_run("linearity", "nine inputs from -1.25 to +1.25 uA for 8 clocks each",
                                  measure.schedules("linearity")[0],
-                                 "for each of nine x from -1.25 to +1.25 uA: dump, 8 clocks of x; then one clock of 0",
+                                 "for each of nine x from -1.25 to +1.25 uA a frame of 8 clocks: a dump that loads x, "
+                                 "7 clocks of x; then one clock of 0",
                                  5e-9, headroom=True),
     "offset": lambda: one_run("offset", "per-cycle offset with zero input (one mismatch sample a run)",
-                              measure.schedules("offset")[0], "dump, 7 clocks of 0", 2e-9),
+                              measure.schedules("offset")[0], "dump, 3 clocks of 0", 2e-9),
     "supply": lambda: one_run("supply", "mean supply current over whole clocks of a transient",
                               measure.schedules("supply")[0], "dump, 5 clocks of 0", 2e-9),
     "drift": lambda: one_run("drift", "the drift of a held 8 uA against that of a held 0 (leak under mismatch)",
@@ -293,6 +298,14 @@ SWEEP_DECKS = {
         "quota-accumulator step bench:", "quota-accumulator step bench, whole next cell as the load:", 1),
     "leak_whole_load": lambda: whole_load(leak_deck()).replace(
         "quota-accumulator leak bench:", "quota-accumulator leak bench, whole next cell as the load:", 1),
+    "leak_10meg": lambda: leak_deck().replace(
+        "quota-accumulator leak bench:", "quota-accumulator leak bench, 10 Mohm sources (design review R1):", 1).replace(
+        "from sources with 1 Gohm and 100 fF beside them", "from sources with 10 Mohm and 100 fF beside them", 1).replace(
+        "Rsp inp 0 1G\nRsn inn 0 1G", "Rsp inp 0 10Meg\nRsn inn 0 10Meg", 1),
+    "overrange": lambda: one_run("overrange", "the cell driven to 150 % of full scale and dumped",
+                                 measure.schedules("overrange")[0],
+                                 "dump, 8 clocks of +1.875 uA (a sum of 15 uA); a dump loading 1 uA, "
+                                 "2 clocks of 1 uA; one clock of 0", 2e-9),
     "leak_hold_up": lambda: hold_spread_deck(+1),
     "leak_hold_down": lambda: hold_spread_deck(-1),
 }

@@ -50,9 +50,7 @@ XFP vss gp vcm vcm sg13_hv_pmos w=256u l=1u as=102.4p ad=102.4p ps=512.8u pd=512
 * vdd/2). The steering switches join memory drains 0.5 V away from vcm to it while
 * dumping, and their N and P charges (about 10 fC each) arrive 2 ns apart; against the
 * follower's few kohm alone they kicked vcm by 46 mV (gain bench, tt). L10 keeps the
-* channel's series resistance to a few hundred ohm, under 1 ns with the 4 pF
-XCV1 vss vcm vss vss sg13_hv_nmos w=20u l=10u as=8p ad=8p ps=40.8u pd=40.8u
-XCV2 vss vcm vss vss sg13_hv_nmos w=20u l=10u as=8p ad=8p ps=40.8u pd=40.8u
-XCV3 vss vcm vss vss sg13_hv_nmos w=20u l=10u as=8p ad=8p ps=40.8u pd=40.8u
-XCV4 vss vcm vss vss sg13_hv_nmos w=20u l=10u as=8p ad=8p ps=40.8u pd=40.8u
+* channel's series resistance to a few hundred ohm, under 1 ns with the 4 pF. Four units
+* in parallel, written as one device of m=4 (the simulator evaluates it once)
+XCV vss vcm vss vss sg13_hv_nmos w=20u l=10u m=4 as=8p ad=8p ps=40.8u pd=40.8u
 .ends quota_bias

@@ -22,8 +22,8 @@ XT2 t vbnc t1 vss sg13_hv_nmos w=10u l=3u as=4p ad=4p ps=20.8u pd=20.8u
 * gain (about 24 dB against 18 dB at I_Q/4)
 XM1A x sp t vss sg13_hv_nmos w=8u l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 XM1B x sn t vss sg13_hv_nmos w=8u l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u
-XM2A y vcm t vss sg13_hv_nmos w=8u l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u
-XM2B y vcm t vss sg13_hv_nmos w=8u l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+* reference side: the two sense devices' twin on vcm, written as one device of m=2
+XM2 y vcm t vss sg13_hv_nmos w=8u l=2u m=2 as=3.2p ad=3.2p ps=16.8u pd=16.8u
 * loads: PMOS diodes W20 L5 (two P units' width); MY's 5/3 uA is mirrored 1:2 (W10 L5)
 XMX x x vdd vdd sg13_hv_pmos w=20u l=5u as=8p ad=8p ps=40.8u pd=40.8u
 XMY y y vdd vdd sg13_hv_pmos w=20u l=5u as=8p ad=8p ps=40.8u pd=40.8u

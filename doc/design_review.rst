@@ -4,7 +4,8 @@ Design review
 Each case below was found by reading the plan or the built cell, before or after the first
 landing, and each names the row, test or run that answers it. R1 to R10 come from the review
 of the plan, S1 to S3 from a second reading of it, R11 to R15 from the review of the first
-landing, and H1 to H4 from a fresh reading of the stage-A role swap before it was built.
+landing, R16 from reading the offset records of the mismatch samples clock by clock, and H1
+to H4 from a fresh reading of the stage-A role swap before it was built.
 Figures are from the schematic; README.md names the run that made each one.
 
 .. list-table::
@@ -117,6 +118,14 @@ Figures are from the schematic; README.md names the run that made each one.
      - Hold-node capacitance from an AC admittance in the noise bench; the rest comes with
        the layout
      - pending: the benches' probes with the drawn blocks
+   * - R16
+     - The per-cycle offset, a fit over the last four samples, weighs three increments that
+       alternate with stage A's roles (up to +-62 nA about their mean under mismatch) and
+       takes a fifth of the alternation
+     - medium
+     - The mean over one pair of clocks after the dump's own step; the alternation printed
+       beside it (doc/design-notes.md 23)
+     - tests: offset_pos and offset_neg cases; offset row over 30 samples
    * - H1
      - The swap cancels mismatch but not the injection, which has one sign in both roles;
        the new hold node moves the balance

@@ -126,10 +126,12 @@ LINEARITY_CLOCKS = 8
 
 
 def linearity_schedule():
-    """For each point x_i: dump, 8 clocks of x_i; then one clock of 0."""
+    """For each point x_i a frame of 8 clocks: a dump that loads x_i, 7 clocks of x_i; then
+    one clock of 0. The dump clock is the frame's first clock, as the cell is used (a frame
+    of N clocks sums N inputs, its first loaded by the dump), so each final is 8 x_i."""
     clocks = []
     for x in LINEARITY_POINTS:
-        clocks += [DUMP] + _run(x, LINEARITY_CLOCKS)
+        clocks += [Clock(True, x)] + _run(x, LINEARITY_CLOCKS - 1)
     return Schedule(tuple(clocks + [IDLE]))
 
 
@@ -146,9 +148,13 @@ def drift_schedule():
     return Schedule(tuple(half + [DUMP] + [IDLE] * (DRIFT_CLOCKS + 1) + [IDLE]))
 
 
+OFFSET_CLOCKS = 2
+
+
 def offset_schedule():
-    """Dump, 7 clocks of 0."""
-    return Schedule(tuple([DUMP] + [IDLE] * 7))
+    """Dump, 3 clocks of 0: the per-cycle offset is read over clocks 2 and 3, one of each
+    stage-A role."""
+    return Schedule(tuple([DUMP] + [IDLE] * (OFFSET_CLOCKS + 1)))
 
 
 def supply_schedule():
@@ -165,7 +171,19 @@ def startup_schedule(clocks, dump_clock):
                           + [IDLE] * (clocks - dump_clock - 2)))
 
 
-BENCHES = ("step", "gain", "leak", "linearity", "offset", "supply", "gain2m", "startup", "drift")
+OVERRANGE_X = 1.875 * UA     # 8 clocks of it: a sum of 15 uA, 150 % of the 10 uA full scale
+OVERRANGE_CLOCKS = 8
+
+
+def overrange_schedule():
+    """Dump, 8 clocks of 1.875 uA (a sum of 15 uA, 150 % of full scale); a dump that loads
+    1 uA, 2 clocks of 1 uA; one clock of 0."""
+    return Schedule(tuple([DUMP] + _run(OVERRANGE_X, OVERRANGE_CLOCKS) + [Clock(True, 1 * UA)]
+                          + _run(1 * UA, 2) + [IDLE]))
+
+
+BENCHES = ("step", "gain", "leak", "linearity", "offset", "supply", "gain2m", "startup", "drift",
+           "overrange")
 
 
 def schedules(bench, clocks=None, dump_clock=None):
@@ -186,6 +204,8 @@ def schedules(bench, clocks=None, dump_clock=None):
         return (supply_schedule(),)
     if bench == "drift":
         return (drift_schedule(),)
+    if bench == "overrange":
+        return (overrange_schedule(),)
     if bench == "startup":
         if clocks is None or dump_clock is None:
             raise ValueError("startup needs the clock count and the dump clock")
@@ -511,6 +531,19 @@ def drift_figures(record, schedule):
             "drift_0_na": empty * 1e9}
 
 
+def overrange_figures(record, schedule):
+    """peak_ua: the sum reached after 8 clocks of 1.875 uA (15 uA if nothing clips);
+    dump_err_na: |Y(d+1) - x(d)| after the dump that loads x(d) = 1 uA, the first clock after
+    it; incr_err_pct: the worst of the two increments after it against 1 uA."""
+    y = output_samples(record, schedule)
+    d = schedule.dump_clocks[1]
+    x = schedule.clocks[d].x
+    increments = [y[d + 2] - y[d + 1], y[d + 3] - y[d + 2]]
+    return {"peak_ua": y[d] * 1e6,
+            "dump_err_na": abs(y[d + 1] - x) * 1e9,
+            "incr_err_pct": max(abs(i - x) / x * 100 for i in increments)}
+
+
 HEADROOM_PREFIX = "hr_"
 
 
@@ -523,9 +556,9 @@ def linearity_figures(record, schedule):
     """
     instants = sample_instants(record, schedule)
     y = record.at("iop", instants) - record.at("ion", instants)
-    ends = [d + 1 + LINEARITY_CLOCKS for d in schedule.dump_clocks]
+    ends = [d + LINEARITY_CLOCKS for d in schedule.dump_clocks]
     finals = y[ends]
-    ideal = np.array([schedule.clocks[d + 1].x for d in schedule.dump_clocks]) * LINEARITY_CLOCKS
+    ideal = np.array([schedule.clocks[d].x for d in schedule.dump_clocks]) * LINEARITY_CLOCKS
     slope, intercept = np.polyfit(ideal, finals, 1)
     margins = [name for name in record.columns if name.startswith(HEADROOM_PREFIX)]
     if not margins:
@@ -537,9 +570,20 @@ def linearity_figures(record, schedule):
 
 
 def offset_figures(record, schedule):
-    """per_cycle_na: signed least-squares slope of the last 4 samples, nA per clock."""
-    y = output_samples(record, schedule)[-4:]
-    return {"per_cycle_na": np.polyfit(np.arange(4), y, 1)[0] * 1e9}
+    """per_cycle_na: the mean increment over the OFFSET_CLOCKS clocks after the first one,
+    (Y(3) - Y(1)) / 2, signed, nA per clock. Stage A's two memories swap roles every clock,
+    so with mismatch the increments alternate about the offset (o + a, o - a, ...): an even
+    number of clocks holds as many of each and a cancels, where a fit over an odd number
+    of increments would take a share of it. The first clock after the dump, whose step
+    differs, is left out; the increments repeat from the second clock on (within 0.3 nA
+    over 8 clocks of 30 mismatch samples at ss_cold, doc/design-notes.md). alternation_na:
+    a, half the difference of consecutive increments over the same clocks (it stays within
+    a frame's sum, bounded, and does not grow with the frame's length)."""
+    y = output_samples(record, schedule)
+    first = schedule.dump_clocks[0] + 1
+    steps = np.diff(y[first:first + OFFSET_CLOCKS + 1])
+    return {"per_cycle_na": (y[first + OFFSET_CLOCKS] - y[first]) / OFFSET_CLOCKS * 1e9,
+            "alternation_na": (np.mean(steps[0::2]) - np.mean(steps[1::2])) / 2 * 1e9}
 
 
 def supply_figures(record, schedule):
@@ -598,6 +642,7 @@ COLUMNS = {
     "offset": ("iop", "ion"),
     "supply": ("idd",),
     "drift": ("iop", "ion"),
+    "overrange": ("iop", "ion"),
 }
 STARTUP_COLUMNS = (("iop", "ion", "vinp", "vinn", "vcm", "idd", "icore"),
                    ("idd", "icore"))
@@ -634,6 +679,8 @@ def measure(bench, paths, clocks=None, dump_clock=None):
         figures = supply_figures(records[0], scheds[0])
     elif bench == "drift":
         figures = drift_figures(records[0], scheds[0])
+    elif bench == "overrange":
+        figures = overrange_figures(records[0], scheds[0])
     else:
         figures = startup_figures(records[0], records[1], scheds[0])
 

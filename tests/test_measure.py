@@ -35,8 +35,9 @@ FIGURE_CASES = [
     ("leak", ["leak_last_step", "leak_b"], {}, {"drift_ua": 0.502, "r_in_kohm": 8.0}),
     ("linearity", ["linearity_bend_low"], {}, {"inl_ua": 0.050 * BEND_LEVERAGE, "headroom_mv": 120.0}),
     ("linearity", ["linearity_bend_high"], {}, {"inl_ua": 0.030 * BEND_LEVERAGE, "headroom_mv": 80.0}),
-    ("offset", ["offset_pos"], {}, {"per_cycle_na": 3.0}),
-    ("offset", ["offset_neg"], {}, {"per_cycle_na": -2.5}),
+    ("overrange", ["overrange"], {}, {"peak_ua": 14.85, "dump_err_na": 30.0, "incr_err_pct": 2.0}),
+    ("offset", ["offset_pos"], {}, {"per_cycle_na": 3.0, "alternation_na": 40.0}),
+    ("offset", ["offset_neg"], {}, {"per_cycle_na": -2.5, "alternation_na": -25.0}),
     ("supply", ["supply"], {}, {"idd_ua": 101.5}),
     ("drift", ["drift_loss"], {}, {"leak_ua": 0.300, "drift_8ua_na": -5.0, "drift_0_na": 1.0}),
     ("drift", ["drift_gain"], {}, {"leak_ua": 0.150, "drift_8ua_na": 2.0, "drift_0_na": -1.0}),
@@ -125,8 +126,8 @@ def test_readme_lists_every_case():
     ("step", 10, 10.0, [0]),
     ("gain", 19, 19.0, [0, 9]),
     ("gain2m", 19, 9.5, [0, 9]),
-    ("linearity", 82, 82.0, list(range(0, 81, 9))),
-    ("offset", 8, 8.0, [0]),
+    ("linearity", 73, 73.0, list(range(0, 72, 8))),
+    ("offset", 4, 4.0, [0]),
     ("supply", 6, 6.0, [0]),
     ("drift", 13, 13.0, [0, 6]),
 ])
@@ -148,7 +149,8 @@ def test_schedule_inputs():
     assert all(c.x == 0.0 for c in leak_b.clocks)
     assert np.allclose(qm.LINEARITY_POINTS, np.arange(-1.25, 1.26, 0.3125) * 1e-6)
     lin = qm.linearity_schedule()
-    assert [c.x for c in lin.clocks[10:18]] == [qm.LINEARITY_POINTS[1]] * 8
+    assert [c.x for c in lin.clocks[8:16]] == [qm.LINEARITY_POINTS[1]] * 8
+    assert [c.dump for c in lin.clocks[8:16]] == [True] + [False] * 7
 
 
 def test_drift_schedule_loads_8ua():

@@ -176,10 +176,11 @@ GAIN = [D] + [(False, 1 * UA)] * 8 + [D] + [(False, -1 * UA)] * 8 + [I]
 LEAK_A = [D] + [(False, 1 * UA)] * 8 + [I] * 51
 LEAK_B = [D] + [I] * 59
 LIN_X = np.linspace(-1.25, 1.25, 9) * UA
-LINEARITY = [c for x in LIN_X for c in [D] + [(False, x)] * 8] + [I]
-OFFSET = [D] + [I] * 7
+LINEARITY = [c for x in LIN_X for c in [(True, x)] + [(False, x)] * 7] + [I]
+OFFSET = [D] + [I] * 3
 SUPPLY = [D] + [I] * 5
 DRIFT = [(True, 8 * UA)] + [I] * 5 + [D] + [I] * 5 + [I]
+OVERRANGE = [D] + [(False, 1.875 * UA)] * 8 + [(True, 1 * UA)] + [(False, 1 * UA)] * 2 + [I]
 STARTUP_CLOCKS, STARTUP_DUMP = 12, 6
 STARTUP = ([I] * STARTUP_DUMP + [D, (False, 1 * UA)]
            + [I] * (STARTUP_CLOCKS - STARTUP_DUMP - 2))
@@ -259,11 +260,11 @@ def linearity_case(bent, bend, headroom, worst_last):
     y = [0.7 * UA]
     for i, x in enumerate(LIN_X):
         final = 0.99 * 8 * x + 20 * NA + (bend if i == bent else 0.0)
-        y += [0.0] + [final * k / 8 for k in range(1, 9)]
+        y += [final * k / 8 for k in range(1, 9)]
     cols = bench(CLK_1MHZ, LINEARITY, y)
-    first_end = CLK_1MHZ.phi2_fall50(9) - 5 * NS
+    first_end = CLK_1MHZ.phi2_fall50(8) - 5 * NS
     last_end = CLK_1MHZ.phi2_fall50(len(LINEARITY) - 1) - 5 * NS
-    mid = CLK_1MHZ.phi2_fall50(45) - 5 * NS
+    mid = CLK_1MHZ.phi2_fall50(36) - 5 * NS
     at_first, at_last = (headroom + 0.02, headroom) if worst_last else (headroom, headroom + 0.02)
     cols["hr_a"] = pwl([(0.0, 0.3), (first_end - 20 * NS, 0.3), (first_end, at_first),
                         (first_end + 20 * NS, 0.3), (mid - 20 * NS, 0.3), (mid, headroom - 0.1),
@@ -273,10 +274,14 @@ def linearity_case(bent, bend, headroom, worst_last):
     return cols
 
 
-def offset_case(settling, slope):
-    """Y(1..3) = settling, then Y(4..7) on a line of `slope` per clock."""
-    start = settling[-1] - 15 * NA
-    y = [1.2 * UA] + settling + [start + slope * k for k in range(4)]
+def offset_case(first, offset, alternation):
+    """Y(0) = 1.2 uA (the sum before the dump), Y(1) = first (what the dump left), then 2
+    increments, offset + alternation and offset - alternation, as stage A's role swap makes
+    them under mismatch. A fit over the last 4 samples, as the bench read them before,
+    takes in the dump's own step."""
+    y = [1.2 * UA, first]
+    for k in range(2):
+        y.append(y[-1] + offset + (alternation if k % 2 == 0 else -alternation))
     return bench(CLK_1MHZ, OFFSET, y)
 
 
@@ -293,6 +298,14 @@ def drift_case(first, loaded, empty):
     for k in range(4):
         y.append(y[-1] + empty + (2 * NA if k % 2 == 0 else -2 * NA))
     return bench(CLK_1MHZ, DRIFT, y)
+
+
+def overrange_case():
+    """Y(1) = 0, 8 increments of 0.99 * 1.875 uA to Y(9) = 14.85 uA; the second dump loads
+    1 uA and leaves Y(10) = 1.03 uA; increments of 0.98 and 1.01 uA after it."""
+    y = [0.5 * UA, 0.0] + [0.99 * 1.875 * UA * k for k in range(1, 9)]
+    y += [1.03 * UA, 2.01 * UA, 3.02 * UA]
+    return bench(CLK_1MHZ, OVERRANGE, y)
 
 
 def supply_case():
@@ -405,9 +418,13 @@ def write_all(outdir):
     put_case("leak_b", leak["leak_b"], CLK_1MHZ, LEAK_B)
     put_case("linearity_bend_low", linearity_case(1, -50 * NA, 0.12, False), CLK_1MHZ, LINEARITY)
     put_case("linearity_bend_high", linearity_case(7, 30 * NA, 0.08, True), CLK_1MHZ, LINEARITY)
-    put_case("offset_pos", offset_case([5 * NA, 40 * NA, 25 * NA], 3 * NA), CLK_1MHZ, OFFSET)
-    put_case("offset_neg", offset_case([-6 * NA, 15 * NA, 8 * NA], -2.5 * NA), CLK_1MHZ, OFFSET)
+    # offset_pos: +3 nA a clock with +-40 nA alternating: per_cycle_na 3.0, alternation_na 40.0
+    # offset_neg: -2.5 nA a clock with -+25 nA alternating: per_cycle_na -2.5, alternation_na -25.0
+    put_case("offset_pos", offset_case(40 * NA, 3 * NA, 40 * NA), CLK_1MHZ, OFFSET)
+    put_case("offset_neg", offset_case(-6 * NA, -2.5 * NA, -25 * NA), CLK_1MHZ, OFFSET)
     put_case("supply", supply_case(), CLK_1MHZ, SUPPLY)
+    # overrange: peak_ua 14.85, dump_err_na 30.0, incr_err_pct 2.0
+    put_case("overrange", overrange_case(), CLK_1MHZ, OVERRANGE)
     # drift_loss: -5 nA a clock at 8 uA against +1 at 0: leak_ua 0.300
     # drift_gain: +2 nA a clock at 8 uA against -1 at 0: leak_ua 0.150
     put_case("drift_loss", drift_case(50 * NA, -5 * NA, 1 * NA), CLK_1MHZ, DRIFT)

@@ -297,3 +297,69 @@ Cause: the largest time step of 20 ns (note 20) let the solver step across the r
 the reference and the bias come up, and it could not recover.
 Fix: the startup deck keeps the 5 ns largest step of its print step; it met 6 us and
 startup_state at ss_cold, sf_cold and fs_cold (single-bench runs, schematic).
+
+## 22. Run cost, second round (benches, quota_next, quota_bias, quota_cmfb; three attempts)
+Seen: the whole run took 233.2 CPU-minutes against the aim of 150 (note 20). On the drift
+bench at tt (13 clocks), ngspice took 12376 time points (950 a clock), 43270 Newton
+iterations and about 2 ms of CPU an iteration, 80 % of it in the model evaluation of the
+cell's and the load's devices. A deck of quota_clk alone, with no load, took 860 points a
+clock, as many as the whole cell: the clock drives' edges set the step count, the analog
+blocks add little to it.
+1. The load's stage A cut to the readers (benches/quota_next.spice: in each core branch the
+   memory that tracks there, its cascode and closed switches and the copy on its gate; 52
+   to 20 devices): 12 % less CPU on the step bench and 5 % on the drift bench at tt, with
+   the increments within 1.2 nA (0.131 % against 0.132 %) and the drift bench's leak figure
+   0.068 against 0.069 uA. Kept; make load-check records the comparison with a whole next
+   cell. Parallel units written as one device with m (quota_bias's four vcm capacitors,
+   quota_cmfb's reference pair): 8 devices fewer, the same circuit.
+2. Records at the shortest their rows allow: the linearity points as frames of 8 clocks
+   whose first clock is the dump that loads the input, as the cell is used (82 to 73
+   clocks); the offset over one pair of clocks after the dump (8 to 4 clocks, and see
+   note 23); the start-up bench's reference run N, which has no supply ramp to cross, at the
+   20 ns largest step of the other benches (note 21 keeps 5 ns for run R). Kept.
+3. Looser time-step control: ngspice's charge tolerance chgtol 1e-13 in place of 1e-14
+   halved the points of a deck of quota_clk alone and cut the step bench's iterations by
+   36 %; trtol 15 in place of 7 cut the drift bench's by 18 %. But looser settings stop
+   runs with "timestep too small" at a clock edge: with ngspice's debug output every node
+   is NaN, at any step, so the kit's transistor model has returned NaN and the solver does
+   not recover. Which deck fails moves with any change (on the clock block alone with
+   chgtol 3e-13: the whole block fails, so does the block without its stage-B gates, and
+   the same with one inverter fewer runs). The whole run with trtol 15 (the
+   configuration otherwise unchanged): 118.9 CPU-minutes, but 17 of its transient
+   simulations stopped this way at all five corners, so the
+   verdict was FAIL. Not kept: the configuration's settings (reltol 1e-4, gear, default
+   trtol and chgtol) have run every bench at every corner in every whole run so far.
+Tried for the clock drives, not kept: a single slow ramp read by four inverters of skewed
+thresholds in place of the delay chain and its gates (the order of note 13 comes out
+reversed on the falling edge by itself): 6 % fewer points, too little for a new drive
+whose edges move the injection balance of note 18; halving the delay inverters' lengths
+gave 14 % fewer points but leaves under 1 ns between steps at the extreme corners.
+Result (whole run on 8 cores with levers 1 and 2, schematic): 198.5 CPU-minutes and 26.1
+minutes of wall time, against 233.2 and 30.5; 5.06 million Newton iterations against 5.59,
+and 2.15 ms of CPU an iteration against 2.29 (the time an iteration varies by about 15 %
+from bench to bench with what else runs on the machine). The aim of 150 stays open: at
+about 6 s of CPU a clock for the cell and its load, the records the rows define (two runs
+of 60 clocks for leak and 73 for linearity at five corners, among others) cost more.
+
+## 23. Offset read over an odd number of clocks (quota/measure.py)
+Seen: reading the offset records of 30 mismatch samples at ss_cold clock by clock: the
+increments alternate by up to +-62 nA about their mean (sample 1: +46 and -77 nA in turn),
+stage A's two memories taking the reader's role in turn (note 16). The figure, a fit over
+the last four samples, weighs three increments 3:4:3 and so takes a fifth of the
+alternation: -3.3 nA for a mean of -15.6 nA on sample 1.
+Fix: the per-cycle offset is the mean increment over one pair of clocks, one of each role,
+after the dump clock's own step: (Y(3) - Y(1)) / 2. The increments repeat from the second
+clock after the dump (the means over clocks 2-5, 3-6 and 4-7 agree within 0.3 nA on those
+samples), so the record is the dump and three clocks. The alternation is printed beside it
+(offset.alternation_na): it stays in an odd frame's sum, bounded, and does not grow with
+the frame. Tests: offset_pos and offset_neg, whose increments alternate by 40 and 25 nA.
+
+## 24. Headroom judged the reader's cascode after the frames changed (benches/make_benches.py)
+Seen: whole run after the linearity points became frames of 8 clocks (note 22): headroom
+-132 mV at ff_hot on stage A's NMOS memory A's cascode, where the run before gave -38 mV.
+Cause: the headroom list judges the copy's cascode and leaves out the reader's (a high-swing
+diode's cascode leaves saturation by construction near cut-off). Which memory reads at a
+sample depends on the parity of the clocks since the dump: nine clocks (A copies) before,
+eight (A reads) now, so the list judged the reader's.
+Fix: the list judges memory B's cascode, the copy eight clocks after a dump; its docstring
+gives the rule.

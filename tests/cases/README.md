@@ -25,11 +25,12 @@ elsewhere.
 | gain2m_asym.txt | gain2m | 2 MHz, Y(9) = 7.8 uA, Y(18) = -7.9 uA, Y(1) = -1.5 uA, Y(10) = -5 nA; CM bumps 100 mV in the first dump clock (0.2 us), 5 mV in the second (4.7 us), -13 mV in the clock after it (5.2 us), 30 mV just after that (5.8 us) | err_pct 1.875, cm_excursion_mv 13.0, dump_out_na 5.0 (1500 if read after the first dump) |
 | leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A's 8 uA sum loses 5 nA per clock from Y(9); summing nodes at 8 kohm a side | drift_ua 0.250 over the 50 zero-input clocks to Y(59) (0.245 if read at Y(58), one clock short), r_in_kohm 8.0 |
 | leak_last_step.txt | leak (A, with leak_b.txt as B) | as leak_a.txt, but the sum loses 2 nA per clock to Y(58) and rises 600 nA in the last zero-input clock | drift_ua 0.502 (0.098 if read at Y(58)), r_in_kohm 8.0 |
-| linearity_bend_low.txt | linearity | finals 0.99 * 8 x_i + 20 nA, point 1 moved by -50 nA; device margins hr_a, hr_b least at the first full-scale sample (0.12 V), a lower dip at mid-scale that must not count | inl_ua 0.050 * (1 - 1/9 - 9/60), headroom_mv 120 |
+| linearity_bend_low.txt | linearity | frames of 8 clocks whose dump loads x_i: finals 0.99 * 8 x_i + 20 nA at Y(8), Y(16), ... Y(72), point 1 moved by -50 nA; device margins hr_a, hr_b least at the first full-scale sample (0.12 V), a lower dip at mid-scale that must not count | inl_ua 0.050 * (1 - 1/9 - 9/60), headroom_mv 120 |
 | linearity_bend_high.txt | linearity | as above, point 7 moved by +30 nA; margins least at the last full-scale sample (0.08 V) | inl_ua 0.030 * (1 - 1/9 - 9/60), headroom_mv 80 |
-| offset_pos.txt | offset | Y(1..3) = 5, 40, 25 nA, Y(4..7) = 10, 13, 16, 19 nA | per_cycle_na 3.0 |
-| offset_neg.txt | offset | Y(1..3) = -6, 15, 8 nA, Y(4..7) = -7, -9.5, -12, -14.5 nA | per_cycle_na -2.5 |
+| offset_pos.txt | offset | dump, 3 clocks of 0: Y(0) = 1.2 uA before the dump, Y(1) = 40 nA, then increments of +3 nA a clock alternating by +-40 nA (43, -37 nA), as stage A's role swap makes them under mismatch | per_cycle_na 3.0 (a fit over the last 4 samples reads the dump's step), alternation_na 40.0 |
+| offset_neg.txt | offset | Y(1) = -6 nA, then increments of -2.5 nA a clock alternating by -+25 nA | per_cycle_na -2.5, alternation_na -25.0 |
 | supply.txt | supply | idd 150 uA to 1.55 us, 80 uA to 5 us, 90 uA after, plus 40 uA while phi1 is high | idd_ua 101.5 |
+| overrange.txt | overrange | dump, 8 increments of 0.99 * 1.875 uA to Y(9) = 14.85 uA (150 % of full scale), a dump loading 1 uA that leaves Y(10) = 1.03 uA, increments 0.98 and 1.01 uA | peak_ua 14.85, dump_err_na 30.0, incr_err_pct 2.0 |
 | drift_loss.txt | drift | dump loading 8 uA; Y(1) to Y(2) +50 nA; then -5 nA a clock (-3, -7, -3, -7); second dump leaves 10 nA, 40 nA at Y(8), then +1 nA a clock (+3, -1, +3, -1) | leak_ua 0.300, drift_8ua_na -5.0, drift_0_na 1.0 |
 | drift_gain.txt | drift | as drift_loss with -30 nA, +2 and -1 nA a clock | leak_ua 0.150, drift_8ua_na 2.0, drift_0_na -1.0 |
 | startup_n.txt | startup (N) | idd 100 uA + 30 uA while phi1 is high, icore 20 uA, both higher (+150 uA, +4 uA) over the first 2 clocks; 12 clocks, dump at clock 6 | reference |
