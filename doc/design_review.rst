@@ -24,7 +24,8 @@ Figures are from the schematic; README.md names the run that made each one.
      - Core pairs at gm/I of 20/V (r_in under 10 kohm); servo and floating pairs' sources
        cascoded (doc/design-notes.md 19 shows why the latter keep their cascodes); bench
        sources of 1 Gohm with 100 fF
-     - leak row; own row input_resistance; the 10 Mohm crossing is not run yet (pending)
+     - leak row; own row input_resistance; make crossings: 0.161 uA with 10 Mohm sources
+       at tt (doc/sweeps/leak_10meg.md)
    * - R2
      - Two mismatched mirror levels in the loop: offset and settling cannot both hold
      - high
@@ -98,9 +99,10 @@ Figures are from the schematic; README.md names the run that made each one.
    * - R12
      - About 10 s of CPU a simulated microsecond; 78 minutes for the whole run on 8 cores
      - high
-     - The next cell's input stage as the load; a largest time step of 20 ns; shorter
-       start-up records (doc/cpu.md)
-     - make test prints the wall time and the summed CPU: 30.5 minutes, 233.2 CPU-minutes
+     - The next cell's input stage as the load, its stage A cut to the readers; a largest
+       time step of 20 ns; records at the length their rows define (doc/cpu.md,
+       doc/design-notes.md 20 and 22)
+     - make test prints the wall time and the summed CPU: 25.9 minutes, 197.2 CPU-minutes
        against 150 (open, pending); make load-check
    * - R13
      - Leak read over 49 clocks; dump_residue reads a dump of the start state

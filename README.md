@@ -36,12 +36,11 @@ quota_accu (quota_bias + quota_cell, the deliverable).
 ## Results
 
 All figures below come from one run, `signoff run signoff/quota.toml` inside `.ci/run` on a
-clean clone of commit a6e62ce (2026-12-24, verdict SIGNOFF OPEN, 30.5 minutes on 8 cores,
-233.2 CPU-minutes), on the **schematic** (no block is drawn yet), at the five corners of the
+clean clone of commit 441d5b3 (2026-12-25, verdict SIGNOFF OPEN, 25.9 minutes on 8 cores,
+197.2 CPU-minutes), on the **schematic** (no block is drawn yet), at the five corners of the
 locked limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold
 3.0 V -40 C). Mismatch rows use fixed-seed samples at tt. The noise figure is an estimate
-from .noise plus kT/C and is labelled so. An earlier run of commit c94bafc, whose sources
-differ only in the start-up deck, gave the same figures for every other row.
+from .noise plus kT/C and is labelled so.
 
 | row | limit | worst (corner) | best (corner) | status |
 |---|---|---|---|---|
@@ -51,12 +50,12 @@ differ only in the start-up deck, gave the same figures for every other row.
 | leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.134 uA (fs_cold) | 0.037 uA | met |
 | linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0070 uA (tt) | 0.0008 uA | met |
 | noise per held sample (estimate: .noise plus kT/C), every source | 60 nA | 16.2 nA (fs_cold) | 16.0 nA | met |
-| per-cycle offset, mean +- 3 sigma of 30 samples | 100 nA | +62.7 nA (tt; -46.1 on the other side) | | met |
+| per-cycle offset (mean over one role pair), mean +- 3 sigma of 30 samples | 100 nA | -53.0 nA (tt; +52.4 on the other side) | | met |
 | supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 42.3 uA (tt) | | met |
 | phase margin, least of every loop (servo in both phases, memory loops) | 45 deg | 56.3 deg (ff_hot) | 68.4 deg | met |
 | start-up from a supply ramp | 20 us | 6 us (all) | | met |
 | stretch: gain error at a 2 MHz clock | 3 % | 7.5 % (ff_hot) | 3.4 % | missed (stretch, gates nothing) |
-| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.162 uA (sample 3) | 0.002 uA | met |
+| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.174 uA (sample 5) | 0.003 uA | met |
 | own: output after the gain bench's second dump, zero input (R6) | 20 nA | 0.016 nA (ff_hot) | | met |
 | own: summing-node common mode through that dump (R7) | 50 mV | 43.2 mV (tt) | 21.4 mV | met |
 | own: summing-node input resistance a side (R1) | 10 kohm | 6.66 kohm (ff_hot) | 5.26 kohm | met |
@@ -69,17 +68,29 @@ differ only in the start-up deck, gave the same figures for every other row.
 | model, sequencer bench, reset test, flow slack and violations | | | | not built |
 
 The planted fault (stage A's NMOS dummies on the link's own phase, tests/faults/) is caught:
-function_tt fails. Outside CI, make load-check (tt, schematic) gave function 0.174 % and leak
-0.006 uA with CI's load against 0.146 % and 0.017 uA with a whole second cell
-(doc/sweeps/load_check.md, run on the cells of that time: the floating pairs' sources
-without cascodes and the earlier clock drives).
-make mismatch30 ran in part (doc/sweeps/, schematic): over 30 samples at tt the drift
-bench's leak is 0.002 to 0.194 uA and the gain error 0.03 to 0.73 %, and at ss_cold the
-offset's mean +- 3 sigma is -50.9 to +68.8 nA; the leak bench itself over 30 samples is not
-run yet. Those samples also show the dump residue at up to 102 nA and the common mode
-through the dump at up to 60 mV, above the own rows' limits, which CI holds at nominal only
-(signoff/pending). signoff/pending lists every row not met,
-with its best figure, and every part of the specification not built or run yet.
+function_tt fails. The offset bench prints beside the per-cycle figure the part that
+alternates with stage A's roles (offset.alternation_na, -53.9 to +63.6 nA over the 30
+samples): it cancels over each pair of clocks and stays in an odd frame's sum as one
+clock's worth.
+
+Outside CI (doc/sweeps/, schematic, cells of 441d5b3 unless stated):
+- make crossings: at ss -40 C 3.0 V with best-case passives and at ff 85 C 3.0 V with
+  worst-case passives, step, gain, drift (six samples), stability and noise meet every row
+  (function 0.13 and 0.19 %, leak under mismatch at most 0.181 uA, phase margin at least
+  66.0 deg, cm_excursion at most 29.4 mV); driven to 150 % of full scale (15 uA, reached
+  without clipping) and dumped, the first clock after the dump is within 0.75 nA of the
+  1 uA it loads and the next increments within 0.27 % at all seven corners; the leak bench
+  with 10 Mohm sources gives 0.161 uA at tt against 0.037 uA with 1 Gohm (design review R1).
+- make mismatch30, in part: offset at ss_cold over 30 samples -58.6 to +58.0 nA (mean +-
+  3 sigma, aim 75 met). The tt part of doc/sweeps/mismatch30_tt.md (drift leak 0.002 to
+  0.194 uA, gain error 0.03 to 0.73 %) is from commit 1abaef0's cells, and it shows the dump
+  residue at up to 102 nA and the common mode through the dump at up to 60 mV, above the
+  own rows' limits, which CI holds at nominal only (signoff/pending). The leak bench itself
+  over 30 samples is not run yet.
+- make load-check and make hold-spread: see below.
+
+signoff/pending lists every row not met, with its best figure, and every part of the
+specification not built or run yet.
 doc/error-budget.md carries the error budget, doc/design_review.rst the review table,
 doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md the run cost.
 

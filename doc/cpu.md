@@ -1,10 +1,11 @@
 # Run cost
 
 The whole `signoff run signoff/quota.toml` inside `.ci/run` on a clean clone of commit
-a6e62ce (8 cores, schematic) took 30.5 minutes of wall time and 233.2 CPU-minutes summed
+441d5b3 (8 cores, schematic) took 25.9 minutes of wall time and 197.2 CPU-minutes summed
 over signoff and every simulation it waited for (`make test` prints both). The aims are 35
 minutes on 8 cores, met, and 150 CPU-minutes, missed: the aim stays open in signoff/pending.
-On a machine with 2 cores the same run needs about two hours, the whole of CI's limit.
+On a machine with 2 cores the same run needs about 100 minutes of CPU a core, most of CI's
+120 minutes. The run before (commit a6e62ce) took 30.5 minutes and 233.2 CPU-minutes.
 
 The table gives ngspice's analysis seconds of each run in that same run, one thread a run,
 written by `python3 -m quota.runcost build/signoff/quota` from the run logs; the noise and
@@ -12,24 +13,33 @@ stability decks print no such line and took about 50 to 70 s each in single-benc
 
 | bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
 |---|---|---|---|---|---|---|---|
-| drift |  |  |  |  |  | 664 (6 runs) | 664 |
-| gain | 135 | 153 | 145 | 135 | 147 |  | 716 |
-| gain2m | 148 | 156 | 155 | 146 | 150 |  | 755 |
-| leak | 839 | 853 | 893 | 812 | 817 |  | 4215 |
-| linearity | 548 | 679 | 671 | 538 | 570 |  | 3005 |
+| drift |  |  |  |  |  | 474 (6 runs) | 474 |
+| gain | 152 | 151 | 140 | 137 | 150 |  | 731 |
+| gain2m | 115 | 112 | 117 | 120 | 124 |  | 587 |
+| leak | 867 | 829 | 863 | 867 | 850 |  | 4276 |
+| linearity | 528 | 505 | 511 | 527 | 543 |  | 2613 |
 | noise | n/a | n/a | n/a | n/a | n/a |  | 0 |
-| offset |  |  |  |  |  | 2068 (30 runs) | 2068 |
+| offset |  |  |  |  |  | 921 (30 runs) | 921 |
 | stability | n/a | n/a | n/a | n/a | n/a |  | 0 |
-| startup | 195 | 194 | 191 | 207 | 197 |  | 983 |
-| step | 70 | 71 | 73 | 69 | 73 |  | 356 |
-| supply |  |  |  |  | 52 |  | 52 |
+| startup | 145 | 149 | 148 | 146 | 146 |  | 734 |
+| step | 80 | 83 | 83 | 82 | 76 |  | 403 |
+| supply |  |  |  |  | 37 |  | 37 |
 
-Seconds of ngspice's analysis time a run; 213.5 minutes over the runs that report it.
+Seconds of ngspice's analysis time a run; 179.6 minutes over the runs that report it.
 No rusage line (not counted): noise/ff_hot, noise/fs_cold, noise/sf_cold, noise/ss_cold, noise/tt, stability/ff_hot, stability/fs_cold, stability/sf_cold, stability/ss_cold, stability/tt.
 
-The leak and linearity benches are 60 % of the total: their records are as long as their rows
-define them (two runs of 60 clocks, and 82 clocks), at about 7 s of CPU a simulated
-microsecond for the cell and the next cell's input stage. The levers taken so far and their
-effect are in doc/design-notes.md, notes 15 and 20. What is left to try: fewer devices in
-the load (the readers alone in place of stage A's whole blocks), and the offset record at
-the six zero-input clocks of its definition.
+The leak and linearity benches are 64 % of the total: their records are as long as their rows
+define them (two runs of 60 clocks, and 73 clocks), at about 6 s of CPU a clock for the cell
+and the next cell's input stage. ngspice needs about 900 time points a clock, set by the
+clock drives' edges (a deck of quota_clk alone needs as many), about 3.5 Newton iterations a
+point and about 2.1 ms of CPU an iteration, most of it the evaluation of the kit's transistor
+model for each of the cell's and the load's devices. Over the whole run: 5.06 million
+iterations against 5.59 million in the run before, and 2.13 ms an iteration against 2.29 (the
+time an iteration varies by about 15 % from bench to bench with what else runs).
+
+The levers taken and their effect are in doc/design-notes.md, notes 15, 20 and 22. Looser
+time-step tolerances (trtol, chgtol) would cut a fifth to a half of the iterations, but with
+them the kit's model returns NaN at clock edges and runs stop (note 22: the whole run with
+trtol 15 lost 17 simulations). What is left to try: fewer events in quota_clk's drives (its
+delay chain's slow edges cost about a quarter of the clock block's points), and a lighter
+start-up reference run.

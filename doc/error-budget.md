@@ -30,14 +30,17 @@ clocks.
 - Gain: an input that enters on an odd clock of an even frame passes stage A an odd number
   of times, so a frame of 8 clocks has gain 1 - e/2 on each part, about 0.5 % sigma; an odd
   frame keeps one clock of stage A's offset (design review H4).
-- Offset: stage A's offset alternates too, so the per-cycle figure (least-squares slope over
-  the last 4 clocks) keeps about a fifth of it; what remains is the floating pairs' sources
-  (about 10.5 nA differential) and the servo's correction (about 13 nA).
+- Offset: stage A's offset alternates too, and the per-cycle figure, the mean over one pair of
+  clocks (design review R16), cancels it; what remains is the floating pairs' sources
+  (about 10.5 nA differential) and the servo's correction (about 13 nA). The alternating
+  part stays in an odd frame's sum as one clock's worth: -53.9 to +63.6 nA over the 30
+  samples (offset.alternation_na, the run below).
 - Run, leak under mismatch (drift bench, tt, six fixed-seed samples, schematic, the run
-  README.md names): 0.002 to 0.162 uA over 50 clocks; the stage-A alternation reads about
-  +-50 nA a clock at 8 uA and cancels over each pair of clocks.
-- Run, offset (offset bench, tt, 30 samples, the same run): mean -+ 3 sigma from -46.1 to
-  62.7 nA against +-100 nA (before the swap -83.2 to 80.4 nA).
+  README.md names, commit 441d5b3): 0.003 to 0.174 uA over 50 clocks; the stage-A
+  alternation reads about +-50 nA a clock at 8 uA and cancels over each pair of clocks.
+- Run, offset (offset bench, tt, 30 samples, the same run): mean -+ 3 sigma from -53.0 to
+  +52.4 nA against +-100 nA; at ss_cold (make mismatch30, the same cells) -58.6 to +58.0 nA.
+  The run before (a6e62ce, the fit over the last four samples) gave -46.1 to 62.7 nA at tt.
 
 ## 2. Output conductance
 - Every memory and copy works under a cascode (N W5 L3, P W10 L2) biased for about
