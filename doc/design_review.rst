@@ -25,7 +25,7 @@ Figures are from the schematic; README.md names the run that made each one.
        cascoded (doc/design-notes.md 19 shows why the latter keep their cascodes); bench
        sources of 1 Gohm with 100 fF
      - leak row; own row input_resistance; make crossings: 0.161 uA with 10 Mohm sources
-       at tt (doc/sweeps/leak_10meg.md)
+       at tt against 0.080 uA with 1 Gohm (doc/sweeps/leak_10meg.md)
    * - R2
      - Two mismatched mirror levels in the loop: offset and settling cannot both hold
      - high
@@ -113,7 +113,8 @@ Figures are from the schematic; README.md names the run that made each one.
      - The leak rests on dummy sizes tuned to 0.02 um; drawn wiring can use the margin
      - medium
      - Dummies re-centred on the drift bench at all five corners (doc/design-notes.md 18)
-     - make hold-spread (each hold node +-10 % at every corner)
+     - make hold-spread (each hold node +-10 % at every corner): at most 0.260 uA
+       (doc/sweeps/hold_spread.md)
    * - R15
      - Benches probe device names and unlabelled nets that extraction removes
      - medium

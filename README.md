@@ -80,14 +80,19 @@ Outside CI (doc/sweeps/, schematic, cells of 441d5b3 unless stated):
   66.0 deg, cm_excursion at most 29.4 mV); driven to 150 % of full scale (15 uA, reached
   without clipping) and dumped, the first clock after the dump is within 0.75 nA of the
   1 uA it loads and the next increments within 0.27 % at all seven corners; the leak bench
-  with 10 Mohm sources gives 0.161 uA at tt against 0.037 uA with 1 Gohm (design review R1).
+  with 10 Mohm sources gives 0.161 uA at tt against 0.080 uA with 1 Gohm (design review R1).
 - make mismatch30, in part: offset at ss_cold over 30 samples -58.6 to +58.0 nA (mean +-
   3 sigma, aim 75 met). The tt part of doc/sweeps/mismatch30_tt.md (drift leak 0.002 to
   0.194 uA, gain error 0.03 to 0.73 %) is from commit 1abaef0's cells, and it shows the dump
   residue at up to 102 nA and the common mode through the dump at up to 60 mV, above the
   own rows' limits, which CI holds at nominal only (signoff/pending). The leak bench itself
   over 30 samples is not run yet.
-- make load-check and make hold-spread: see below.
+- make hold-spread: the leak bench at every corner with each hold node's capacitance 10 %
+  larger and 10 % smaller, as the drawn blocks' wiring may make it: at most 0.260 uA
+  (ff_hot, larger) and 0.152 uA (tt, smaller), within the 0.3 uA aim.
+- make load-check (tt): CI's load, the next cell's input stage with stage A cut to its
+  readers, gives function 0.130 % and leak 0.080 uA, against 0.140 % and 0.057 uA with a
+  whole second cell as the load.
 
 signoff/pending lists every row not met, with its best figure, and every part of the
 specification not built or run yet.

@@ -310,7 +310,7 @@ blocks add little to it.
    to 20 devices): 12 % less CPU on the step bench and 5 % on the drift bench at tt, with
    the increments within 1.2 nA (0.131 % against 0.132 %) and the drift bench's leak figure
    0.068 against 0.069 uA. Kept; make load-check records the comparison with a whole next
-   cell. Parallel units written as one device with m (quota_bias's four vcm capacitors,
+   cell (tt: function 0.130 against 0.140 %, leak 0.080 against 0.057 uA). Parallel units written as one device with m (quota_bias's four vcm capacitors,
    quota_cmfb's reference pair): 8 devices fewer, the same circuit.
 2. Records at the shortest their rows allow: the linearity points as frames of 8 clocks
    whose first clock is the dump that loads the input, as the cell is used (82 to 73
