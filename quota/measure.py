@@ -576,7 +576,8 @@ def offset_figures(record, schedule):
     number of clocks holds as many of each and a cancels, where a fit over an odd number
     of increments would take a share of it. The first clock after the dump, whose step
     differs, is left out; the increments repeat from the second clock on (within 0.3 nA
-    over 8 clocks of 30 mismatch samples at ss_cold, doc/design-notes.md). alternation_na:
+    over 8-clock records of eight mismatch samples at ss_cold read clock by clock,
+    doc/design-notes.md 23). alternation_na:
     a, half the difference of consecutive increments over the same clocks (it stays within
     a frame's sum, bounded, and does not grow with the frame's length)."""
     y = output_samples(record, schedule)

@@ -342,15 +342,15 @@ about 6 s of CPU a clock for the cell and its load, the records the rows define 
 of 60 clocks for leak and 73 for linearity at five corners, among others) cost more.
 
 ## 23. Offset read over an odd number of clocks (quota/measure.py)
-Seen: reading the offset records of 30 mismatch samples at ss_cold clock by clock: the
-increments alternate by up to +-62 nA about their mean (sample 1: +46 and -77 nA in turn),
+Seen: reading the 8-clock offset records of eight of the 30 mismatch samples at ss_cold
+clock by clock: the increments alternate by up to +-62 nA about their mean (sample 1: +46 and -77 nA in turn),
 stage A's two memories taking the reader's role in turn (note 16). The figure, a fit over
 the last four samples, weighs three increments 3:4:3 and so takes a fifth of the
 alternation: -3.3 nA for a mean of -15.6 nA on sample 1.
 Fix: the per-cycle offset is the mean increment over one pair of clocks, one of each role,
 after the dump clock's own step: (Y(3) - Y(1)) / 2. The increments repeat from the second
-clock after the dump (the means over clocks 2-5, 3-6 and 4-7 agree within 0.3 nA on those
-samples), so the record is the dump and three clocks. The alternation is printed beside it
+clock after the dump (the means over clocks 2-5, 3-6 and 4-7 agree within 0.1 nA, single
+increments within 0.3 nA, on those samples), so the record is the dump and three clocks. The alternation is printed beside it
 (offset.alternation_na): it stays in an odd frame's sum, bounded, and does not grow with
 the frame. Tests: offset_pos and offset_neg, whose increments alternate by 40 and 25 nA.
 
