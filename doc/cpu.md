@@ -5,7 +5,10 @@ The whole `signoff run signoff/quota.toml` inside `.ci/run` on a clean clone of 
 over signoff and every simulation it waited for (`make test` prints both). The aims are 35
 minutes on 8 cores, met, and 150 CPU-minutes, missed: the aim stays open in signoff/pending.
 On a machine with 2 cores the same run needs about 100 minutes of CPU a core, most of CI's
-120 minutes. The run before (commit a6e62ce) took 30.5 minutes and 233.2 CPU-minutes.
+120 minutes. The run before (commit a6e62ce) took 30.5 minutes and 233.2 CPU-minutes. A second
+clean-clone run, of commit e007c4a (the same cells, benches and configuration; documents and
+pending rows changed), took 25.0 minutes and 189.8 CPU-minutes: the sum moves by a few
+percent from run to run with the CPU time an iteration takes.
 
 The table gives ngspice's analysis seconds of each run in that same run, one thread a run,
 written by `python3 -m quota.runcost build/signoff/quota` from the run logs; the noise and
