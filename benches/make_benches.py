@@ -144,6 +144,14 @@ def head(name, what, schedule_text):
 """
 
 
+def _swap(text, old, new):
+    """text with its first `old` replaced by `new`; a deck derived from another must not
+    silently come out unchanged when the text it edits has moved."""
+    if old not in text:
+        raise ValueError(f"derived deck: {old!r} not found")
+    return text.replace(old, new, 1)
+
+
 def headroom_devices():
     """(vector name, device path) of the memory, core and cascode devices whose margin beyond
     Vdsat the linearity bench records (design review R3). Judged: every memory and copy with its
@@ -152,17 +160,18 @@ def headroom_devices():
     gate: near the class-AB low side its current falls toward cut-off, its gate voltage with
     it, and it leaves saturation by construction while the diode still sets the memory's
     current. Memory A reads in the phi2 of every clock an even number of clocks after a dump
-    (quota_clk's parity), B in the others. Both full-scale samples are taken eight clocks
-    after their frame's dump, where A reads and B copies, so B's cascode (xbc) is judged and
-    A's (xac) is not."""
+    (quota_clk's parity), B in the others. Both full-scale samples are taken LINEARITY_CLOCKS
+    (8) clocks after their frame's dump, where A reads and B copies, so the copy's cascode
+    (xbc) is judged and the reader's (xac) is not."""
+    copy_cascode = "xbc" if measure.LINEARITY_CLOCKS % 2 == 0 else "xac"
     kinds = {"nmos": [], "pmos": []}
     core = "xdut.xcell.xcore"
     kinds["nmos"] += [f"{core}.{d}" for d in ("xna", "xnb", "xsna1", "xsna2", "xsnb1", "xsnb2")]
     kinds["pmos"] += [f"{core}.{d}" for d in ("xpa", "xpb", "xspa1", "xspa2", "xspb1", "xspb2")]
     for side in "ab":
         cell = "xdut.xcell"
-        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xa", "xb", "xbc")]
-        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xa", "xb", "xbc")]
+        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xa", "xb", copy_cascode)]
+        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xa", "xb", copy_cascode)]
         kinds["nmos"] += [f"{cell}.xno{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
         kinds["pmos"] += [f"{cell}.xpo{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
     return [("hr_" + path.replace("xdut.xcell.", "").replace(".", "_"), f"@n.{path}.nsg13_hv_{kind}")
@@ -298,10 +307,10 @@ SWEEP_DECKS = {
         "quota-accumulator step bench:", "quota-accumulator step bench, whole next cell as the load:", 1),
     "leak_whole_load": lambda: whole_load(leak_deck()).replace(
         "quota-accumulator leak bench:", "quota-accumulator leak bench, whole next cell as the load:", 1),
-    "leak_10meg": lambda: leak_deck().replace(
-        "quota-accumulator leak bench:", "quota-accumulator leak bench, 10 Mohm sources (design review R1):", 1).replace(
-        "from sources with 1 Gohm and 100 fF beside them", "from sources with 10 Mohm and 100 fF beside them", 1).replace(
-        "Rsp inp 0 1G\nRsn inn 0 1G", "Rsp inp 0 10Meg\nRsn inn 0 10Meg", 1),
+    "leak_10meg": lambda: _swap(_swap(_swap(
+        leak_deck(), "quota-accumulator leak bench:", "quota-accumulator leak bench, 10 Mohm sources (design review R1):"),
+        "from sources with 1 Gohm and 100 fF beside them", "from sources with 10 Mohm and 100 fF beside them"),
+        "Rsp inp 0 1G\nRsn inn 0 1G", "Rsp inp 0 10Meg\nRsn inn 0 10Meg"),
     "overrange": lambda: one_run("overrange", "the cell driven to 150 % of full scale and dumped",
                                  measure.schedules("overrange")[0],
                                  "dump, 8 clocks of +1.875 uA (a sum of 15 uA); a dump loading 1 uA, "

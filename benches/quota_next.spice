@@ -37,7 +37,8 @@ XW13 vcm vss cparasitic c=20f
 * branch r sees: memory A as a high-swing diode (its cascode, its core-branch switch
 * and its diode switch, held on), and the copy B on A's gate through the closed link,
 * its drain on o. The link, B's cascode and switches and the dummies (gates held low)
-* are left out; their share of the gate's capacitance is in the 6 fF beside it.
+* are left out with their junction and overlap capacitance; the 6 fF beside the gate is
+* quota_nmem's two 3 fF wire loads of ga and gb, joined by the closed link.
 .subckt quota_nread vdd vss r o vbnc
 XA qa ga vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XAC da vbnc qa vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u

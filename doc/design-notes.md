@@ -307,7 +307,8 @@ clock, as many as the whole cell: the clock drives' edges set the step count, th
 blocks add little to it.
 1. The load's stage A cut to the readers (benches/quota_next.spice: in each core branch the
    memory that tracks there, its cascode and closed switches and the copy on its gate; 52
-   to 20 devices): 12 % less CPU on the step bench and 5 % on the drift bench at tt, with
+   to 20 devices): 12 % less CPU on the step bench and 5 % on the drift bench at tt (single-bench
+   runs, schematic, four sharing the machine), with
    the increments within 1.2 nA (0.131 % against 0.132 %) and the drift bench's leak figure
    0.068 against 0.069 uA. Kept; make load-check records the comparison with a whole next
    cell (tt: function 0.130 against 0.140 %, leak 0.080 against 0.057 uA). Parallel units written as one device with m (quota_bias's four vcm capacitors,
@@ -324,8 +325,8 @@ blocks add little to it.
    is NaN, at any step, so the kit's transistor model has returned NaN and the solver does
    not recover. Which deck fails moves with any change (on the clock block alone with
    chgtol 3e-13: the whole block fails, so does the block without its stage-B gates, and
-   the same with one inverter fewer runs). The whole run with trtol 15 (the
-   configuration otherwise unchanged): 118.9 CPU-minutes, but 17 of its transient
+   the same with one inverter fewer runs). A whole run of the working tree with the cells
+   of 441d5b3 and trtol 15 (the configuration otherwise unchanged): 118.9 CPU-minutes, but 17 of its transient
    simulations stopped this way at all five corners, so the
    verdict was FAIL. Not kept: the configuration's settings (reltol 1e-4, gear, default
    trtol and chgtol) have run every bench at every corner in every whole run so far.
@@ -334,9 +335,9 @@ thresholds in place of the delay chain and its gates (the order of note 13 comes
 reversed on the falling edge by itself): 6 % fewer points, too little for a new drive
 whose edges move the injection balance of note 18; halving the delay inverters' lengths
 gave 14 % fewer points but leaves under 1 ns between steps at the extreme corners.
-Result (whole run on 8 cores with levers 1 and 2, schematic): 198.5 CPU-minutes and 26.1
-minutes of wall time, against 233.2 and 30.5; 5.06 million Newton iterations against 5.59,
-and 2.15 ms of CPU an iteration against 2.29 (the time an iteration varies by about 15 %
+Result (clean-clone run of 441d5b3 on 8 cores, levers 1 and 2, schematic): 197.2
+CPU-minutes and 25.9 minutes of wall time, against 233.2 and 30.5 for a6e62ce; 5.06 million
+Newton iterations against 5.59, and 2.13 ms of CPU an iteration against 2.29 (the time an iteration varies by about 15 %
 from bench to bench with what else runs on the machine). The aim of 150 stays open: at
 about 6 s of CPU a clock for the cell and its load, the records the rows define (two runs
 of 60 clocks for leak and 73 for linearity at five corners, among others) cost more.
