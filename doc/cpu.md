@@ -43,6 +43,7 @@ time an iteration varies by about 15 % from bench to bench with what else runs).
 The levers taken and their effect are in doc/design-notes.md, notes 15, 20 and 22. Looser
 time-step tolerances (trtol, chgtol) would cut a fifth to a half of the iterations, but with
 them the kit's model returns NaN at clock edges and runs stop (note 22: the whole run with
-trtol 15 lost 17 simulations). What is left to try: fewer events in quota_clk's drives (its
-delay chain's slow edges cost about a quarter of the clock block's points), and a lighter
-start-up reference run.
+trtol 15 lost 17 simulations). Note 25 gives a third round, none of it kept: a clock
+block with fewer gate levels (no fewer points), the KLU solver and looser charge
+tolerance (runs stop at phase edges), and the effect of what else runs on the machine (a
+run eight at a time counts about a fifth more CPU than the same run alone).

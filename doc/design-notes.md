@@ -364,3 +364,41 @@ sample depends on the parity of the clocks since the dump: nine clocks (A copies
 eight (A reads) now, so the list judged the reader's.
 Fix: the list judges memory B's cascode, the copy eight clocks after a dump; its docstring
 gives the rule.
+
+## 25. Run cost, third round (quota_clk, solver settings; four attempts, none kept)
+Seen: the whole run still takes 189.8 to 197.2 CPU-minutes against the aim of 150 (note 22).
+The runs below were made on decks rendered by `signoff sim signoff/quota.toml step --corner tt`
+(the step bench) and on a deck of quota_clk alone with the bench's phases, run directly
+with ngspice, eight at a time. Supply offsets of 0.7 mV steps (0 to 50 mV) stand in for
+other corners to show how often a setting stops a run.
+1. quota_clk's stage-B drives from two matched delay chains of opposite polarity, each of
+   sn, snb, sp, spb, sdn and sdp one gate of a node from each chain (the same logic
+   functions, the order of note 13 within 0.5 ns of the present block's at tt): 8681 time
+   points against 8585 over 10 clocks of the clock block alone. No gain: the block's points
+   follow the number of nodes that switch, and each phi1 edge switches 14, the four events
+   of note 13 times two switch types plus the delay chain and the input buffer. Not kept.
+2. The KLU solver: 10 % less CPU on the step bench (51.3 against 57.1 s), the increments
+   within 0.001 percentage points. But the clock block alone stopped ('timestep too small')
+   in 4 of 73 runs at supply offsets against 0 of 72 with the configuration's solver. Not kept.
+3. chgtol 1e-13: 29 % less CPU on the step bench, but 13 of 16 runs at supply offsets
+   stopped at a phase or dump edge, and the three that finished gave 0.126 to 0.221 %
+   against 0.125 to 0.145 % for the 16 runs with the configuration's settings, all of which
+   finished. On the clock block alone chgtol 2e-14 (17 % fewer points) stopped 2 of 32 runs
+   and trtol 10 (12 % fewer) 1 of 32. Not kept.
+4. Where the stops come from, on the clock block alone at chgtol 1e-13 (16 runs each):
+   as drawn 11 stop; without the parity latches and the role drives none; role drives
+   without their cross-coupling (each role from the parity and its delayed copy) 5;
+   static latches without keepers 8; clocked-inverter latches 13; 100 fF on the latch
+   nodes 1; Schmitt-trigger phase inputs 9 (and 4 of 16 even at the configuration's
+   settings). With 2 ns phase edges none stop, with 10 ns edges runs stop even at the
+   configuration's settings. Each stop comes about 1.5 ns into a phase or dump ramp, as the
+   first gates cross their thresholds, and every node is NaN from then on. The architecture
+   fixes the bench's 5 ns edges, and no change to the block made the looser settings safe.
+   Not kept.
+Also measured: the CPU of a run depends on what else runs. The step bench at tt took 57 s of
+analysis alone, 59 to 62 s four at a time and 64 to 75 s eight at a time, so a whole run on
+8 cores counts about a fifth more CPU than the same runs one at a time.
+Result: the aim of 150 CPU-minutes stays open in signoff/pending with its best figure (189.8
+CPU-minutes, commit e007c4a's run). The clock block is near the fewest switching nodes its
+order of events allows, the records are the shortest their rows define, and the
+configuration's solver settings are the loosest that have not stopped a run.
