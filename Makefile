@@ -1,5 +1,7 @@
 # quota-accumulator: build, simulate and sign off.
 #   make sim          the main job: the step bench at typical, printing its figures
+#   make layout       the drawn blocks' GDS from their Magic scripts (layout/*.tcl) into build/layout
+#   make layout-plots doc/layout_*.png, a small picture of each drawn block
 #   make test         everything: bench decks and quota_clk rebuilt from their generators, the
 #                     measurement tests, then `signoff run` on each configuration in signoff/ with
 #                     its wall time and the summed CPU of its simulations; prints signoff/pending.
@@ -16,13 +18,26 @@ SIGNOFF ?= signoff
 TIME ?= /usr/bin/time
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEPS := build/sweeps
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/quota_*.tcl))
 
-.PHONY: all sim decks check-decks unit test signoff mismatch30 hold-spread crossings load-check clean
+.PHONY: all sim layout layout-plots decks check-decks unit test signoff mismatch30 hold-spread crossings load-check clean
 
 all: test
 
 sim:
 	$(SIGNOFF) sim signoff/quota.toml step --corner tt
+
+# each script draws one block and writes build/layout/BLOCK.gds, run from the project's root
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; tail -n 20 build/layout/$*.log; exit 1; }
+
+layout-plots: $(LAYOUTS)
+	$(PYTHON) layout/plot.py $(LAYOUTS) --out doc
 
 # the transient decks are typed out from the schedules in quota/measure.py, and
 # quota_clk's gates from cells/make_clk.py
@@ -62,7 +77,7 @@ signoff:
 	  build/signoff.times || status=1; \
 	echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
-test: check-decks unit
+test: check-decks unit layout
 	$(MAKE) --no-print-directory signoff
 
 mismatch30:

@@ -11,7 +11,10 @@
 * neighbouring blocks).
 .subckt quota_cell vdd vss inp inn outp outn phi1 phi2 dump vbn vbnc vbp vbpc vcm
 XCLK vdd vss phi1 phi2 dump p1 p1b sn snb sp spb sdn sdp p2 p2b p2d d db rna rnb roa rob quota_clk
-XCORE vdd vss inp inn ta ba tb bb vbp vbpc vbn vbnc quota_core
+XCORE vdd vss inp inn tac ba tb bb vbp vbpc vbn vbnc quota_core
+* the core's top branch A on a 0 V source, so that benches read its current by a
+* name that survives the core's extraction
+VTA ta tac 0
 XCMFB vdd vss inp inn inp inn vcm vbp vbpc vbn vbnc quota_cmfb
 * side A
 XPMA vdd ta ua p2 p2b rna rnb roa rob vbpc quota_pmem

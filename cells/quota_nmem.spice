@@ -10,12 +10,13 @@
 * (1 + e)(1 - e) = 1 - e^2 and stage A's mismatch offset cancels too.
 .subckt quota_nmem vss r o p2 p2d rna rnb roa rob vbnc
 * memories A and B: one N unit W5 L10 each (their mismatch now cancels, so no longer two
-* in series, which left about 0.1 V less margin beyond Vdsat at 5 uA than one unit)
-XA qa ga vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-XB qb gb vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
+* in series, which left about 0.1 V less margin beyond Vdsat at 5 uA than one unit),
+* drawn as two W2.5 fingers like their cascodes (ng)
+XA qa ga vss vss sg13_hv_nmos w=5u l=10u ng=2 as=2p ad=2p ps=10.8u pd=10.8u
+XB qb gb vss vss sg13_hv_nmos w=5u l=10u ng=2 as=2p ad=2p ps=10.8u pd=10.8u
 * cascodes W5 L3 on vbnc
-XAC da vbnc qa vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
-XBC db vbnc qb vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
+XAC da vbnc qa vss sg13_hv_nmos w=5u l=3u ng=2 as=2p ad=2p ps=10.8u pd=10.8u
+XBC db vbnc qb vss sg13_hv_nmos w=5u l=3u ng=2 as=2p ad=2p ps=10.8u pd=10.8u
 * role steering. To the core branch, make before break (roa, rob): W4 L0.45, about
 * 1.3 kohm, so 5 uA costs the core pair under 10 mV of headroom. To o, break before make
 * (rna, rnb): W2 L0.45, where stage B's memory has room to spare
@@ -35,6 +36,4 @@ XDB gb rob db vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XL ga p2 gb vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XSDA ga p2d ga vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XSDB gb p2d gb vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XCA ga vss cparasitic c=3f
-XCB gb vss cparasitic c=3f
 .ends quota_nmem

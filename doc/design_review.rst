@@ -118,9 +118,10 @@ Figures are from the schematic; README.md names the run that made each one.
    * - R15
      - Benches probe device names and unlabelled nets that extraction removes
      - medium
-     - Hold-node capacitance from an AC admittance in the noise bench; the rest comes with
-       the layout
-     - pending: the benches' probes with the drawn blocks
+     - Hold-node capacitance from an AC admittance in the noise bench; the core's branch
+       current on a 0 V source in quota_cell; the drawn blocks' headroom from replicas
+       biased at their nets; the probed inner nets labelled in each layout (design note 27)
+     - start-up and linearity benches at tt, schematic, figures side by side in note 27
    * - R16
      - The per-cycle offset, a fit over the last four samples, weighs three increments that
        alternate with stage A's roles (up to +-62 nA about their mean under mismatch) and

@@ -102,6 +102,8 @@ doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md t
 ## Commands
 
     make sim           # the main job: the step bench at typical, printing its figures
+    make layout        # the drawn blocks' GDS from their Magic scripts, into build/layout
+    make layout-plots  # doc/layout_*.png from that GDS
     make test          # everything: bench decks and quota_clk checked against their generators,
                        # the measurement tests, then `signoff run` on each configuration in
                        # signoff/ with its wall time and the summed CPU of its simulations, and
@@ -111,8 +113,8 @@ doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md t
     make hold-spread   # outside CI: the leak bench at every corner, each hold node +-10 %
     make load-check    # outside CI: step and leak with a whole next cell as the load
 
-`.ci/run` installs what the project uses (make, time, a Python environment with numpy, scipy
-and pytest) and calls `make test`. Only signoff's last line SIGNOFF PASS is signed off.
+`.ci/run` installs what the project uses (make, time, a Python environment with numpy, scipy,
+pytest and klayout) and calls `make test`. Only signoff's last line SIGNOFF PASS is signed off.
 
 ## Tools the project needs
 
@@ -122,7 +124,8 @@ and pytest) and calls `make test`. Only signoff's last line SIGNOFF PASS is sign
   signoff/pending.
 - ngspice with the kit's OSDI models, and the IHP SG13G2 kit under PDK_ROOT.
 - Python 3 with numpy and scipy for the measurement code (quota/measure.py), pytest for its
-  tests.
+  tests, and the klayout module for the layout rules (layout/rules.py) and plots.
+- Magic with the kit's device generators, for the layout scripts.
 
 ## Layout of the project
 
@@ -133,6 +136,11 @@ and pytest) and calls `make test`. Only signoff's last line SIGNOFF PASS is sign
   in quota/measure.py, and say so; each loads the cell with the next cell's input stage,
   benches/quota_next.spice. noise.sp and stability.sp are hand-written; noise_schematic.sh
   runs noise.sp on the schematic cells through signoff's header.
+- layout/: one Magic script a drawn block (quota_core, quota_nmem, quota_pmem), placing and
+  wiring the kit's generated devices; rules.py measures LU.b and the wide-metal spacing on
+  their GDS (the rules bench of signoff/quota.toml, tests in tests/test_rules.py); plot.py
+  draws doc/layout_*.png. Each drawn block has its own configuration (signoff/quota_core.toml
+  and the memories'), with DRC, LVS, extraction and one row on the block alone.
 - sweeps/: configurations and decks of the runs outside CI (the decks typed out by
   benches/make_benches.py too); doc/sweeps/ holds their recorded tables.
 - quota/measure.py: reads each transient record, checks it against its bench's schedule

@@ -402,3 +402,75 @@ Result: the aim of 150 CPU-minutes stays open in signoff/pending with its best f
 CPU-minutes, commit e007c4a's run). The clock block is near the fewest switching nodes its
 order of events allows, the records are the shortest their rows define, and the
 configuration's solver settings are the loosest that have not stopped a run.
+
+## 26. Drawing quota_core, quota_nmem and quota_pmem (layout/*.tcl)
+Each block is drawn by one Magic script from the kit's generators, its matched devices as
+interleaved unit fingers (ABBA, dummies at the row ends), and signed off by its own analog
+configuration (signoff/quota_core.toml and the two memory ones: DRC, LVS, extraction and one
+row at tt, ss_cold and ff_hot). Failures met while drawing, with cause and fix:
+- A second `magic::gencell` in one headless script dropped the first device ("box is in
+  cell ..., not in the edit cell"). Fix: make every device cell first with
+  `gencell_makecell`, then load the top cell and place them with `getcell`.
+- Widths whose half falls off the 5 nm grid (W 1.25 split in two, W 0.335): the generator
+  centres the gate and rounds, so LVS saw 1.5 % too little. Fix: units of W 0.63 and 0.62
+  for quota_core's NMOS sources; quota_pmem's dummies at W 0.33 widened by 5 nm on one side.
+- quota_core's quiescent current moved with the unit width: pair units of W4 beside diode
+  units of W2 gave 15 % less I_Q than one common unit, and the schematic's single W16
+  against W4 gives 12 to 14 % less than the drawn block (1.37 against 1.56 uA at tt; the plan's
+  I_Q is 5/3 uA). The drawn block uses one unit for the pairs and their floating diodes (N W2,
+  P W16), so the ratio that sets I_Q holds at every width effect. With the schematic given
+  the same units (ng), schematic and extracted runs of the core alone agree (r_in 6.445 kohm
+  at tt), but the whole cell then misses the summing-node common-mode row through a dump
+  (89.7 mV at ff_hot against 50, four corners over; 43.2 mV without) and its leak at tt rose
+  from 0.08 to 0.30 uA (gain and leak benches, schematic). Not kept yet: quota_core's schematic
+  keeps its single devices until the servo is retuned for the drawn I_Q (signoff/pending,
+  layout-extracted). For the leak a lever is known: quota_pmem's dummies at W 0.32 in place of
+  0.335 bring it back to 0.029 to 0.135 uA at the five corners with the drawn I_Q (leak bench,
+  schematic with ng; 0.026 to 0.301 uA with 0.335). The memories' fingers are given as ng: there
+  the unit width moved the copy error by under 0.001 points.
+- DRC on the generators' own vias at the small switches (Metal1 and Metal2 spacing, Metal2
+  area), a via past the end of its Metal2 track, a 0.03 um Metal2 notch, and an N-well tie
+  inside the thick-oxide marker 0.62 um from the well's edge (NW.e1). Fix: those devices drawn
+  without the generator's vias and wired by the script; tracks lengthened; ties 0.7 um inside.
+- Hold-node coupling in the extracted netlists: quota_nmem's p2d bus 2 um under the hold
+  tracks put 0.12 fF on gb (copy error +1.31 % against -0.09 % on the schematic), quota_pmem's
+  dummy contact bar across the poly end put 0.069 fF of p2 on gb (1.40 % against 0.95 %), and
+  its adjacent ga and gb tracks 2.0 fF on each other (the held copy moved 1.74 % when the reader
+  stepped to 3 I_Q). Fix: the p2d bus below a grounded rail that shields the hold row
+  (0.034 fF, +0.16 %), the bar 1.3 um above the gate end (0.030 fF, 0.88 %), and supply shield
+  tracks between ga and gb (0.13 fF, 0.21 %).
+- quota_core's summing nodes: with the tracks ordered inp, inn, ta, tb, inn took 8.7 fF from ta
+  and inp 1.1 fF. Fix: the order ta, inp, inn, tb (8.9 against 9.3 fF).
+- The core bench's `let a = b > c ? ...` wrote a file: in an ngspice control line '>' is an
+  output redirection. Fix: the larger of two as (a + b + |a - b|) / 2.
+Left open: Magic's netlist writer gives a dummy whose drain and source are one net (the hold
+nodes' half-size dummies) a junction the size of that net's whole Metal1 area (as 12.3 pm2 on
+quota_nmem's ga against about 0.1 drawn). Set by hand to the drawn area, the copy error moved
+by 0.003 points; its leakage at ff_hot in the whole cell is not analysed yet.
+
+## 27. Benches that read what extraction renames (benches/make_benches.py, quota_cell)
+Seen: Magic renumbers extracted devices and keeps only labelled nets, so the start-up bench's
+`@n...xcore.xna...[ids]` and the linearity bench's headroom columns (`[vds]` and `[vdss]` of
+core and memory devices by name) would void their runs once the blocks are drawn.
+Fix: quota_cell, which stays a schematic, joins the core's top branch A through a 0 V source
+(VTA) that the start-up bench reads; the headroom of each judged device of a drawn block
+comes from a replica of the same size in the bench whose four terminals copy the drawn
+device's nets through ideal voltage-controlled sources, which draw nothing. The hold nodes
+and inner nets that benches set or read (ga, gb, qa, qb, da, db; gna, gnb, gpa, gpb, spa, spb,
+sna, snb) are labelled in each layout's top cell. Figures side by side at tt, schematic
+(single-bench runs): start-up 6 us both, the last reference sample of the core current
+1.2203 against 1.2207 uA; headroom -23.910 against -23.899 mV, linearity 0.0070 against
+0.0064 uA (the replicas' 96 extra sources move the time steps).
+
+## 28. The whole cell on the extracted blocks, a first trial (signoff/quota.toml; open)
+Seen: with the three drawn blocks' layout keys in signoff/quota.toml, the step bench at tt
+(`signoff sim signoff/quota.toml step --corner tt`, P dummies at W 0.335) gave 0.98 % against
+0.54 % on the schematic with the core's drawn units (note 26) and 0.13 % with its single devices. The increments rose with the held level, from 1002.5 nA in the
+first clock to 1009.8 nA at 7 to 8 uA (the schematic's rose to 1005.4 nA), a loop gain above one
+that would read as a leak near 0.5 uA over 50 clocks. The run took 100 s of analysis against 52 s:
+the extracted netlists hold 450 devices against 318 (each unit finger and each shorted dummy is
+a device of its own) and 542 capacitors.
+Not kept: signoff/quota.toml simulates the schematics until the extracted cell meets the leak
+row and the run's cost. Levers to judge: the injection balance of note 9 on the extracted hold
+nodes (their wiring, the hold-row shields and the junction Magic gives the half-size dummies,
+note 26), and fewer devices a block (wider units, dummies that are no transistors).
