@@ -152,9 +152,12 @@ def _swap(text, old, new):
     return text.replace(old, new, 1)
 
 
-# blocks with a layout: extraction renumbers their devices, so their margins are read from
-# replicas biased at the drawn devices' terminal voltages
-DRAWN = ("quota_core", "quota_nmem", "quota_pmem")
+# blocks that signoff/quota.toml simulates extracted: extraction renumbers their devices, so
+# their margins are read from replicas biased at the drawn devices' terminal voltages. None
+# yet: the three drawn blocks are still simulated from their schematics there, and with the
+# replicas' 96 extra sources the linearity run at fs_cold stopped ('timestep too small',
+# doc/design-notes.md 27)
+DRAWN = ()
 CELLS = pathlib.Path(__file__).resolve().parent.parent / "cells"
 DUT_NODES = "vdd 0 iref inp inn outp outn phi1 phi2 dump".split()
 

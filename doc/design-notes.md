@@ -461,6 +461,12 @@ sna, snb) are labelled in each layout's top cell. Figures side by side at tt, sc
 (single-bench runs): start-up 6 us both, the last reference sample of the core current
 1.2203 against 1.2207 uA; headroom -23.910 against -23.899 mV, linearity 0.0070 against
 0.0064 uA (the replicas' 96 extra sources move the time steps).
+In the clean-clone run of commit 2013389 the linearity run at fs_cold with the replicas stopped
+('timestep too small' at 41.3 us, node iref, every node NaN: the hazard of note 25), and
+headroom and linearity had no value there. While signoff/quota.toml simulates the drawn blocks
+from their schematics, the bench reads their devices by name again (benches/make_benches.py's
+DRAWN is empty); the replicas come back with the extracted cell, and must first be shown to
+run at every corner.
 
 ## 28. The whole cell on the extracted blocks, a first trial (signoff/quota.toml; open)
 Seen: with the three drawn blocks' layout keys in signoff/quota.toml, the step bench at tt
