@@ -35,41 +35,58 @@ quota_accu (quota_bias + quota_cell, the deliverable).
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/quota.toml` inside `.ci/run` on a
-clean clone of commit 441d5b3 (2026-12-25, verdict SIGNOFF OPEN, 25.9 minutes on 8 cores,
-197.2 CPU-minutes), on the **schematic** (no block is drawn yet), at the five corners of the
-locked limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold
-3.0 V -40 C). Mismatch rows use fixed-seed samples at tt. The noise figure is an estimate
-from .noise plus kT/C and is labelled so.
+All figures below come from one run, `signoff run` on each configuration inside `.ci/run` on
+a clean clone of commit 6f72d79 (2026-12-25, verdict SIGNOFF OPEN for signoff/quota.toml and
+SIGNOFF PASS for the three drawn blocks' own configurations, 23.2 minutes on 8 cores, 174.8
+CPU-minutes). signoff/quota.toml simulates every block from its **schematic**, the drawn ones
+too (their extracted netlists are not in the whole cell yet, signoff/pending), at the five
+corners of the locked limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold
+and fs_cold 3.0 V -40 C). Mismatch rows use fixed-seed samples at tt. The noise figure is an
+estimate from .noise plus kT/C and is labelled so.
 
 | row | limit | worst (corner) | best (corner) | status |
 |---|---|---|---|---|
-| function_tt: worst increment of the +1 uA step | 5 % | 0.13 % (tt) | | met |
-| function: the same at every corner | 5 % | 0.46 % (ff_hot) | 0.10 % | met |
-| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.32 % (ff_hot) | 0.035 % | met |
-| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.134 uA (fs_cold) | 0.037 uA | met |
-| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0070 uA (tt) | 0.0008 uA | met |
-| noise per held sample (estimate: .noise plus kT/C), every source | 60 nA | 16.2 nA (fs_cold) | 16.0 nA | met |
-| per-cycle offset (mean over one role pair), mean +- 3 sigma of 30 samples | 100 nA | -53.0 nA (tt; +52.4 on the other side) | | met |
+| function_tt: worst increment of the +1 uA step | 5 % | 0.17 % (tt) | | met |
+| function: the same at every corner | 5 % | 0.43 % (ff_hot) | 0.093 % | met |
+| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.28 % (ff_hot) | 0.036 % | met |
+| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.111 uA (fs_cold) | 0.014 uA | met |
+| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0070 uA (tt) | 0.0010 uA | met |
+| noise per held sample (estimate: .noise plus kT/C), every source | 60 nA | 16.3 nA (fs_cold) | 16.0 nA | met |
+| per-cycle offset (mean over one role pair), mean +- 3 sigma of 30 samples | 100 nA | -53.0 nA (tt; +52.3 on the other side) | | met |
 | supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 42.3 uA (tt) | | met |
-| phase margin, least of every loop (servo in both phases, memory loops) | 45 deg | 56.3 deg (ff_hot) | 68.4 deg | met |
+| phase margin, least of every loop (servo in both phases, memory loops) | 45 deg | 56.3 deg (ff_hot) | 68.2 deg | met |
 | start-up from a supply ramp | 20 us | 6 us (all) | | met |
-| stretch: gain error at a 2 MHz clock | 3 % | 7.5 % (ff_hot) | 3.4 % | missed (stretch, gates nothing) |
-| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.174 uA (sample 5) | 0.003 uA | met |
-| own: output after the gain bench's second dump, zero input (R6) | 20 nA | 0.016 nA (ff_hot) | | met |
-| own: summing-node common mode through that dump (R7) | 50 mV | 43.2 mV (tt) | 21.4 mV | met |
-| own: summing-node input resistance a side (R1) | 10 kohm | 6.66 kohm (ff_hot) | 5.26 kohm | met |
+| stretch: gain error at a 2 MHz clock | 3 % | 7.4 % (ff_hot) | 3.4 % | missed (stretch, gates nothing) |
+| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.198 uA (sample 5) | 0.024 uA | met |
+| own: output after the gain bench's second dump, zero input (R6) | 20 nA | 0.013 nA (ff_hot) | | met |
+| own: summing-node common mode through that dump (R7) | 50 mV | 43.1 mV (tt) | 21.1 mV | met |
+| own: summing-node input resistance a side (R1) | 10 kohm | 6.65 kohm (ff_hot) | 5.25 kohm | met |
 | own: servo loop with stage B tracking (phi1) | 45 deg | 56.7 deg (ff_hot) | 73.8 deg | met |
-| own: high-swing memory loops, least margin | 45 deg | 67.6 deg (ss_cold) | 73.8 deg | met |
-| own: memory loops' step overshoot | 23 % | 6.4 % (ss_cold) | 3.3 % | met |
+| own: high-swing memory loops, least margin | 45 deg | 67.4 deg (ss_cold) | 73.6 deg | met |
+| own: memory loops' step overshoot | 23 % | 6.6 % (ss_cold) | 3.4 % | met |
 | own: after ramp and dump, a correct increment and CM within 50 mV | 1 | 1 (all) | | met |
 | own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 3.1 mV (ff_hot) | 1.4 mV | met |
-| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -111.4 mV (ss_cold) | -23.9 mV | open after three attempts: the floating pairs' P cascode (cold corners) and the NMOS memories |
+| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -111.4 mV (ss_cold) | -24.1 mV | open after three attempts: the floating pairs' P cascode (cold corners) and the NMOS memories |
+| own: LU.b, largest distance from N+ outside a well to a substrate tie (drawn GDS) | 20 um | 11.86 um | | met |
+| own: space beside a wide line less the rule's, Metal1 to TopMetal2 (drawn GDS) | 0 um | 0.12 um | | met |
 | model, sequencer bench, reset test, flow slack and violations | | | | not built |
 
-The planted fault (stage A's NMOS dummies on the link's own phase, tests/faults/) is caught:
-function_tt fails. The offset bench prints beside the per-cycle figure the part that
-alternates with stage A's roles (offset.alternation_na, -53.9 to +63.6 nA over the 30
+The drawn blocks, each in its own configuration on its **extracted** netlist (capacitance
+only) at tt, ss_cold and ff_hot, the same run:
+
+| block | size | row | limit | worst (corner) | best | DRC, LVS |
+|---|---|---|---|---|---|---|
+| quota_core | 47.1 x 54.3 um | summing-node input resistance, core alone | 10 kohm | 7.18 kohm (ff_hot) | 5.62 kohm | clean, match |
+| quota_nmem | 30.3 x 31.8 um | copy error of the held current, I_Q and 3 I_Q | 0.5 % | 0.191 % (ff_hot) | 0.118 % | clean, match |
+| quota_pmem | 39.4 x 20.5 um | copy error of the held current, I_Q and 3 I_Q | 1.5 % | 1.07 % (ff_hot) | 0.68 % | clean, match |
+
+doc/layout_quota_core.png, doc/layout_quota_nmem.png and doc/layout_quota_pmem.png show them
+(`make layout-plots`).
+
+The planted faults (tests/faults/) are caught: with stage A's NMOS dummies on the link's own
+phase function_tt fails, and with two of quota_nmem's three substrate tie rails left out of its
+script latchup_ties fails (rules.py gives 26.3 um on a copy built with that patch). The offset bench prints beside the per-cycle figure the part that
+alternates with stage A's roles (offset.alternation_na, -53.3 to +63.2 nA over the 30
 samples): it cancels over each pair of clocks and stays in an odd frame's sum as one
 clock's worth.
 

@@ -1,14 +1,13 @@
 # Run cost
 
-The whole `signoff run signoff/quota.toml` inside `.ci/run` on a clean clone of commit
-441d5b3 (8 cores, schematic) took 25.9 minutes of wall time and 197.2 CPU-minutes summed
-over signoff and every simulation it waited for (`make test` prints both). The aims are 35
-minutes on 8 cores, met, and 150 CPU-minutes, missed: the aim stays open in signoff/pending.
-On a machine with 2 cores the same run needs about 100 minutes of CPU a core, most of CI's
-120 minutes. The run before (commit a6e62ce) took 30.5 minutes and 233.2 CPU-minutes. A second
-clean-clone run, of commit e007c4a (the same cells, benches and configuration; documents and
-pending rows changed), took 25.0 minutes and 189.8 CPU-minutes: the sum moves by a few
-percent from run to run with the CPU time an iteration takes.
+The signoff runs of `make test` inside `.ci/run` on a clean clone of commit 6f72d79 (8 cores,
+schematic in signoff/quota.toml; the three drawn blocks' own configurations run on their
+extracted netlists) took 23.2 minutes of wall time and 174.8 CPU-minutes summed over signoff
+and every simulation it waited for (`make test` prints both); the drawn blocks' configurations
+took 20 to 23 s of CPU each. The aims are 35 minutes on 8 cores, met, and 150 CPU-minutes,
+missed: the aim stays open in signoff/pending. On a machine with 2 cores the same run needs
+about 90 minutes of CPU a core, most of CI's 120 minutes. Runs before: commit 441d5b3, 25.9
+minutes and 197.2 CPU-minutes; e007c4a, 25.0 and 189.8; a6e62ce, 30.5 and 233.2.
 
 The table gives ngspice's analysis seconds of each run in that same run, one thread a run,
 written by `python3 -m quota.runcost build/signoff/quota` from the run logs; the noise and
@@ -16,28 +15,32 @@ stability decks print no such line and took about 50 to 70 s each in single-benc
 
 | bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
 |---|---|---|---|---|---|---|---|
-| drift |  |  |  |  |  | 474 (6 runs) | 474 |
-| gain | 152 | 151 | 140 | 137 | 150 |  | 731 |
-| gain2m | 115 | 112 | 117 | 120 | 124 |  | 587 |
-| leak | 867 | 829 | 863 | 867 | 850 |  | 4276 |
-| linearity | 528 | 505 | 511 | 527 | 543 |  | 2613 |
+| drift |  |  |  |  |  | 455 (6 runs) | 455 |
+| gain | 139 | 139 | 145 | 129 | 129 |  | 682 |
+| gain2m | 114 | 109 | 110 | 107 | 108 |  | 548 |
+| leak | 745 | 733 | 748 | 745 | 740 |  | 3711 |
+| linearity | 477 | 409 | 427 | 452 | 484 |  | 2249 |
 | noise | n/a | n/a | n/a | n/a | n/a |  | 0 |
-| offset |  |  |  |  |  | 921 (30 runs) | 921 |
+| offset |  |  |  |  |  | 796 (30 runs) | 796 |
 | stability | n/a | n/a | n/a | n/a | n/a |  | 0 |
-| startup | 145 | 149 | 148 | 146 | 146 |  | 734 |
-| step | 80 | 83 | 83 | 82 | 76 |  | 403 |
-| supply |  |  |  |  | 37 |  | 37 |
+| startup | 140 | 135 | 136 | 138 | 134 |  | 684 |
+| step | 79 | 72 | 73 | 79 | 73 |  | 375 |
+| supply |  |  |  |  | 36 |  | 36 |
 
-Seconds of ngspice's analysis time a run; 179.6 minutes over the runs that report it.
+Seconds of ngspice's analysis time a run; 158.9 minutes over the runs that report it.
 No rusage line (not counted): noise/ff_hot, noise/fs_cold, noise/sf_cold, noise/ss_cold, noise/tt, stability/ff_hot, stability/fs_cold, stability/sf_cold, stability/ss_cold, stability/tt.
 
-The leak and linearity benches are 64 % of the total: their records are as long as their rows
-define them (two runs of 60 clocks, and 73 clocks), at about 6 s of CPU a clock for the cell
-and the next cell's input stage. ngspice needs about 900 time points a clock, set by the
+The run took 5.06 million Newton iterations, as many as 441d5b3's, at 1.88 ms of CPU an
+iteration against 2.13: the sum moves by a tenth from run to run with the time an iteration
+takes on the machine.
+
+The leak and linearity benches are 63 % of the total: their records are as long as their rows
+define them (two runs of 60 clocks, and 73 clocks), at about 5 to 6 s of CPU a clock for the
+cell and the next cell's input stage. ngspice needs about 900 time points a clock, set by the
 clock drives' edges (a deck of quota_clk alone needs as many), about 3.5 Newton iterations a
-point and about 2.1 ms of CPU an iteration, most of it the evaluation of the kit's transistor
-model for each of the cell's and the load's devices. Over the whole run: 5.06 million
-iterations against 5.59 million in the run before, and 2.13 ms an iteration against 2.29 (the
+point and about 1.9 to 2.1 ms of CPU an iteration, most of it the evaluation of the kit's transistor
+model for each of the cell's and the load's devices. 441d5b3's run took 5.06 million
+iterations against 5.59 million in a6e62ce's, and 2.13 ms an iteration against 2.29 (the
 time an iteration varies by about 15 % from bench to bench with what else runs).
 
 The levers taken and their effect are in doc/design-notes.md, notes 15, 20 and 22. Looser

@@ -14,8 +14,8 @@ come from a DC sweep of 10/10 devices at tt (gm/I about 7/V for the N unit at I_
 - Memories: N unit W5 L10, P unit W10 L5, about 0.15 V overdrive at I_Q; drain voltages
   about 0.45 V at I_Q and 0.36 to 0.39 V at 3 I_Q, over tt, ss_cold and ff_hot (op runs of
   the memory blocks).
-- Summing nodes: r_in 5.3 to 6.7 kohm a side (leak bench, every corner, the run README.md
-  names), under the 10 kohm of the plan.
+- Summing nodes: r_in 5.25 to 6.65 kohm a side (leak bench, every corner, the run README.md
+  names, commit 6f72d79), under the 10 kohm of the plan.
 
 ## 1. Mirror mismatch
 Stage B is self-matching (the transistor that tracked feeds back), so its copies' mismatch
@@ -33,10 +33,10 @@ clocks.
 - Offset: stage A's offset alternates too, and the per-cycle figure, the mean over one pair of
   clocks (design review R16), cancels it; what remains is the floating pairs' sources
   (about 10.5 nA differential) and the servo's correction (about 13 nA). The alternating
-  part stays in an odd frame's sum as one clock's worth: -53.9 to +63.6 nA over the 30
-  samples (offset.alternation_na, the run below).
+  part stays in an odd frame's sum as one clock's worth: -53.3 to +63.2 nA over the 30
+  samples (offset.alternation_na, the run README.md names).
 - Run, leak under mismatch (drift bench, tt, six fixed-seed samples, schematic, the run
-  README.md names, commit 441d5b3): 0.003 to 0.174 uA over 50 clocks; the stage-A
+  README.md names, commit 6f72d79): 0.024 to 0.198 uA over 50 clocks; the stage-A
   alternation reads about +-50 nA a clock at 8 uA and cancels over each pair of clocks.
 - Run, offset (offset bench, tt, 30 samples, the same run): mean -+ 3 sigma from -53.0 to
   +52.4 nA against +-100 nA; at ss_cold (make mismatch30, the same cells) -58.6 to +58.0 nA.
@@ -62,8 +62,9 @@ clocks.
 - The dummy size sets that slope. With stage A's new hold nodes (doc/design-notes.md, 18),
   stage-A dummies of N 0.30 with P 0.32, 0.33 and 0.34 gave up to 0.39, 0.21 and 0.18 uA over
   50 clocks at 8 uA across the corners (drift bench, schematic); as built, N 0.30 with P
-  0.335, the leak bench gives 0.037 to 0.134 uA (fs_cold) over the five corners in the run
-  README.md names.
+  0.335, the leak bench gives 0.014 to 0.111 uA (fs_cold) over the five corners in the run
+  README.md names (commit 6f72d79, the hold nodes' estimated 3 fF gone with the drawn
+  blocks' schematics; 0.037 to 0.134 uA with it, commit 441d5b3).
 - The slope is a balance of the four memory types, so it moves when a hold node's
   capacitance moves: make hold-spread reruns the leak bench with every hold node 10 %
   larger and smaller.
@@ -79,7 +80,7 @@ clocks.
   summing nodes in phi1), so each memory steps by x; hold-node time constants are a few
   tens of ns at I_Q against 475 ns phases.
 - Noise per held sample: estimate from .noise plus kT/C (noise bench), now with the core's
-  floating-pair sources, the servo and the bias lines: 16.0 to 16.2 nA rms against 60 nA over
+  floating-pair sources, the servo and the bias lines: 16.0 to 16.3 nA rms against 60 nA over
   the five corners (the run README.md names). The largest term is stage A's PMOS memory at
   full scale, about 9.5 nA; core about 2.8 nA, servo about 2 nA, the bias lines under
   0.1 nA in y (common to both sides).
