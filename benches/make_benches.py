@@ -152,106 +152,38 @@ def _swap(text, old, new):
     return text.replace(old, new, 1)
 
 
-# blocks that signoff/quota.toml simulates extracted: extraction renumbers their devices, so
-# their margins are read from replicas biased at the drawn devices' terminal voltages. None
-# yet: the three drawn blocks are still simulated from their schematics there, and with the
-# replicas' 96 extra sources the linearity run at fs_cold stopped ('timestep too small',
-# doc/design-notes.md 27)
-DRAWN = ()
-CELLS = pathlib.Path(__file__).resolve().parent.parent / "cells"
-DUT_NODES = "vdd 0 iref inp inn outp outn phi1 phi2 dump".split()
-
-
-def _subckt(name):
-    """Ports and element lines (split, lower case) of cells/NAME.spice's subcircuit."""
-    ports, lines = None, []
-    for line in (CELLS / f"{name}.spice").read_text().lower().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt" and words[1] == name:
-            ports = words[2:]
-        elif words[0].startswith(".ends"):
-            break
-        elif ports is not None:
-            lines.append(words)
-    if ports is None:
-        raise ValueError(f"cells/{name}.spice has no subcircuit {name}")
-    return ports, lines
-
-
-def _instance(parent, instance):
-    """Nodes and subcircuit name of one instance line in cells/PARENT.spice."""
-    for words in _subckt(parent)[1]:
-        if words[0] == instance:
-            nodes = [w for w in words[1:] if "=" not in w]
-            return nodes[:-1], nodes[-1]
-    raise ValueError(f"cells/{parent}.spice has no instance {instance}")
-
-
-def _bench_node(net, path):
-    """The bench's name of NET inside the instance path xdut.xcell.<instance>."""
-    levels = [("xdut", DUT_NODES, "quota_accu")]
-    nodes, sub = _instance("quota_accu", "xcell")
-    levels.append(("xcell", nodes, sub))
-    nodes, sub = _instance("quota_cell", path)
-    levels.append((path, nodes, sub))
-    for depth in range(len(levels) - 1, -1, -1):
-        name, parent_nodes, sub = levels[depth]
-        ports = _subckt(sub)[0]
-        if net not in ports:
-            return ".".join([level[0] for level in levels[:depth + 1]] + [net])
-        net = parent_nodes[ports.index(net)]
-    return net
-
-
 def headroom_devices():
-    """(vector name, instance path, device path) of the memory, core and cascode devices whose
-    margin beyond Vdsat the linearity bench records (design review R3). Judged: every memory and
-    copy with its cascode, the core pairs and the floating pairs' sources with their cascodes.
-    Not judged: the cascode inside a high-swing diode (stage A's reader), whose drain is the
-    memory's own gate: near the class-AB low side its current falls toward cut-off, its gate
-    voltage with it, and it leaves saturation by construction while the diode still sets the
-    memory's current. Memory A reads in the phi2 of every clock an even number of clocks after
-    a dump (quota_clk's parity), B in the others. Both full-scale samples are taken
-    LINEARITY_CLOCKS (8) clocks after their frame's dump, where A reads and B copies, so the
-    copy's cascode (xbc) is judged and the reader's (xac) is not."""
+    """(vector name, device path) of the memory, core and cascode devices whose margin beyond
+    Vdsat the linearity bench records (design review R3). Judged: every memory and copy with its
+    cascode, the core pairs and the floating pairs' sources with their cascodes. Not judged:
+    the cascode inside a high-swing diode (stage A's reader), whose drain is the memory's own
+    gate: near the class-AB low side its current falls toward cut-off, its gate voltage with
+    it, and it leaves saturation by construction while the diode still sets the memory's
+    current. Memory A reads in the phi2 of every clock an even number of clocks after a dump
+    (quota_clk's parity), B in the others. Both full-scale samples are taken LINEARITY_CLOCKS
+    (8) clocks after their frame's dump, where A reads and B copies, so the copy's cascode
+    (xbc) is judged and the reader's (xac) is not."""
     copy_cascode = "xbc" if measure.LINEARITY_CLOCKS % 2 == 0 else "xac"
     kinds = {"nmos": [], "pmos": []}
-    kinds["nmos"] += [("xcore", d) for d in ("xna", "xnb", "xsna1", "xsna2", "xsnb1", "xsnb2")]
-    kinds["pmos"] += [("xcore", d) for d in ("xpa", "xpb", "xspa1", "xspa2", "xspb1", "xspb2")]
+    core = "xdut.xcell.xcore"
+    kinds["nmos"] += [f"{core}.{d}" for d in ("xna", "xnb", "xsna1", "xsna2", "xsnb1", "xsnb2")]
+    kinds["pmos"] += [f"{core}.{d}" for d in ("xpa", "xpb", "xspa1", "xspa2", "xspb1", "xspb2")]
     for side in "ab":
-        kinds["nmos"] += [(f"xnm{side}", d) for d in ("xa", "xb", copy_cascode)]
-        kinds["pmos"] += [(f"xpm{side}", d) for d in ("xa", "xb", copy_cascode)]
-        kinds["nmos"] += [(f"xno{side}", d) for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
-        kinds["pmos"] += [(f"xpo{side}", d) for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
-    return [(f"hr_{inst}_{dev}", inst, dev, kind) for kind, paths in kinds.items() for inst, dev in paths]
+        cell = "xdut.xcell"
+        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xa", "xb", copy_cascode)]
+        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xa", "xb", copy_cascode)]
+        kinds["nmos"] += [f"{cell}.xno{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
+        kinds["pmos"] += [f"{cell}.xpo{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
+    return [("hr_" + path.replace("xdut.xcell.", "").replace(".", "_"), f"@n.{path}.nsg13_hv_{kind}")
+            for kind, paths in kinds.items() for path in paths]
 
 
 def headroom_lines():
-    """Replica lines, .save and let lines: each device's |vds| - |vdss| in V. A device of a drawn
-    block is read from a replica of the same size whose terminals copy the drawn device's nets
-    (ideal voltage-controlled sources draw nothing from them); the others by name."""
-    replicas, saves, lets = [], [], []
-    for name, inst, dev, kind in headroom_devices():
-        sub = _instance("quota_cell", inst)[1]
-        if sub in DRAWN:
-            words = next(w for w in _subckt(sub)[1] if w[0] == dev)
-            terminals = [_bench_node(net, inst) for net in words[1:5]]
-            tag = f"{inst}_{dev}"
-            for pin, node in zip("dgsb", terminals):
-                replicas.append(f"EH{pin}_{tag} h{pin}_{tag} 0 {node} 0 1")
-            replicas.append(f"XH_{tag} " + " ".join(f"h{pin}_{tag}" for pin in "dgsb") + " "
-                            + " ".join(words[5:]))
-            device = f"@n.xh_{tag}.nsg13_hv_{kind}"
-        else:
-            device = f"@n.xdut.xcell.{inst}.{dev}.nsg13_hv_{kind}"
-        saves.append(f"{device}[vds] {device}[vdss]")
-        lets.append(f"let {name} = abs({device}[vds]) - abs({device}[vdss])\n")
-    replica_text = ("* replicas of the drawn blocks' judged devices, biased at their terminal voltages\n"
-                    + "\n".join(replicas) + "\n") if replicas else ""
-    names = " ".join(name for name, *_ in headroom_devices())
-    return replica_text + ".save " + " ".join(saves) + "\n", "".join(lets), names
+    """.save and let lines: each device's |vds| - |vdss| in V."""
+    devices = headroom_devices()
+    save = ".save " + " ".join(f"{dev}[vds] {dev}[vdss]" for _, dev in devices) + "\n"
+    lets = "".join(f"let {name} = abs({dev}[vds]) - abs({dev}[vdss])\n" for name, dev in devices)
+    return save, lets, " ".join(name for name, _ in devices)
 
 
 def one_run(name, what, schedule, text, tstep, headroom=False):

@@ -119,11 +119,11 @@ Figures are from the schematic; README.md names the run that made each one.
      - Benches probe device names and unlabelled nets that extraction removes
      - medium
      - Hold-node capacitance from an AC admittance in the noise bench; the core's branch
-       current on a 0 V source in quota_cell; the probed inner nets labelled in each layout;
-       headroom replicas biased at a drawn block's nets, for when the cell is simulated
-       extracted (design note 27)
+       current on a 0 V source in quota_cell; the probed inner nets labelled in each layout
+       (design note 27)
      - start-up and linearity benches at tt, schematic, figures side by side in note 27;
-       pending: the replicas stopped a run at fs_cold and are not in use yet
+       pending: headroom on extracted blocks (replicas biased at their nets stopped a run at
+       fs_cold and were taken out)
    * - R16
      - The per-cycle offset, a fit over the last four samples, weighs three increments that
        alternate with stage A's roles (up to +-62 nA about their mean under mismatch) and

@@ -464,9 +464,9 @@ sna, snb) are labelled in each layout's top cell. Figures side by side at tt, sc
 In the clean-clone run of commit 2013389 the linearity run at fs_cold with the replicas stopped
 ('timestep too small' at 41.3 us, node iref, every node NaN: the hazard of note 25), and
 headroom and linearity had no value there. While signoff/quota.toml simulates the drawn blocks
-from their schematics, the bench reads their devices by name again (benches/make_benches.py's
-DRAWN is empty); the replicas come back with the extracted cell, and must first be shown to
-run at every corner.
+from their schematics, the bench reads their devices by name again and the replicas are out of
+benches/make_benches.py (commit 2013389 holds them); the extracted cell needs a headroom
+reading that runs at every corner.
 
 ## 28. The whole cell on the extracted blocks, a first trial (signoff/quota.toml; open)
 Seen: with the three drawn blocks' layout keys in signoff/quota.toml, the step bench at tt
