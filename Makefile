@@ -2,6 +2,9 @@
 #   make sim          the main job: the step bench at typical, printing its figures
 #   make layout       the drawn blocks' GDS from their Magic scripts (layout/*.tcl) into build/layout
 #   make layout-plots doc/layout_*.png, a small picture of each drawn block
+#   make pex          each drawn block extracted by Magic (`signoff extract`, build/extracted) and
+#                     reduced by layout/reduce.py into build/pex, the netlists signoff/quota.toml
+#                     simulates
 #   make test         everything: bench decks and quota_clk rebuilt from their generators, the
 #                     measurement tests, then `signoff run` on each configuration in signoff/ with
 #                     its wall time and the summed CPU of its simulations; prints signoff/pending.
@@ -12,6 +15,8 @@
 #                     passives, ff hot at 3.0 V with worst-case), the cell driven to 150 % of
 #                     full scale and dumped at every corner, the leak bench with 10 Mohm sources
 #   make load-check   step and leak at tt with a whole next cell as the load, beside CI's load
+#   make schematic    every bench of signoff/quota.toml at every corner on the schematics of the
+#                     drawn blocks (the pre-layout column of README.md's table)
 # These run outside CI; their tables go to doc/sweeps/.
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -20,12 +25,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEPS := build/sweeps
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/quota_*.tcl))
+PEX := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/quota_*.tcl))
 
-.PHONY: all sim layout layout-plots decks check-decks unit test signoff mismatch30 hold-spread crossings load-check clean
+.PHONY: all sim layout pex layout-plots decks check-decks unit test signoff mismatch30 hold-spread crossings load-check schematic clean
 
 all: test
 
-sim:
+sim: pex
 	$(SIGNOFF) sim signoff/quota.toml step --corner tt
 
 # each script draws one block and writes build/layout/BLOCK.gds, run from the project's root
@@ -35,6 +41,15 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -n 20 build/layout/$*.log; exit 1; }
+
+# Magic's netlist of a drawn block, matched against its schematic by its own configuration,
+# then reduced (parallel unit fingers merged, shorted dummies left out; layout/reduce.py)
+pex: $(PEX)
+
+build/pex/%.spice: build/layout/%.gds cells/%.spice layout/reduce.py
+	@mkdir -p build/pex
+	$(SIGNOFF) extract signoff/$*.toml $* > build/pex/$*.log 2>&1 || { tail -n 20 build/pex/$*.log; exit 1; }
+	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
 
 layout-plots: $(LAYOUTS)
 	$(PYTHON) layout/plot.py $(LAYOUTS) --out doc
@@ -77,7 +92,7 @@ signoff:
 	  build/signoff.times || status=1; \
 	echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
-test: check-decks unit layout
+test: check-decks unit layout pex
 	$(MAKE) --no-print-directory signoff
 
 mismatch30:
@@ -107,6 +122,12 @@ load-check:
 	@mkdir -p $(SWEEPS) doc/sweeps
 	$(SIGNOFF) sim sweeps/load_check.toml step step_whole_load leak leak_whole_load --corner tt -j 4 --out $(SWEEPS)/load_check; \
 	  cp $(SWEEPS)/load_check/spec/table.md doc/sweeps/load_check.md; cp $(SWEEPS)/load_check/spec/values.csv doc/sweeps/load_check.csv
+
+BENCHES := step gain gain2m leak linearity offset supply startup drift noise stability
+schematic: pex
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim signoff/quota.toml $(BENCHES) --schematic -j $$(nproc) --out $(SWEEPS)/schematic; \
+	  cp $(SWEEPS)/schematic/spec/table.md doc/sweeps/schematic.md; cp $(SWEEPS)/schematic/spec/values.csv doc/sweeps/schematic.csv
 
 clean:
 	rm -rf build

@@ -152,47 +152,142 @@ def _swap(text, old, new):
     return text.replace(old, new, 1)
 
 
-def headroom_devices():
-    """(vector name, device path) of the memory, core and cascode devices whose margin beyond
-    Vdsat the linearity bench records (design review R3). Judged: every memory and copy with its
-    cascode, the core pairs and the floating pairs' sources with their cascodes. Not judged:
-    the cascode inside a high-swing diode (stage A's reader), whose drain is the memory's own
-    gate: near the class-AB low side its current falls toward cut-off, its gate voltage with
-    it, and it leaves saturation by construction while the diode still sets the memory's
-    current. Memory A reads in the phi2 of every clock an even number of clocks after a dump
-    (quota_clk's parity), B in the others. Both full-scale samples are taken LINEARITY_CLOCKS
-    (8) clocks after their frame's dump, where A reads and B copies, so the copy's cascode
-    (xbc) is judged and the reader's (xac) is not."""
+# The drawn blocks are simulated from their extracted netlists, whose devices Magic names
+# afresh, so their devices' margins come from replicas (below); stage B and the servo are
+# schematics, and their devices are read by name.
+DRAWN = {"xcore": "quota_core", "xnma": "quota_nmem", "xnmb": "quota_nmem",
+         "xpma": "quota_pmem", "xpmb": "quota_pmem"}
+
+
+def judged_devices():
+    """(record column, instance path, block cell, device) of every device whose margin beyond
+    Vdsat the linearity bench records (design review R3). Judged: every memory and copy with
+    its cascode, the core pairs and the floating pairs' sources with their cascodes. Not
+    judged: the cascode inside a high-swing diode (stage A's reader), whose drain is the
+    memory's own gate: near the class-AB low side its current falls toward cut-off, its gate
+    voltage with it, and it leaves saturation by construction while the diode still sets the
+    memory's current. Memory A reads in the phi2 of every clock an even number of clocks after
+    a dump (quota_clk's parity), B in the others. Both full-scale samples are taken
+    LINEARITY_CLOCKS (8) clocks after their frame's dump, where A reads and B copies, so the
+    copy's cascode (xbc) is judged and the reader's (xac) is not."""
     copy_cascode = "xbc" if measure.LINEARITY_CLOCKS % 2 == 0 else "xac"
-    kinds = {"nmos": [], "pmos": []}
-    core = "xdut.xcell.xcore"
-    kinds["nmos"] += [f"{core}.{d}" for d in ("xna", "xnb", "xsna1", "xsna2", "xsnb1", "xsnb2")]
-    kinds["pmos"] += [f"{core}.{d}" for d in ("xpa", "xpb", "xspa1", "xspa2", "xspb1", "xspb2")]
+    found = [("xcore", d) for d in ("xna", "xnb", "xsna1", "xsna2", "xsnb1", "xsnb2",
+                                     "xpa", "xpb", "xspa1", "xspa2", "xspb1", "xspb2")]
     for side in "ab":
-        cell = "xdut.xcell"
-        kinds["nmos"] += [f"{cell}.xnm{side}.{d}" for d in ("xa", "xb", copy_cascode)]
-        kinds["pmos"] += [f"{cell}.xpm{side}.{d}" for d in ("xa", "xb", copy_cascode)]
-        kinds["nmos"] += [f"{cell}.xno{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
-        kinds["pmos"] += [f"{cell}.xpo{side}.{d}" for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
-    return [("hr_" + path.replace("xdut.xcell.", "").replace(".", "_"), f"@n.{path}.nsg13_hv_{kind}")
-            for kind, paths in kinds.items() for path in paths]
+        found += [(f"xnm{side}", d) for d in ("xa", "xb", copy_cascode)]
+        found += [(f"xpm{side}", d) for d in ("xa", "xb", copy_cascode)]
+        found += [(f"xno{side}", d) for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
+        found += [(f"xpo{side}", d) for d in ("xm", "xo", "xe", "xmc", "xoc", "xec")]
+    return [(f"hr_{inst}_{dev}", inst, dev) for inst, dev in found]
 
 
-def headroom_lines():
-    """.save and let lines: each device's |vds| - |vdss| in V."""
-    devices = headroom_devices()
-    save = ".save " + " ".join(f"{dev}[vds] {dev}[vdss]" for _, dev in devices) + "\n"
-    lets = "".join(f"let {name} = abs({dev}[vds]) - abs({dev}[vdss])\n" for name, dev in devices)
-    return save, lets, " ".join(name for name, _ in devices)
+def read_subckts():
+    """name -> (ports, {instance: (nets, cell or model, parameters)}) from cells/*.spice."""
+    subckts = {}
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        name = None
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name, ports, body = words[1], words[2:], {}
+                subckts[name] = (ports, body)
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0] in "Xx":
+                plain = [w for w in words[1:] if "=" not in w]
+                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                body[words[0].lower()] = (plain[:-1], plain[-1], params)
+    return subckts
+
+
+def bench_net(subckts, inst, net):
+    """The bench's name for net `net` of the block instance xdut.xcell.`inst`: up through the
+    ports of quota_cell and quota_accu to the bench (where vss is node 0)."""
+    levels = [("xdut.xcell." + inst, "quota_cell", inst), ("xdut.xcell", "quota_accu", "xcell")]
+    cell = subckts["quota_cell"][1][inst][1]
+    ports = subckts[cell][0]
+    for path, parent, child in levels:
+        if net not in ports:
+            return f"{path}.{net}"
+        nets = subckts[parent][1][child][0]
+        net = nets[ports.index(net)]
+        ports = subckts[parent][0]
+    if net not in ports:
+        return f"xdut.{net}"
+    outer = "vdd 0 iref inp inn outp outn phi1 phi2 dump".split()
+    return outer[ports.index(net)]
+
+
+def replicas():
+    """(record column, replica name, device kind, [bench net of d, g, s, b], parameters) for each
+    judged device of a drawn block."""
+    subckts = read_subckts()
+    found = []
+    for k, (column, inst, dev) in enumerate(judged_devices()):
+        if inst not in DRAWN:
+            continue
+        nets, model, params = subckts[DRAWN[inst]][1][dev]
+        size = " ".join(f"{key}={params[key]}" for key in ("w", "l", "ng") if key in params)
+        found.append((column, f"xhr{k}", model, [bench_net(subckts, inst, n) for n in nets], size))
+    return found
+
+
+def headroom_lines(schedule):
+    """Deck lines for the headroom columns, each a device's |vds| - |vdss| in V at the two
+    full-scale sample instants: (replica devices and their sources, .save line, control lines,
+    column names).
+    A device of a block still drawn as a schematic is read by name through the transient. A
+    drawn block's device is represented by a replica of its size on four sources of its own,
+    apart from the cell: after the transient each source is set to the voltage that the drawn
+    device's terminal had at the sample instant (linear between the two time points about it)
+    and an operating point gives the replica's vds and vdss. The replicas take no part in the
+    transient, whose solution they cannot disturb."""
+    ends = [d + measure.LINEARITY_CLOCKS for d in schedule.dump_clocks]
+    instants = [schedule.timing.edges(m)[3] - measure.SAMPLE_LEAD for m in (ends[0], ends[-1])]
+    named = [(column, f"@n.xdut.xcell.{inst}.{dev}.nsg13_hv_{'pmos' if inst.startswith('xpo') else 'nmos'}")
+             for column, inst, dev in judged_devices() if inst not in DRAWN]
+    reps = replicas()
+    nets = sorted({n for *_, terms, _ in reps for n in terms if n != "0"})
+    devices = "".join(
+        f"V{name}{t} {name}{t} 0 0\n" for _, name, _, _, _ in reps for t in "dgsb") + "".join(
+        f"{name} {name}d {name}g {name}s {name}b {model} {size} pre_layout=0\n"
+        for _, name, model, _, size in reps)
+    save = (".save " + " ".join(f"{dev}[vds] {dev}[vdss]" for _, dev in named) + "\n"
+            + ".save " + " ".join(f"v({n})" for n in nets) + "\n")
+    lines = "".join(f"let {column} = abs({dev}[vds]) - abs({dev}[vdss])\n" for column, dev in named)
+    for j, t in enumerate(instants):
+        lines += (f"* the drawn devices' terminals at the sample instant {_t(t)} ({'first' if j == 0 else 'last'} full-scale point)\n"
+                  f"setplot tran1\nlet hk = time ge {_t(t)}\nlet hi1 = length(time) - mean(hk) * length(time)\n"
+                  f"let hi0 = hi1 - 1\nlet hw = ({_t(t)} - time[hi0]) / (time[hi1] - time[hi0])\n")
+        for _, name, _, terms, _ in reps:
+            for t_name, net in zip("dgsb", terms):
+                value = "0" if net == "0" else f"v({net})[hi0] + (v({net})[hi1] - v({net})[hi0]) * hw"
+                lines += f"let hv = {value}\nalter v{name}{t_name} dc = $&hv\n"
+        lines += "op\n"
+        for column, name, model, _, _ in reps:
+            dev = f"@n.{name}.n{model}"
+            lines += f"let {column}_{j} = abs({dev}[vds]) - abs({dev}[vdss])\n"
+    # back in the transient's plot, each replica's column holds the first instant's margin
+    # before the midpoint between the instants and the last one's after it
+    mid = (instants[0] + instants[1]) / 2
+    lines += "setplot tran1\n"
+    for column, *_ in reps:
+        lines += f"let {column} = op1.{column}_0 + (op2.{column}_1 - op1.{column}_0) * (time gt {_t(mid)})\n"
+    names = " ".join([c for c, _ in named] + [c for c, *_ in reps])
+    return devices, save, lines, names
 
 
 def one_run(name, what, schedule, text, tstep, headroom=False):
     stop = schedule.stop_time + TAIL
-    save, lets, names = headroom_lines() if headroom else ("", "", "")
+    devices, save, lets, names = headroom_lines(schedule) if headroom else ("", "", "", "")
     if headroom:
+        devices = ("* headroom replicas: one device of the size of each judged device of a drawn block, on\n"
+                   "* sources of its own, set after the transient (design review R3)\n" + devices)
         save = ("* each memory, core and cascode device's drain-source voltage beyond its saturation\n"
                 "* voltage, for the headroom figure at the +-10 uA points (design review R3)\n" + save)
-    return (head(name, what, text) + surroundings(schedule) + hold_ic()
+    return (head(name, what, text) + surroundings(schedule) + hold_ic() + devices
             + SAVE + save + f".tran {_t(tstep)} {_t(stop)} 0 {_t(TMAX)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
             + VECTORS + lets + f"wrdata record.txt {COLUMNS} {names}".rstrip() + "\n" + RUSAGE + ".endc\n.end\n")
 

@@ -18,19 +18,23 @@
 *         no limit but the devices on the current it delivers.
 * No loop: iref -> vbn -> vbp, vbpc -> vbnc, so there is nothing to start up
 * beyond the reference itself.
+* Units as fingers: an N unit is four W1.25 L10 fingers and a P unit eight W1.25 L5 (ng),
+* the fingers quota_core's floating sources are drawn from, so that those carry exactly
+* a quarter of a unit whatever the width effect (doc/design-notes.md, 29); junctions from
+* the kit's model for the fingers given.
 .subckt quota_bias vdd vss iref vbn vbnc vbp vbpc vcm
 * reference diode: three N units in one device (bias only: one mismatch draw
 * suits it); its gate reaches vbn through a short rppd strip (no DC current)
-XR0 iref iref vss vss sg13_hv_nmos w=5u l=10u m=3 as=2p ad=2p ps=10.8u pd=10.8u
+XR0 iref iref vss vss sg13_hv_nmos w=5u l=10u ng=4 m=3
 XRG iref vbn vss rppd w=0.5u l=1u
 * vbp: P unit diode fed by an N unit
-XN1 vbp vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
-XP1 vbp vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XN1 vbp vbn vss vss sg13_hv_nmos w=5u l=10u ng=4
+XP1 vbp vbp vdd vdd sg13_hv_pmos w=10u l=5u ng=8
 * vbpc: P diode W1.2 L6 fed by an N unit
-XN2 vbpc vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
+XN2 vbpc vbn vss vss sg13_hv_nmos w=5u l=10u ng=4
 XP2 vbpc vbpc vdd vdd sg13_hv_pmos w=1.2u l=6u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 * vbnc: N diode W0.7 L10 fed by a P unit
-XP3 vbnc vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XP3 vbnc vbp vdd vdd sg13_hv_pmos w=10u l=5u ng=8
 XN3 vbnc vbnc vss vss sg13_hv_nmos w=0.7u l=10u as=0.28p ad=0.28p ps=2.2u pd=2.2u
 * vcmr: vdd/2 from two equal rhigh resistors (1360 ohm/sq, 405 squares each)
 XRA vdd vcmr vss rhigh w=0.5u l=202u
@@ -39,9 +43,9 @@ XRB vcmr vss vss rhigh w=0.5u l=202u
 * fed by cascoded unit sources; the P diode's well is its source
 XDN gn gn vcmr vss sg13_hv_nmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 XDP gp gp vcmr vcmr sg13_hv_pmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u
-XSP1 sp vbp vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
+XSP1 sp vbp vdd vdd sg13_hv_pmos w=10u l=5u ng=8
 XSP2 gn vbpc sp vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-XSN1 sn vbn vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
+XSN1 sn vbn vss vss sg13_hv_nmos w=5u l=10u ng=4
 XSN2 gp vbnc sn vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 * follower pair, 4x the diodes (4 I_Q quiescent), sources on vcm
 XFN vdd gn vcm vss sg13_hv_nmos w=64u l=1u as=25.6p ad=25.6p ps=128.8u pd=128.8u

@@ -14,7 +14,7 @@
 * cm_excursion (gain bench, tt; doc/design-notes.md, 13).
 .subckt quota_cmfb vdd vss sp sn cp cn vcm vbp vbpc vbn vbnc
 * tail: two N units' width in one source, cascoded (10/3 uA)
-XT1 t1 vbn vss vss sg13_hv_nmos w=10u l=10u as=4p ad=4p ps=20.8u pd=20.8u
+XT1 t1 vbn vss vss sg13_hv_nmos w=10u l=10u ng=8
 XT2 t vbnc t1 vss sg13_hv_nmos w=10u l=3u as=4p ad=4p ps=20.8u pd=20.8u
 * sense pair: W8 L2 each (5/6 uA each at balance, the current density of the W4 L2 pair
 * at I_Q/4, so the same gm/I). Its transconductance sets the crossover (about 2.8 MHz,
@@ -24,17 +24,19 @@ XM1A x sp t vss sg13_hv_nmos w=8u l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 XM1B x sn t vss sg13_hv_nmos w=8u l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 * reference side: the two sense devices' twin on vcm, written as one device of m=2
 XM2 y vcm t vss sg13_hv_nmos w=8u l=2u m=2 as=3.2p ad=3.2p ps=16.8u pd=16.8u
-* loads: PMOS diodes W20 L5 (two P units' width); MY's 5/3 uA is mirrored 1:2 (W10 L5)
-XMX x x vdd vdd sg13_hv_pmos w=20u l=5u as=8p ad=8p ps=40.8u pd=40.8u
-XMY y y vdd vdd sg13_hv_pmos w=20u l=5u as=8p ad=8p ps=40.8u pd=40.8u
+* loads: PMOS diodes W20 L5 (two P units' width) as two W10 fingers; MY's 5/3 uA is
+* mirrored 1:2 (W10 L5, one finger). The tail and the fixed sinks are drawn from the
+* bias's N unit fingers (W1.25 L10: ng 8 and 2), so the sinks carry half a unit exactly
+XMX x x vdd vdd sg13_hv_pmos w=20u l=5u ng=2
+XMY y y vdd vdd sg13_hv_pmos w=20u l=5u ng=2
 * correction sources into the summing nodes, cascoded (R1: far above 1 Gohm)
 XMCA ca y vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XMCAC cp vbpc ca vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 XMCB cb y vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XMCBC cn vbpc cb vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 * fixed sinks, half an N unit (W2.5 L10: 5/6 uA), cascoded
-XMKA ka vbn vss vss sg13_hv_nmos w=2.5u l=10u as=1p ad=1p ps=5.8u pd=5.8u
+XMKA ka vbn vss vss sg13_hv_nmos w=2.5u l=10u ng=2
 XMKAC cp vbnc ka vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
-XMKB kb vbn vss vss sg13_hv_nmos w=2.5u l=10u as=1p ad=1p ps=5.8u pd=5.8u
+XMKB kb vbn vss vss sg13_hv_nmos w=2.5u l=10u ng=2
 XMKBC cn vbnc kb vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 .ends quota_cmfb

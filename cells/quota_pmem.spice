@@ -21,8 +21,8 @@ XOB db rob o vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XDA ga rnb da vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XDB gb rna db vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 * link (on while p2b is low) and dummies driven by p2, which falls one inverter later;
-* W 0.335 with quota_nmem's 0.30 (see there)
+* W 0.32 with quota_nmem's 0.28 (see there)
 XL ga p2b gb vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSDA ga p2 ga vdd sg13_hv_pmos w=0.335u l=0.45u as=0.134p ad=0.134p ps=1.47u pd=1.47u
-XSDB gb p2 gb vdd sg13_hv_pmos w=0.335u l=0.45u as=0.134p ad=0.134p ps=1.47u pd=1.47u
+XSDA ga p2 ga vdd sg13_hv_pmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
+XSDB gb p2 gb vdd sg13_hv_pmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
 .ends quota_pmem

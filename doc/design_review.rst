@@ -5,8 +5,10 @@ Each case below was found by reading the plan or the built cell, before or after
 landing, and each names the row, test or run that answers it. R1 to R10 come from the review
 of the plan, S1 to S3 from a second reading of it, R11 to R15 from the review of the first
 landing, R16 from reading the offset records of the mismatch samples clock by clock, and H1
-to H4 from a fresh reading of the stage-A role swap before it was built.
-Figures are from the schematic; README.md names the run that made each one.
+to H4 from a fresh reading of the stage-A role swap before it was built, and D1 to D3 from
+the first runs of the whole cell on the drawn blocks.
+Figures are from the extracted cell unless marked schematic; README.md names the run that
+made each one.
 
 .. list-table::
    :header-rows: 1
@@ -120,10 +122,11 @@ Figures are from the schematic; README.md names the run that made each one.
      - medium
      - Hold-node capacitance from an AC admittance in the noise bench; the core's branch
        current on a 0 V source in quota_cell; the probed inner nets labelled in each layout
-       (design note 27)
-     - start-up and linearity benches at tt, schematic, figures side by side in note 27;
-       pending: headroom on extracted blocks (replicas biased at their nets stopped a run at
-       fs_cold and were taken out)
+       (design note 27); a drawn device's headroom from a replica of its size on sources of
+       its own, set after the transient to the drawn device's terminal voltages (design
+       note 29)
+     - every bench of signoff/quota.toml on the extracted blocks at every corner (README.md's
+       run)
    * - R16
      - The per-cycle offset, a fit over the last four samples, weighs three increments that
        alternate with stage A's roles (up to +-62 nA about their mean under mismatch) and
@@ -158,3 +161,28 @@ Figures are from the schematic; README.md names the run that made each one.
      - low
      - Within the gain row's 3 %: e is about 0.5 % a pair; stated in the error budget
      - make mismatch30 (gain over 30 samples)
+   * - D1
+     - Drawn as fingers, the floating pairs' sources took a width effect the bias's wide units
+       do not have: the core's N half carried 0.25 uA more than its P half, which the servo
+       had to hold in a dump's phi2 (90 mV common mode at ff_hot, schematic with the drawn
+       fingers)
+     - high
+     - The bias's units and the servo's tail and sinks drawn from the same fingers as the
+       core's sources (doc/design-notes.md 29)
+     - own row cm_excursion at every corner
+   * - D2
+     - About 0.1 fF of clock wiring on each of quota_nmem's hold nodes, which no schematic
+       holds, raised the loop gain: leak under mismatch 0.24 to 0.45 uA on the extracted cell
+     - high
+     - quota_nmem's hold-node dummies re-centred on the extracted cell, W 0.30 to 0.28
+       (doc/design-notes.md 29); the schematic's leak figures are pre-layout ones
+     - leak row and own row leak_mismatch on the extracted cell; make schematic
+   * - D3
+     - Magic writes each unit finger and shorted dummy as a device: 450 devices against 318
+       cost a run twice the CPU, and its netlist gives a dummy whose drain and source are one
+       net the net's whole Metal1 area as a junction
+     - medium
+     - layout/reduce.py merges parallel fingers, leaves out dummies whose four terminals are
+       one net, and gives such a dummy's source its drain's junction (doc/design-notes.md 29)
+     - step bench at tt on both netlists, figures side by side in note 29; LVS of the reduced
+       netlist in every run of signoff/quota.toml

@@ -159,10 +159,7 @@ proc pin {name layer x y {port 1}} {
 
 # ---- DEVICE CELLS USED
 
-set n_sn1a [devcell sg13_hv_nmos 0.63 10 top]
-set n_sn1b [devcell sg13_hv_nmos 0.62 10 top]
-set n_sn1a_b [devcell sg13_hv_nmos 0.63 10 bot]
-set n_sn1b_b [devcell sg13_hv_nmos 0.62 10 bot]
+set n_sn1 [devcell sg13_hv_nmos 1.25 10 top]
 set n_sn2 [devcell sg13_hv_nmos 2.5 3 top]
 set n_core [devcell sg13_hv_nmos 2 1 top]
 set p_core [devcell sg13_hv_pmos 16 1 top]
@@ -182,10 +179,8 @@ set xv 23.4             ;# vss side bars, outer edge
 set xd 20.8             ;# vdd side bars, outer edge
 set y_r0 0.0            ;# vss rail, bottom
 set y_c0 {1.5 2.0}      ;# sna snb under the first source row
-set yb_sn1a 2.6
-set y_vbn 3.9
-set yb_sn1b 5.18        ;# top of the second source row's diffusion (pads below)
-set y_c1 {5.7 6.2}
+set yb_sn1 2.6
+set y_vbn 4.52
 set y_r1 6.7
 set yb_sn2 8.6
 set y_sn2 {9.0 9.5 10.0 10.5}   ;# gpb sna snb gpa
@@ -210,37 +205,27 @@ set y_c4 {51.7 52.2}            ;# spa spb
 set y_r4 52.7
 set y_top 54.2
 
-# ---- NMOS SOURCE ROWS (XSNA1, XSNB1)
-# The W1.25 L10 sources are split into W0.63 and W0.62 units and drawn as a cross quad
-# over two rows (A B / B A): a single common-centroid row of L10 units would be 68 um wide.
-# Both rows face their gates to one vbn track; their drains reach tracks on either side.
+# ---- NMOS SOURCE ROW (XSNA1, XSNB1)
+# One W1.25 L10 finger each, the finger width of the bias's N unit (quota_bias: four such
+# fingers), so that each source carries exactly a quarter of the unit at every corner:
+# split into W0.63 and W0.62 fingers (a cross quad over two rows) they carried 7 % less
+# and the core's N and P halves no longer matched (doc/design-notes.md, 29).
+# Dummy, A, B, dummy; the gates face one vbn track above, the drains tracks below.
 
 set r0t [expr {$y_r0 + 1.0}]
 set r1t [expr {$y_r1 + 1.0}]
 lassign $y_c0 ya0 yb0
-lassign $y_c1 ya1 yb1
 
-# first row: dummy, A, B, dummy
-set u [unit $n_sn1a -16.8 $yb_sn1a]
+set u [unit $n_sn1 -16.8 $yb_sn1]
 tie $u {l r}; sd_rail $u l $r0t; sd_rail $u r $r0t
-set u [unit $n_sn1a -5.6 $yb_sn1a]
+set u [unit $n_sn1 -5.6 $yb_sn1]
 sd $u l $ya0; sd_rail $u r $r0t; gate $u $y_vbn
-set u [unit $n_sn1b 5.6 $yb_sn1a]
+set u [unit $n_sn1 5.6 $yb_sn1]
 sd_rail $u l $r0t; sd $u r $yb0; gate $u $y_vbn
-set u [unit $n_sn1a 16.8 $yb_sn1a]
+set u [unit $n_sn1 16.8 $yb_sn1]
 tie $u {l r}; sd_rail $u l $r0t; sd_rail $u r $r0t
 
-# second row: dummy, B, A, dummy
-set u [unit $n_sn1a_b -16.8 $yb_sn1b]
-tie $u {l r}; sd_rail $u l $y_r1; sd_rail $u r $y_r1
-set u [unit $n_sn1a_b -5.6 $yb_sn1b]
-sd $u l $yb1; sd_rail $u r $y_r1; gate $u $y_vbn
-set u [unit $n_sn1b_b 5.6 $yb_sn1b]
-sd_rail $u l $y_r1; sd $u r $ya1; gate $u $y_vbn
-set u [unit $n_sn1a_b 16.8 $yb_sn1b]
-tie $u {l r}; sd_rail $u l $y_r1; sd_rail $u r $y_r1
-
-foreach y [concat $y_c0 $y_c1] {track $y -17.4 17.4}
+foreach y $y_c0 {track $y -17.4 17.4}
 track $y_vbn -6.2 6.2
 
 # ---- NMOS CASCODE ROW (XSNA2, XSNB2): D A B B A D
@@ -400,9 +385,7 @@ track $t_vbp -9.9 9.9
 # Side A's nets at negative x, side B's mirrored.
 
 link -6.0 $ya0 $t_sna
-via via2 -6.0 $ya1
 link 6.0 $yb0 $t_snb
-via via2 6.0 $yb1
 link -3.0 $t_gpb $t_gpb5
 link 3.0 $t_gpa $t_gpa5
 link -4.4 $t_gnb $t_gnb2

@@ -127,7 +127,7 @@ place XRB $role_wide_right $xrb $yrole 90
 # HOLD SWITCHES
 # XDA XSDA XL XSDB XDB in one row, gate contacts down towards their drives
 set link [mos 0.6 0.45 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
-set dummy [mos 0.3 0.45 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
+set dummy [mos 0.28 0.45 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
 set xda -1.0
 set xsda 1.6
 set xl 9.4

@@ -53,16 +53,6 @@ proc device {w l args} {
     return [magic::gencell_makecell sg13g2::sg13_hv_pmos {*}$p]
 }
 
-# The generator centres the gate on its origin, so W 0.335 falls off the 5 nm grid and it
-# draws 0.34, which LVS refuses. XSDA and XSDB are drawn at W 0.33 and widened by 5 nm on
-# the side away from their gate contact: gate, diffusion beside it and poly end.
-proc widen {x y} {
-    set top [expr {$y + 0.165}]
-    rect hvpmos [expr {$x - 0.225}] $top [expr {$x + 0.225}] [expr {$top + 0.005}]
-    rect hvpdiff [expr {$x - 0.565}] $top [expr {$x - 0.225}] [expr {$top + 0.005}]
-    rect hvpdiff [expr {$x + 0.225}] $top [expr {$x + 0.565}] [expr {$top + 0.005}]
-    rect poly [expr {$x - 0.225}] [expr {$top + 0.18}] [expr {$x + 0.225}] [expr {$top + 0.185}]
-}
 
 # place a device by its gate centre (x, y); dy is the origin's offset from the gate centre
 proc place {cell name x y dy} {
@@ -78,7 +68,7 @@ set memory  [device 5 5 topc 0 botc 1 polycov 50]
 set cascode [device 5 2 topc 1 botc 0 polycov 50]
 set steer   [device 2 0.45 topc 0 botc 1]
 set switch  [device 0.6 0.45 topc 0 botc 1]
-set dummy   [device 0.33 0.45 topc 0 botc 1]
+set dummy   [device 0.32 0.45 topc 0 botc 1]
 load quota_pmem
 
 # BLOCK OUTLINE
@@ -178,12 +168,10 @@ via 15.52 $ydb
 set yh [expr {$ys - 0.3}]
 set yd [expr {$ys - 0.17}]
 place $dummy xsda 12.015 $yd -0.095
-widen 12.015 $yd
 place $switch xda 13.445 $yh -0.095
 place $switch xl 14.275 $yh -0.095
 place $switch xdb 15.105 $yh -0.095
 place $dummy xsdb 16.535 $yd -0.095
-widen 16.535 $yd
 # A dummy's two contacts are joined 1.3 um above the end of its gate. Each 0.01 fF from p2
 # to the held gate moves the copy by about 0.15 %: a bar across the poly end gave 0.069 fF,
 # this one 0.030 fF.

@@ -480,3 +480,68 @@ Not kept: signoff/quota.toml simulates the schematics until the extracted cell m
 row and the run's cost. Levers to judge: the injection balance of note 9 on the extracted hold
 nodes (their wiring, the hold-row shields and the junction Magic gives the half-size dummies,
 note 26), and fewer devices a block (wider units, dummies that are no transistors).
+
+## 29. The whole cell on the extracted blocks, second attempt (kept)
+Seen, in order:
+1. The drawn units moved the core's two halves apart. With quota_core's schematic given the
+   drawn fingers (ng), an operating point of bias, core and servo with the branches held at
+   their drain levels and no feedback (the state of a dump's phi2, when stage B's feedback
+   goes to vcm) gave the top branch (the N pairs) 1.664 uA and the bottom (the P pairs)
+   1.412 uA at tt: the servo had to carry the 0.25 uA, and the summing nodes' common mode
+   stood 52 mV above vcm (58 mV at ff_hot). In the gain bench's dump clock it reached
+   90.3 mV at ff_hot. With the core's single devices the two halves had differed by only
+   0.04 uA (1.475 against 1.512 uA), by the chance of two width effects.
+   Cause: each floating pair's source is a quarter of a bias unit by width (N W1.25 against
+   the unit's W5, P W2.5 against W10). Drawn as fingers of 0.63 and 0.62 um (N) and 1.25 um
+   (P) they took the narrow-width effect of those fingers, which the bias's single wide
+   units do not have: the N sources carried 7 % less than a quarter, the P sources more.
+   Fix: the units are fingers. quota_bias draws an N unit as four W1.25 L10 fingers and a
+   P unit as eight W1.25 L5; the servo's tail and sinks are made of the same N fingers, its
+   P mirror of W10 fingers; quota_core's N sources are one W1.25 finger each (one row,
+   dummy A B dummy, in place of the cross quad of two rows), its P sources two W1.25
+   fingers. The bottom branch is then 1.664 uA (5/3 uA, the plan's I_Q) and the top
+   1.598 uA at tt; what remains is the N pair's drain voltage against its diode's (L1). A
+   cascode under the bias's P diode, which put the P unit's drain where the core's P
+   sources' drains are, moved the top branch by 0.002 uA only, and on the extracted cell it
+   stopped the start-up run at ss_cold on the supply ramp ('timestep too small' at iref,
+   1.85 us; the run passes without it): not kept. Static common mode
+   with no feedback: -8 mV at tt, +3 mV at ff_hot, -20 to -15 mV at the cold corners.
+   Result, gain bench, schematic: cm_excursion 38.8 mV (tt), 48.4 (ff_hot), 28.9 (ss_cold);
+   the peak is now the spike in every clock's gap (-41 to -48 mV at ff_hot), no longer the
+   dump's phi2.
+2. On the extracted blocks the loop gain rose above one. The step bench at tt gave 0.61 %
+   with increments from 1002.2 to 1006.1 nA, and the drift bench a leak of 0.24 to 0.45 uA
+   over six mismatch samples, every sample positive (schematic: 0.007 to 0.19 uA, of both
+   signs). The drift bench without mismatch, with one drawn block at a time, found it in
+   quota_nmem: +4.9 nA a clock at 8 uA (quota_pmem +0.4, quota_core -0.3; schematic -0.2).
+   Removing groups of quota_nmem's extracted capacitors found which: without the six
+   between the hold nodes and the clock nets (p2d 0.045 and 0.034 fF, p2 0.014 and 0.016 fF,
+   roa and rob 0.015 fF each) it drifted by -0.5 nA a clock; without the hold nodes' 12 and
+   9 fF to ground, their 0.64 fF to each other, or their capacitance to the memories'
+   drains it did not move. 0.1 fF of clock on a 230 fF hold node is charge the dummies of
+   note 9 do not balance.
+   Fix: quota_nmem's hold-node dummies from W 0.30 to 0.28 (schematic and layout). Drift of
+   a held 8 uA on the extracted cell, tt, no mismatch: +6.0 nA a clock at 0.30, +1.1 at
+   0.28, -1.3 at 0.27 (0.275 is off the drawing grid). The schematic alone now drifts by
+   -7.1 nA a clock (0.35 uA over 50 clocks): it cannot hold the wiring's clock coupling
+   (LVS refuses the kit's cparasitic inside a drawn block), so its leak figures are
+   pre-layout ones and the row is signed off on the extracted cell.
+3. Magic's netlist writer gives a device whose drain and source are one net (the
+   half-size dummies) a source junction equal to the net's whole Metal1 area and perimeter
+   (12.3 pm2 and 105 um on quota_nmem's ga), where Magic's own record of the device gives
+   both sides the drawn 0.102 pm2 and 1.28 um. layout/reduce.py sets such a source to its
+   drain's. The drift moved by 0.1 nA a clock with it (4.9 against 5.0), so it was not the
+   cause of item 2.
+4. Cost. Magic's netlists hold each unit finger and each shorted dummy as a device (450
+   devices in the cell and its load against 318 on the schematics). layout/reduce.py merges
+   the parallel fingers (the same model, L, finger width and nets) into one device with ng
+   fingers, as the schematics write them, and leaves out the dummies whose four terminals
+   are one net; every capacitor stays. signoff/quota.toml simulates that netlist
+   (`extracted`, checked by signoff against the schematic). Step bench at tt: 0.98207 % in
+   80.4 s on Magic's netlists, 0.98185 % in 57.0 s reduced, 53.2 s on the schematics.
+5. Headroom. The linearity bench can no longer read a drawn device by name. Each judged
+   device of a drawn block now has a replica of its size in the bench on four DC sources of
+   its own, apart from the cell; after the transient each source is set to the voltage its
+   drawn device's terminal had at the full-scale sample instants, and an operating point
+   gives the replica's vds and vdss. Unlike the replicas of note 27, which followed the
+   cell through controlled sources during the transient, these take no part in it.

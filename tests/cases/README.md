@@ -53,3 +53,8 @@ elsewhere.
 | fail_short_row.txt | step | line 201 cut to 4 fields | refused |
 | fail_time_order.txt | step | lines 301 and 302 swapped | refused |
 | fail_empty.txt | step | empty file | refused |
+
+`reduce_block.spice` is not a record and not written by `make_cases.py`: it is a small
+netlist typed by hand in the form of Magic's extracted netlists (one line a unit finger,
+drain and source in either order, a shorted dummy, a dummy whose drain and source are one
+net with the whole net's area as its source junction), read by `tests/test_reduce.py`.
