@@ -2,6 +2,8 @@
 #   make sim          the main job: the step bench at typical, printing its figures
 #   make layout       the drawn blocks' GDS from their Magic scripts (layout/*.tcl) into build/layout
 #   make layout-plots doc/layout_*.png, a small picture of each drawn block
+#   make logic        the sequencer's self-checking bench around the model and its reset test (Icarus)
+#   make flow         the sequencer through the kit's stock OpenROAD flow, with its slack and violations
 #   make pex          each drawn block extracted by Magic (`signoff extract`, build/extracted) and
 #                     reduced by layout/reduce.py into build/pex, the netlists signoff/quota.toml
 #                     simulates
@@ -15,6 +17,7 @@
 #                     passives, ff hot at 3.0 V with worst-case), the cell driven to 150 % of
 #                     full scale and dumped at every corner, the leak bench with 10 Mohm sources
 #   make load-check   step and leak at tt with a whole next cell as the load, beside CI's load
+#   make hold         the held output through a phi2 stretched to 100 us, at every corner (its droop)
 #   make schematic    every bench of signoff/quota.toml at every corner on the schematics of the
 #                     drawn blocks (the pre-layout column of README.md's table)
 # These run outside CI; their tables go to doc/sweeps/.
@@ -27,7 +30,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/quota_*.tcl))
 PEX := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/quota_*.tcl))
 
-.PHONY: all sim layout pex layout-plots decks check-decks unit test signoff mismatch30 hold-spread crossings load-check schematic clean
+.PHONY: all sim logic flow layout pex layout-plots decks check-decks unit test signoff mismatch30 hold-spread crossings load-check schematic hold clean
 
 all: test
 
@@ -41,6 +44,12 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -n 20 build/layout/$*.log; exit 1; }
+
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash flow/run.sh
 
 # Magic's netlist of a drawn block, matched against its schematic by its own configuration,
 # then reduced (parallel unit fingers merged, shorted dummies left out; layout/reduce.py)
@@ -122,6 +131,11 @@ load-check:
 	@mkdir -p $(SWEEPS) doc/sweeps
 	$(SIGNOFF) sim sweeps/load_check.toml step step_whole_load leak leak_whole_load --corner tt -j 4 --out $(SWEEPS)/load_check; \
 	  cp $(SWEEPS)/load_check/spec/table.md doc/sweeps/load_check.md; cp $(SWEEPS)/load_check/spec/values.csv doc/sweeps/load_check.csv
+
+hold: pex
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim sweeps/hold.toml hold -j 5 --out $(SWEEPS)/hold > $(SWEEPS)/hold.log 2>&1; \
+	  status=$$?; grep "^hold " $(SWEEPS)/hold.log > doc/sweeps/hold.txt; cat $(SWEEPS)/hold.log; exit $$status
 
 BENCHES := step gain gain2m leak linearity offset supply startup drift noise stability
 schematic: pex

@@ -85,8 +85,11 @@ made each one.
    * - S2
      - The finished sum lasts one phi2: a slow converter reads a wrong value
      - medium
-     - The sequencer stretches the phi2 that gives done until a converted input arrives
-     - not built: sequencer (pending)
+     - The sequencer gives done in the phi2 of the next frame's dump clock, where the whole
+       sum is on the output, and stretches that phi2 until a converted input arrives
+       (doc/design-notes.md 30)
+     - own rows logic_bench and routed_logic (early, prompt and late conversions); make hold
+       (the droop of a 100 us hold)
    * - S3
      - A start-up figure passes a cell settled in a wrong state
      - medium

@@ -35,62 +35,71 @@ quota_accu (quota_bias + quota_cell, the deliverable).
 
 ## Results
 
-All figures below come from one run, `signoff run` on each configuration inside `.ci/run` on
-a clean clone of commit 6f72d79 (2026-12-25, verdict SIGNOFF OPEN for signoff/quota.toml and
-SIGNOFF PASS for the three drawn blocks' own configurations, 23.2 minutes on 8 cores, 174.8
-CPU-minutes). signoff/quota.toml simulates every block from its **schematic**, the drawn ones
-too (their extracted netlists are not in the whole cell yet, signoff/pending), at the five
-corners of the locked limits (tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold
-and fs_cold 3.0 V -40 C). Mismatch rows use fixed-seed samples at tt. The noise figure is an
-estimate from .noise plus kT/C and is labelled so.
+The extracted column comes from one run, `signoff run` on each configuration inside `.ci/run`
+on a clean clone of commit 3e9a5e1 (2026-12-25, verdict SIGNOFF OPEN for signoff/quota.toml
+and SIGNOFF PASS for the three drawn blocks' own configurations, 21.7 minutes on 8 cores,
+155.9 CPU-minutes). There signoff/quota.toml simulates the three drawn blocks (quota_core,
+quota_nmem, quota_pmem) from their **extracted** netlists (Magic's capacitance-only extraction,
+parallel unit fingers merged by layout/reduce.py) and the blocks not drawn yet (bias, servo,
+clock block, stage B) from their schematics, at the five corners of the locked limits (tt
+3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold 3.0 V -40 C). The
+schematic column is `make schematic` on the same commit: every bench with every block from its
+**schematic** (doc/sweeps/schematic.md). Mismatch rows use fixed-seed samples at tt. The noise
+figure is an estimate from .noise plus kT/C and is labelled so. Where a row has no schematic
+figure, the schematic run does not hold its bench.
 
-| row | limit | worst (corner) | best (corner) | status |
-|---|---|---|---|---|
-| function_tt: worst increment of the +1 uA step | 5 % | 0.17 % (tt) | | met |
-| function: the same at every corner | 5 % | 0.43 % (ff_hot) | 0.093 % | met |
-| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.28 % (ff_hot) | 0.036 % | met |
-| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.111 uA (fs_cold) | 0.014 uA | met |
-| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0070 uA (tt) | 0.0010 uA | met |
-| noise per held sample (estimate: .noise plus kT/C), every source | 60 nA | 16.3 nA (fs_cold) | 16.0 nA | met |
-| per-cycle offset (mean over one role pair), mean +- 3 sigma of 30 samples | 100 nA | -53.0 nA (tt; +52.3 on the other side) | | met |
-| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 42.3 uA (tt) | | met |
-| phase margin, least of every loop (servo in both phases, memory loops) | 45 deg | 56.3 deg (ff_hot) | 68.2 deg | met |
-| start-up from a supply ramp | 20 us | 6 us (all) | | met |
-| stretch: gain error at a 2 MHz clock | 3 % | 7.4 % (ff_hot) | 3.4 % | missed (stretch, gates nothing) |
-| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.198 uA (sample 5) | 0.024 uA | met |
-| own: output after the gain bench's second dump, zero input (R6) | 20 nA | 0.013 nA (ff_hot) | | met |
-| own: summing-node common mode through that dump (R7) | 50 mV | 43.1 mV (tt) | 21.1 mV | met |
-| own: summing-node input resistance a side (R1) | 10 kohm | 6.65 kohm (ff_hot) | 5.25 kohm | met |
-| own: servo loop with stage B tracking (phi1) | 45 deg | 56.7 deg (ff_hot) | 73.8 deg | met |
-| own: high-swing memory loops, least margin | 45 deg | 67.4 deg (ss_cold) | 73.6 deg | met |
-| own: memory loops' step overshoot | 23 % | 6.6 % (ss_cold) | 3.4 % | met |
-| own: after ramp and dump, a correct increment and CM within 50 mV | 1 | 1 (all) | | met |
-| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 3.1 mV (ff_hot) | 1.4 mV | met |
-| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -111.4 mV (ss_cold) | -24.1 mV | open after three attempts: the floating pairs' P cascode (cold corners) and the NMOS memories |
-| own: LU.b, largest distance from N+ outside a well to a substrate tie (drawn GDS) | 20 um | 11.86 um | | met |
-| own: space beside a wide line less the rule's, Metal1 to TopMetal2 (drawn GDS) | 0 um | 0.12 um | | met |
-| model, sequencer bench, reset test, flow slack and violations | | | | not built |
+| row | limit | extracted: worst (corner) | extracted: best | schematic: worst (corner) | status |
+|---|---|---|---|---|---|
+| function_tt: worst increment of the +1 uA step | 5 % | 0.26 % (tt) | | 0.83 % (tt) | met |
+| function: the same at every corner | 5 % | 0.46 % (ff_hot) | 0.26 % | 1.21 % (ff_hot) | met |
+| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.24 % (ss_cold) | 0.022 % | 0.87 % (ff_hot) | met |
+| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.175 uA (ff_hot) | 0.045 uA | 0.554 uA (fs_cold), missed | met |
+| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0112 uA (ff_hot) | 0.0025 uA | 0.0122 uA (ff_hot) | met |
+| noise per held sample (estimate: .noise plus kT/C), every source | 60 nA | 15.95 nA (fs_cold) | 15.71 nA | 16.27 nA (tt, noise_schematic) | met |
+| per-cycle offset (mean over one role pair), mean +- 3 sigma of 30 samples | 100 nA | -59.3 nA (tt; +52.7 on the other side) | | -45.6 nA (+45.2) | met |
+| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 44.1 uA (tt) | | 43.8 uA | met |
+| phase margin, least of every loop (servo in both phases, memory loops) | 45 deg | 60.5 deg (ff_hot) | 68.8 deg | 58.2 deg (ff_hot) | met |
+| start-up from a supply ramp | 20 us | 6 us (all) | | 6 us (all) | met |
+| stretch: gain error at a 2 MHz clock | 3 % | 7.2 % (ff_hot) | 2.9 % | 6.6 % (ff_hot) | missed (stretch, gates nothing) |
+| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.104 uA (sample 2) | 0.007 uA | 0.512 uA (sample 4), missed | met |
+| own: output after the gain bench's second dump, zero input (R6) | 20 nA | 2.53 nA (ss_cold) | 2.28 nA | 0.005 nA (ff_hot) | met |
+| own: summing-node common mode through that dump (R7) | 50 mV | 46.8 mV (ff_hot) | 27.3 mV | 49.5 mV (ff_hot) | met |
+| own: summing-node input resistance a side (R1) | 10 kohm | 6.21 kohm (ff_hot) | 4.73 kohm | 6.22 kohm (ff_hot) | met |
+| own: servo loop with stage B tracking (phi1) | 45 deg | 60.7 deg (ff_hot) | 75.2 deg | 58.5 deg (ff_hot) | met |
+| own: high-swing memory loops, least margin | 45 deg | 68.0 deg (ss_cold) | 73.5 deg | 67.8 deg (ss_cold) | met |
+| own: memory loops' step overshoot | 23 % | 5.6 % (ss_cold) | 2.7 % | 6.3 % (ss_cold) | met |
+| own: after ramp and dump, a correct increment and CM within 50 mV | 1 | 1 (all) | | 1 (all) | met |
+| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 3.1 mV (ff_hot) | 1.5 mV | 3.1 mV (ff_hot) | met |
+| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -96.4 mV (ss_cold) | -25.5 mV | -95.5 mV (ss_cold) | open after three attempts: the floating pairs' P cascode (cold corners) and stage B's NMOS memories |
+| own: LU.b, largest distance from N+ outside a well to a substrate tie (drawn GDS) | 20 um | 11.86 um | | | met |
+| own: space beside a wide line less the rule's, Metal1 to TopMetal2 (drawn GDS) | 0 um | 0.12 um | | | met |
+| model, sequencer bench, reset test, flow slack and violations | | | | | not built |
+
+The leak figures of the two columns differ on purpose: quota_nmem's hold-node dummies are
+centred on the extracted cell, where about 0.1 fF of clock wiring reaches each hold node, which
+no schematic holds (doc/design-notes.md, 29).
 
 The drawn blocks, each in its own configuration on its **extracted** netlist (capacitance
-only) at tt, ss_cold and ff_hot, the same run:
+only) at tt, ss_cold and ff_hot, the same CI run:
 
 | block | size | row | limit | worst (corner) | best | DRC, LVS |
 |---|---|---|---|---|---|---|
-| quota_core | 47.1 x 54.3 um | summing-node input resistance, core alone | 10 kohm | 7.18 kohm (ff_hot) | 5.62 kohm | clean, match |
-| quota_nmem | 30.3 x 31.8 um | copy error of the held current, I_Q and 3 I_Q | 0.5 % | 0.191 % (ff_hot) | 0.118 % | clean, match |
-| quota_pmem | 39.4 x 20.5 um | copy error of the held current, I_Q and 3 I_Q | 1.5 % | 1.07 % (ff_hot) | 0.68 % | clean, match |
+| quota_core | 47.1 x 54.3 um | summing-node input resistance, core alone | 10 kohm | 6.98 kohm (ff_hot) | 5.42 kohm | clean, match |
+| quota_nmem | 30.3 x 31.8 um | copy error of the held current, I_Q and 3 I_Q | 0.5 % | 0.192 % (ff_hot) | 0.157 % | clean, match |
+| quota_pmem | 39.4 x 20.5 um | copy error of the held current, I_Q and 3 I_Q | 1.5 % | 0.88 % (ff_hot) | 0.57 % | clean, match |
 
 doc/layout_quota_core.png, doc/layout_quota_nmem.png and doc/layout_quota_pmem.png show them
 (`make layout-plots`).
 
 The planted faults (tests/faults/) are caught: with stage A's NMOS dummies on the link's own
-phase function_tt fails, and with two of quota_nmem's three substrate tie rails left out of its
+phase, in the schematic and the layout script alike, function_tt fails, and with two of quota_nmem's three substrate tie rails left out of its
 script latchup_ties fails (rules.py gives 26.3 um on a copy built with that patch). The offset bench prints beside the per-cycle figure the part that
 alternates with stage A's roles (offset.alternation_na, -53.3 to +63.2 nA over the 30
 samples): it cancels over each pair of clocks and stays in an odd frame's sum as one
 clock's worth.
 
-Outside CI (doc/sweeps/, schematic, cells of 441d5b3 unless stated):
+Outside CI (doc/sweeps/, schematic, cells of 441d5b3 unless stated; these runs predate the
+drawn blocks' fingers and dummy sizes of note 29 and are not rerun yet):
 - make crossings: at ss -40 C 3.0 V with best-case passives and at ff 85 C 3.0 V with
   worst-case passives, step, gain, drift (six samples), stability and noise meet every row
   (function 0.13 and 0.19 %, leak under mismatch at most 0.181 uA, phase margin at least
@@ -120,6 +129,7 @@ doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md t
 
     make sim           # the main job: the step bench at typical, printing its figures
     make layout        # the drawn blocks' GDS from their Magic scripts, into build/layout
+    make pex           # their extracted netlists (signoff extract, then layout/reduce.py), into build/pex
     make layout-plots  # doc/layout_*.png from that GDS
     make test          # everything: bench decks and quota_clk checked against their generators,
                        # the measurement tests, then `signoff run` on each configuration in
@@ -129,6 +139,10 @@ doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md t
                        # offset also at ss_cold; tables to doc/sweeps/
     make hold-spread   # outside CI: the leak bench at every corner, each hold node +-10 %
     make load-check    # outside CI: step and leak with a whole next cell as the load
+    make hold          # outside CI: the held output through a phi2 stretched to 100 us
+    make logic         # the sequencer's benches in Icarus (also a bench of signoff/quota.toml)
+    make flow          # the sequencer through the stock OpenROAD flow (also a bench)
+    make schematic     # outside CI: every bench on the schematics of all blocks (pre-layout)
 
 `.ci/run` installs what the project uses (make, time, a Python environment with numpy, scipy,
 pytest and klayout) and calls `make test`. Only signoff's last line SIGNOFF PASS is signed off.
@@ -143,6 +157,9 @@ pytest and klayout) and calls `make test`. Only signoff's last line SIGNOFF PASS
 - Python 3 with numpy and scipy for the measurement code (quota/measure.py), pytest for its
   tests, and the klayout module for the layout rules (layout/rules.py) and plots.
 - Magic with the kit's device generators, for the layout scripts.
+- Icarus Verilog for the model and the sequencer's benches, Yosys (with read_slang) and
+  OpenROAD-flow-scripts with OpenROAD and OpenSTA under FLOW_HOME for the sequencer's flow
+  (flow/run.sh).
 
 ## Layout of the project
 
@@ -156,16 +173,27 @@ pytest and klayout) and calls `make test`. Only signoff's last line SIGNOFF PASS
 - layout/: one Magic script a drawn block (quota_core, quota_nmem, quota_pmem), placing and
   wiring the kit's generated devices; rules.py measures LU.b and the wide-metal spacing on
   their GDS (the rules bench of signoff/quota.toml, tests in tests/test_rules.py); plot.py
-  draws doc/layout_*.png. Each drawn block has its own configuration (signoff/quota_core.toml
-  and the memories'), with DRC, LVS, extraction and one row on the block alone.
+  draws doc/layout_*.png; reduce.py merges the parallel unit fingers of Magic's extracted
+  netlists into one device each and leaves out shorted dummies (tests in tests/test_reduce.py),
+  the netlists signoff/quota.toml simulates. Each drawn block has its own configuration
+  (signoff/quota_core.toml and the memories'), with DRC, LVS, extraction and one row on the
+  block alone.
 - sweeps/: configurations and decks of the runs outside CI (the decks typed out by
   benches/make_benches.py too); doc/sweeps/ holds their recorded tables.
+- model/quota_model.sv: the real-number model, y(n+1) = (1 - l) y(n) + (1 + g) x(n) + o + e(n);
+  benches/model.py takes its parameters from block runs at each corner (benches/model/) and
+  compares it with the whole cell at tt.
+- rtl/quota_seq.sv: the sequencer; tb/ holds its self-checking bench around the model and its
+  reset test (benches/logic.sh runs both); flow/ runs it through the kit's stock OpenROAD flow
+  (flow/run.sh, which also runs the routed netlist through both benches).
 - quota/measure.py: reads each transient record, checks it against its bench's schedule
   (stop time, phase order, dump position) and prints the figures; tests/ holds its tests
   and the synthetic records they use (tests/cases/, written by tests/cases/make_cases.py).
   quota/runcost.py tabulates each run's time from the run logs (doc/cpu.md).
-- tests/faults/: the planted circuit fault, a patch that signoff applies to a copy.
+- tests/faults/: the planted faults, patches that signoff applies to a copy (stage A's dummy
+  phase in quota_nmem's schematic and layout script; two of quota_nmem's tie rails left out).
 - signoff/: quota.limits.toml (the locked limits, an unchanged copy), quota.toml (cells,
   benches, the project's own rows, the planted fault) and pending.
-- doc/: design-notes.md (each design failure with its cause and fix), design_review.rst
+- doc/: datasheet.md (the document an IP user reads first, its plots written by doc/plots.py
+  from a signoff run), design-notes.md (each design failure with its cause and fix), design_review.rst
   (the review table), error-budget.md, cpu.md (run cost) and sweeps/.

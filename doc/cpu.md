@@ -1,17 +1,48 @@
 # Run cost
 
-The signoff runs of `make test` inside `.ci/run` on a clean clone of commit 6f72d79 (8 cores,
-schematic in signoff/quota.toml; the three drawn blocks' own configurations run on their
-extracted netlists) took 23.2 minutes of wall time and 174.8 CPU-minutes summed over signoff
-and every simulation it waited for (`make test` prints both); the drawn blocks' configurations
-took 20 to 23 s of CPU each. The aims are 35 minutes on 8 cores, met, and 150 CPU-minutes,
-missed: the aim stays open in signoff/pending. On a machine with 2 cores the same run needs
-about 90 minutes of CPU a core, most of CI's 120 minutes. Runs before: commit 441d5b3, 25.9
-minutes and 197.2 CPU-minutes; e007c4a, 25.0 and 189.8; a6e62ce, 30.5 and 233.2.
+The signoff runs of `make test` inside `.ci/run` on a clean clone of commit 3e9a5e1 (8 cores;
+signoff/quota.toml on the drawn blocks' extracted netlists, the other blocks' schematics)
+took 21.7 minutes of wall time and 155.9 CPU-minutes summed over signoff and every simulation
+it waited for (`make test` prints both); the drawn blocks' configurations took 17 to 21 s of
+CPU each. The aims are 35 minutes on 8 cores, met, and 150 CPU-minutes, missed by 6: the aim
+stays open in signoff/pending. The same configuration run alone a little earlier, on the same
+commit's files, took 19.3 minutes and 143.7 CPU-minutes: the sum moves by about a tenth from
+run to run with what else runs on the machine. On a machine with 2 cores the run needs about
+80 minutes of CPU a core. Runs before: commit 6f72d79 (every block from its schematic), 23.2
+minutes and 174.8 CPU-minutes; 441d5b3, 25.9 and 197.2; e007c4a, 25.0 and 189.8; a6e62ce, 30.5
+and 233.2.
 
-The table gives ngspice's analysis seconds of each run in that same run, one thread a run,
-written by `python3 -m quota.runcost build/signoff/quota` from the run logs; the noise and
+The drawn blocks cost a run less than their schematics did, once Magic's netlists are reduced
+(layout/reduce.py, doc/design-notes.md 29): Magic writes each unit finger and each shorted
+dummy as a device of its own (450 devices in the cell and its load against 318), which took the
+step bench at tt 80.4 s of analysis against 53.2 s on the schematics; merged into one device
+per matched set, 57.0 s. The whole run's drop from 174.8 CPU-minutes shows in the gain, step
+and leak benches (a sixth to a quarter fewer seconds each, tables below); the circuit changed
+in the same commit (note 29), and which change saved the time is not analysed. The replicas
+that give the linearity bench its headroom add two operating points after its transient.
+
+The table gives ngspice's analysis seconds of each run in the CI run of 3e9a5e1, one thread a
+run, written by `python3 -m quota.runcost build/signoff/quota` from the run logs; the noise and
 stability decks print no such line and took about 50 to 70 s each in single-bench runs.
+
+| bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
+|---|---|---|---|---|---|---|---|
+| drift |  |  |  |  |  | 466 (6 runs) | 466 |
+| gain | 102 | 95 | 98 | 103 | 97 |  | 494 |
+| gain2m | 113 | 110 | 109 | 101 | 102 |  | 536 |
+| leak | 637 | 628 | 641 | 631 | 618 |  | 3155 |
+| linearity | 420 | 454 | 443 | 419 | 406 |  | 2141 |
+| noise | n/a | n/a | n/a | n/a | n/a |  | 0 |
+| offset |  |  |  |  |  | 774 (30 runs) | 774 |
+| stability | n/a | n/a | n/a | n/a | n/a |  | 0 |
+| startup | 136 | 131 | 132 | 131 | 131 |  | 661 |
+| step | 59 | 55 | 53 | 54 | 54 |  | 275 |
+| supply |  |  |  |  | 38 |  | 38 |
+
+Seconds of ngspice's analysis time a run; 142.3 minutes over the runs that report it.
+No rusage line (not counted): noise and stability at every corner.
+
+Earlier, commit 6f72d79 (every block from its schematic):
 
 | bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
 |---|---|---|---|---|---|---|---|
@@ -27,10 +58,7 @@ stability decks print no such line and took about 50 to 70 s each in single-benc
 | step | 79 | 72 | 73 | 79 | 73 |  | 375 |
 | supply |  |  |  |  | 36 |  | 36 |
 
-Seconds of ngspice's analysis time a run; 158.9 minutes over the runs that report it.
-No rusage line (not counted): noise/ff_hot, noise/fs_cold, noise/sf_cold, noise/ss_cold, noise/tt, stability/ff_hot, stability/fs_cold, stability/sf_cold, stability/ss_cold, stability/tt.
-
-The run took 5.06 million Newton iterations, as many as 441d5b3's, at 1.88 ms of CPU an
+6f72d79's run took 5.06 million Newton iterations, as many as 441d5b3's, at 1.88 ms of CPU an
 iteration against 2.13: the sum moves by a tenth from run to run with the time an iteration
 takes on the machine.
 

@@ -545,3 +545,58 @@ Seen, in order:
    drawn device's terminal had at the full-scale sample instants, and an operating point
    gives the replica's vds and vdss. Unlike the replicas of note 27, which followed the
    cell through controlled sources during the transient, these take no part in it.
+Result, the clean-clone CI run of commit 3e9a5e1 (signoff/quota.toml on the extracted blocks,
+five corners): every binding row met, SIGNOFF OPEN with only the rows not built and the
+headroom row (-25.5 to -96.4 mV, note 19) pending; function at most 0.46 % (ff_hot), leak
+0.045 to 0.175 uA (ff_hot), leak under mismatch at most 0.104 uA, cm_excursion at most 46.8 mV
+(ff_hot), noise estimate 15.7 to 16.0 nA, offset -59.3 to +52.7 nA; both planted faults
+caught; 21.7 minutes and 155.9 CPU-minutes (doc/cpu.md).
+
+## 30. When done is given (rtl/quota_seq.sv)
+Seen: done was high in phi2 of a frame's last clock, where the held sum covered only N - 1 clocks.
+Cause: the input of clock n reaches the output stage in phi1 of clock n + 1, so a frame's sum is
+whole only from the end of phi1 of the next frame's dump clock.
+Fix: done is given in phi2 of every dump clock but the first after reset, and that phi2 waits for
+converted. The bench checks the previous frame's sum of N clocks as done rises, and the reset test
+gives count and fast in the gap after a frame's last phi2.
+Result: failures = 0 (160 frames, 3 resets), unknown_outputs = 0, the late-dump fault 328 failures,
+worst_slack_ns = 0.1489 with no violation. Three mutants of done and its stretch each fail the bench.
+
+## 31. The model's parameters from block runs (benches/model.py)
+The model bench takes gain and leak from one clocked run of the four stage-A to stage-B chains
+(benches/model/chains.sp: bias, clock block, quota_pmem into quota_nout and quota_nmem into
+quota_pout of both sides, a bench current into each core branch at I_Q, 3 I_Q and I_Q/3, four
+clocks each), offset from the difference of the sides, and noise from the noise bench rerun on
+the same netlists; at tt it compares the model with a 32-clock record of the whole cell.
+- Decks run by hand outside signoff stopped at "Unknown model type psp103va": the kit's OSDI
+  models are loaded by the .spiceinit that signoff writes. Fix: run through `signoff sim`.
+- A first schedule of three clocks a level gave a leak of 1500 ppm a clock: a branch step in
+  phi1 couples into stage A's held copy while stage B tracks it (+2.3 nA for the +3.3 uA step
+  of the N chain, -28 nA for the -4.4 uA step of the P chain), and it was read as a settled
+  level. Fix: four clocks a level, the levels read only in clocks with no step, and the
+  coupling read against the clock of the same stage-A role and added to the gain, as the cell
+  feeds it back with the sum.
+Result, tt, extracted (signoff sim on a copy of the project): model_gain_err_pct 0.343,
+model_leak_ppm -306, model_noise_na 15.94; err_pct 0.46 % against 2 % (aim 1 %). Open: an
+ideal integrator gives 0.24 % on the same record. The record's error a clock depends on the
+input's sign (about +0.1 to 1.5 nA a +1 uA step, -3.4 to -5.4 nA a -1.25 uA step), which a
+linear model cannot follow, and the chains hold the summing nodes stiff at vcm with no core;
+the best linear fit to the record (leak +200 ppm, gain +0.18 %, 0.06 %) is analysis only and
+not used (signoff/pending, model-parameters).
+
+## 32. The sequencer through the stock flow (flow/run.sh)
+- Routing was slow: the platform's tracks divide neither the site (0.48 um) nor the row
+  (3.78 um), and pin access took 50 s of CPU in both global and detailed routing (201 s for
+  the flow). Fix: tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a layer
+  adjustment of 0.3: 95 to 99 s of CPU for the flow.
+- The flow's `make lvs` fails as installed. In its place the routed netlist (6_final.v) runs
+  through the sequencer's self-checking bench and reset test in Icarus. Icarus refuses the
+  cells' specify blocks, and the cells' flops read the delayed pins that those blocks make:
+  the first try with the blocks dropped left every flop unknown (1,200,007 failures). Fix: the
+  run-time copy of the cell models drops the blocks and reads the pins themselves (zero
+  delay): failures 0, unknown outputs 0.
+- The kit's KLayout deck (`make drc`, run once, not in CI) reports 15 density and fill items
+  on the block alone and no width or spacing item; the flow's metal fill cleared only the
+  top-metal ones, so it stays off and chip-level fill answers them (signoff/pending).
+Result: worst slack 0.149 ns (hold, fast corner; setup 46.1 ns at slow) with a 5 % derate in
+the SDC, no routing violation, 276 cells (26 flip-flops), about 75 s wall on 2 threads.

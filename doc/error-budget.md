@@ -4,7 +4,8 @@ The budget of the specification's first release: the four named sources (mirror 
 output conductance, charge injection, kT/C on the memory gates) and the rest, against the
 rows they bear on. "Estimate" lines are hand figures from the sizes in cells/ and the kit's
 mismatch coefficients (A_VT 7 mV um NMOS, 4.5 mV um PMOS); "run" lines name the bench, the
-corner and the netlist (all schematic: no block is drawn yet). The transconductance figures
+corner and the netlist (extracted: quota_core, quota_nmem and quota_pmem from their drawn
+layout, the other blocks from their schematics; schematic: every block). The transconductance figures
 come from a DC sweep of 10/10 devices at tt (gm/I about 7/V for the N unit at I_Q, about
 8.6/V for the P unit).
 
@@ -14,8 +15,8 @@ come from a DC sweep of 10/10 devices at tt (gm/I about 7/V for the N unit at I_
 - Memories: N unit W5 L10, P unit W10 L5, about 0.15 V overdrive at I_Q; drain voltages
   about 0.45 V at I_Q and 0.36 to 0.39 V at 3 I_Q, over tt, ss_cold and ff_hot (op runs of
   the memory blocks).
-- Summing nodes: r_in 5.25 to 6.65 kohm a side (leak bench, every corner, the run README.md
-  names, commit 6f72d79), under the 10 kohm of the plan.
+- Summing nodes: r_in 4.73 to 6.21 kohm a side (leak bench, every corner, extracted, the run
+  README.md names, commit 3e9a5e1), under the 10 kohm of the plan.
 
 ## 1. Mirror mismatch
 Stage B is self-matching (the transistor that tracked feeds back), so its copies' mismatch
@@ -33,14 +34,16 @@ clocks.
 - Offset: stage A's offset alternates too, and the per-cycle figure, the mean over one pair of
   clocks (design review R16), cancels it; what remains is the floating pairs' sources
   (about 10.5 nA differential) and the servo's correction (about 13 nA). The alternating
-  part stays in an odd frame's sum as one clock's worth: -53.3 to +63.2 nA over the 30
-  samples (offset.alternation_na, the run README.md names).
-- Run, leak under mismatch (drift bench, tt, six fixed-seed samples, schematic, the run
-  README.md names, commit 6f72d79): 0.024 to 0.198 uA over 50 clocks; the stage-A
-  alternation reads about +-50 nA a clock at 8 uA and cancels over each pair of clocks.
-- Run, offset (offset bench, tt, 30 samples, the same run): mean -+ 3 sigma from -53.0 to
-  +52.4 nA against +-100 nA; at ss_cold (make mismatch30, the same cells) -58.6 to +58.0 nA.
-  The run before (a6e62ce, the fit over the last four samples) gave -46.1 to 62.7 nA at tt.
+  part stays in an odd frame's sum as one clock's worth: -52.3 to +41.9 nA over the 30
+  samples (offset.alternation_na, extracted, the run README.md names).
+- Run, leak under mismatch (drift bench, tt, six fixed-seed samples, extracted, the run
+  README.md names, commit 3e9a5e1): 0.007 to 0.104 uA over 50 clocks (6f72d79, schematic
+  with the earlier sizes: 0.024 to 0.198 uA); the stage-A alternation reads about +-50 nA
+  a clock at 8 uA and cancels over each pair of clocks.
+- Run, offset (offset bench, tt, 30 samples, extracted, the same run): mean -+ 3 sigma from
+  -59.3 to +52.7 nA against +-100 nA (6f72d79, schematic: -53.0 to +52.4 nA); at ss_cold
+  (make mismatch30, schematic, cells of 441d5b3) -58.6 to +58.0 nA. An earlier run (a6e62ce,
+  the fit over the last four samples) gave -46.1 to 62.7 nA at tt.
 
 ## 2. Output conductance
 - Every memory and copy works under a cascode (N W5 L3, P W10 L2) biased for about
@@ -62,25 +65,28 @@ clocks.
 - The dummy size sets that slope. With stage A's new hold nodes (doc/design-notes.md, 18),
   stage-A dummies of N 0.30 with P 0.32, 0.33 and 0.34 gave up to 0.39, 0.21 and 0.18 uA over
   50 clocks at 8 uA across the corners (drift bench, schematic); as built, N 0.30 with P
-  0.335, the leak bench gives 0.014 to 0.111 uA (fs_cold) over the five corners in the run
-  README.md names (commit 6f72d79, the hold nodes' estimated 3 fF gone with the drawn
-  blocks' schematics; 0.037 to 0.134 uA with it, commit 441d5b3).
+  0.335, the leak bench gave 0.014 to 0.111 uA (fs_cold) over the five corners (commit
+  6f72d79, schematic; 0.037 to 0.134 uA with the hold nodes' estimated 3 fF, commit 441d5b3).
+- Drawn, about 0.1 fF of clock wiring reaches each of quota_nmem's hold nodes, which moved
+  the drift of a held 8 uA by +5 nA a clock; its dummies re-centred on the extracted cell
+  (N 0.28 with P 0.32, doc/design-notes.md 29) give 0.045 to 0.175 uA (ff_hot) over the five
+  corners (leak bench, extracted, the run README.md names, commit 3e9a5e1).
 - The slope is a balance of the four memory types, so it moves when a hold node's
   capacitance moves: make hold-spread reruns the leak bench with every hold node 10 %
   larger and smaller.
 
 ## 4. kT/C on the memory gates
-- Printed by the noise bench beside the estimate, at tt: 1.8 nA (stage A, NMOS, 157 fF),
-  2.0 nA (stage A, PMOS, 165 fF), 1.1 nA (stage B, NMOS, 462 fF) and 1.1 nA (stage B, PMOS,
-  486 fF), each hold node's capacitance from an AC admittance; already inside the tracked
-  noise that .noise gives.
+- Printed by the noise bench beside the estimate, at tt, extracted: 1.8 nA (stage A, NMOS,
+  164 fF), 1.9 nA (stage A, PMOS, 168 fF), 1.1 nA (stage B, NMOS, 462 fF) and 1.1 nA (stage
+  B, PMOS, 486 fF), each hold node's capacitance from an AC admittance; already inside the
+  tracked noise that .noise gives.
 
 ## 5. The rest
 - Settling: the readers carry x + y in both phases (the spare stage-B copy feeds the
   summing nodes in phi1), so each memory steps by x; hold-node time constants are a few
   tens of ns at I_Q against 475 ns phases.
 - Noise per held sample: estimate from .noise plus kT/C (noise bench), now with the core's
-  floating-pair sources, the servo and the bias lines: 16.0 to 16.3 nA rms against 60 nA over
-  the five corners (the run README.md names). The largest term is stage A's PMOS memory at
-  full scale, about 9.5 nA; core about 2.8 nA, servo about 2 nA, the bias lines under
-  0.1 nA in y (common to both sides).
+  floating-pair sources, the servo and the bias lines: 15.7 to 16.0 nA rms against 60 nA over
+  the five corners (extracted, the run README.md names; 16.1 to 16.3 nA on the schematic).
+  The largest term is stage A's PMOS memory at full scale, about 9.3 nA; core about 2.8 nA,
+  servo about 1.9 nA, the bias lines 0.2 nA in y (common to both sides).

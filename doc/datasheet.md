@@ -1,0 +1,112 @@
+# quota_accu: switched-current integrator
+
+quota_accu is a fully differential switched-current integrator for IHP SG13G2, built from
+sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. Each clock it adds one
+differential input current x to the sum it holds, y(n+1) = y(n) + x(n), so that one
+conversion of y after a frame of N clocks replaces N conversions of x. A dump clears the sum
+and loads the clock's input in the same clock, y(n+1) = x(n). Full scale is 10 uA peak
+differential (for example 8 clocks of 1.25 uA). The sequencer quota_seq makes the clock
+phases, the dump and a done flag from a 16 MHz master clock.
+
+The cell is a cross-coupled class-AB current-mode op-amp of CMOS pairs biased by floating
+diode-connected CMOS pairs, with the memory switches in its branches, closed into a lossless
+integrator by two equal weight-1 output stages (feedback and output). Stage A's two memories
+in each core branch swap reader and copy roles every clock, so their mismatch leaves the loop
+gain to first order; stage B matches itself.
+
+Figures below are marked with the netlist and the run that made them: **extracted** is the CI
+run of signoff/quota.toml on a clean clone of commit 3e9a5e1, where quota_core, quota_nmem and
+quota_pmem are simulated from their drawn layout (capacitance-only extraction) and the other
+blocks from their schematics; **schematic** is `make schematic` on the same commit (every block
+from its schematic); **model** is the real-number model (model/quota_model.sv).
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | supply; the cell draws 44.1 uA at 3.3 V, tt (extracted), iref not included |
+| iref | input | 5 uA into the pin | bias reference; sets I_Q = 5/3 uA a branch |
+| inp, inn | input | summing nodes at vcm (about vdd/2), at most 10 kohm a side | +x/2 into inp, -x/2 into inn; full scale 10 uA peak differential |
+| outp, outn | output | current into the next cell's summing nodes (at its vcm) | +y/2 out of outp, -y/2 out of outn |
+| phi1, phi2 | input | 3.3 V CMOS, non-overlapping, active high | stage B tracks in phi1, stage A in phi2 |
+| dump | input | 3.3 V CMOS, active high | high only while phi1 is high, in the first clock of a frame |
+
+The sequencer (rtl/quota_seq.sv, 1.2 V core cells; a level shifter to 3.3 V is a later block):
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | 16 MHz master clock |
+| rst | input | synchronous reset, active high: every output low, the sequence at a frame's dump clock |
+| fast | input | 0: 1 MHz clocks, 1: 2 MHz clocks; read at the start of each frame |
+| count[7:0] | input | N, clocks a frame, 1 to 255 (0 is taken as 1); read at the start of each frame |
+| converted | input | the converter has read the held sum |
+| phi1, phi2, dump, done | output | the cell's phases and dump; done while the finished sum is held |
+
+## Timing
+
+At 1 MHz a clock is 16 master periods: phi1 high for 7, a gap of 1, phi2 high for 7, a gap of
+1. At 2 MHz a clock is 8 master periods: phi1 3, gap 1, phi2 3, gap 1. Frames run back to back,
+and the first clock of each frame is its dump clock. The input of clock n reaches the output
+in phi1 of clock n+1, so the finished sum of a frame is on the output from the end of phi1 of
+the next frame's dump clock; done is high in that clock's phi2, and the sequencer stretches
+that phi2 until converted is seen. The held output during the stretch drifts slowly (make
+hold, a phi2 stretched to 100 us with 8 uA held, extracted):
+
+HOLD_TABLE
+
+## Performance
+
+PERFORMANCE_TABLE
+
+The leak figures of the two netlists differ on purpose: quota_nmem's hold-node dummies are
+centred on the extracted cell, where about 0.1 fF of clock wiring reaches each hold node,
+which no schematic holds (doc/design-notes.md, 29).
+
+## Error budget
+
+doc/error-budget.md carries the budget of the four named sources with measured figures. In
+short, on the extracted cell:
+- Mirror mismatch: stage B is self-matching and stage A's role swap leaves 1 - e^2 over two
+  clocks; leak under mismatch at most 0.104 uA over 50 clocks on six samples, offset
+  -59.3 to +52.7 nA (mean +- 3 sigma of 30 samples) against 100 nA.
+- Output conductance: every memory and copy under a cascode; summing-node resistance 4.7 to
+  6.2 kohm a side, under the plan's 10 kohm.
+- Charge injection: dummies re-centred on the extracted hold nodes; leak 0.045 to 0.175 uA
+  (ff_hot) over 50 clocks at 8 uA against 0.4 uA.
+- kT/C and noise: 15.7 to 16.0 nA rms per held sample (estimate from .noise plus kT/C)
+  against 60 nA; the largest term is stage A's PMOS memory at full scale.
+
+## Curves
+
+Step bench at tt, extracted: the staircase of a dump and 8 clocks of +1 uA.
+
+![step](datasheet_step.png)
+
+Linearity bench at tt, extracted: the held sum after each of nine frames of 8 clocks, its
+least-squares line and the distance from it.
+
+![linearity](datasheet_linearity.png)
+
+Noise estimate at tt, extracted: the input-referred contribution of each block at rest and at
+full scale.
+
+![noise](datasheet_noise.png)
+
+Mismatch at tt, extracted: the per-cycle offset of 30 fixed-seed samples with mean +- 3 sigma,
+and the leak under mismatch of six samples against its 0.4 uA limit.
+
+![mismatch](datasheet_mismatch.png)
+
+MODEL_CURVES
+
+## Drawn blocks
+
+| block | size | area | row on the block alone (extracted, tt to ff_hot) |
+|---|---|---|---|
+| quota_core | 47.1 x 54.3 um | 2558 um2 | summing-node resistance 5.42 to 6.98 kohm (at most 10) |
+| quota_nmem | 30.3 x 31.8 um | 965 um2 | copy error 0.157 to 0.192 % (at most 0.5) |
+| quota_pmem | 39.4 x 20.5 um | 809 um2 | copy error 0.57 to 0.88 % (at most 1.5) |
+
+![quota_core](layout_quota_core.png) ![quota_nmem](layout_quota_nmem.png) ![quota_pmem](layout_quota_pmem.png)
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/run.sh): FLOW_FIGURES.
