@@ -162,10 +162,10 @@ def model_plot(folder, out):
 def frame_plot(folder, out):
     """A 255-clock frame of a seeded random input, from the model alone (Icarus) with the
     parameters that the model bench printed at tt."""
-    found = figures(folder / "model/tt/run.log")
+    found = figures(folder / "model/tt/command.log")
     for name in ("model_leak_ppm", "model_gain_err_pct", "model_offset_na", "model_noise_na"):
         if name not in found:
-            raise SystemExit(f"model/tt/run.log: no {name}")
+            raise SystemExit(f"model/tt/command.log: no {name}")
     rng = np.random.default_rng(255)
     x = (0.03 + rng.uniform(-0.01, 0.01, 255)) * 1e-6   # a sensor current near 30 nA: the sum nears 7.7 uA
     clocks = [measure.Clock(True, float(x[0]))] + [measure.Clock(False, float(v)) for v in x[1:]]

@@ -36,19 +36,21 @@ quota_accu (quota_bias + quota_cell, the deliverable).
 ## Results
 
 The extracted column comes from one run, `signoff run` on each configuration inside `.ci/run`
-on a clean clone of commit 3e9a5e1 (2026-12-25, verdict SIGNOFF OPEN for signoff/quota.toml
-and SIGNOFF PASS for the three drawn blocks' own configurations, 21.7 minutes on 8 cores,
-155.9 CPU-minutes). There signoff/quota.toml simulates the three drawn blocks (quota_core,
+on a clean clone of commit 959ca36 (2026-12-25, verdict SIGNOFF OPEN for signoff/quota.toml
+with only the headroom row open, SIGNOFF PASS for the three drawn blocks' own configurations,
+29.1 minutes on 8 cores, 215.5 CPU-minutes); the analog figures are the same to the last digit
+as in the clean-clone run of 3e9a5e1, which had no model, logic or flow benches yet. There
+signoff/quota.toml simulates the three drawn blocks (quota_core,
 quota_nmem, quota_pmem) from their **extracted** netlists (Magic's capacitance-only extraction,
 parallel unit fingers merged by layout/reduce.py) and the blocks not drawn yet (bias, servo,
 clock block, stage B) from their schematics, at the five corners of the locked limits (tt
 3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold 3.0 V -40 C). The
-schematic column is `make schematic` on the same commit: every bench with every block from its
-**schematic** (doc/sweeps/schematic.md). Mismatch rows use fixed-seed samples at tt. The noise
+schematic column is `make schematic` on commit 3e9a5e1, whose cells 959ca36 keeps: every bench
+with every block from its **schematic** (doc/sweeps/schematic.md), pre-layout figures. Mismatch rows use fixed-seed samples at tt. The noise
 figure is an estimate from .noise plus kT/C and is labelled so. Where a row has no schematic
 figure, the schematic run does not hold its bench.
 
-| row | limit | extracted: worst (corner) | extracted: best | schematic: worst (corner) | status |
+| row | limit | extracted: worst (corner) | extracted: best | schematic: worst (corner) | status (extracted) |
 |---|---|---|---|---|---|
 | function_tt: worst increment of the +1 uA step | 5 % | 0.26 % (tt) | | 0.83 % (tt) | met |
 | function: the same at every corner | 5 % | 0.46 % (ff_hot) | 0.26 % | 1.21 % (ff_hot) | met |
@@ -73,7 +75,12 @@ figure, the schematic run does not hold its bench.
 | own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -96.4 mV (ss_cold) | -25.5 mV | -95.5 mV (ss_cold) | open after three attempts: the floating pairs' P cascode (cold corners) and stage B's NMOS memories |
 | own: LU.b, largest distance from N+ outside a well to a substrate tie (drawn GDS) | 20 um | 11.86 um | | | met |
 | own: space beside a wide line less the rule's, Metal1 to TopMetal2 (drawn GDS) | 0 um | 0.12 um | | | met |
-| model, sequencer bench, reset test, flow slack and violations | | | | | not built |
+| model against the transistors, 32-clock record at tt, share of full scale (model bench) | 2 % | 0.46 % (tt) | | | met (aim 1 %; an ideal integrator gives 0.24 %) |
+| sequencer: failed checks of its self-checking bench around the model (Icarus) | 0 | 0 | | | met |
+| sequencer: outputs unknown after reset (Icarus) | 0 | 0 | | | met |
+| sequencer layout: worst setup and hold slack, slow and fast corners, 5 % derate (stock flow) | 0 ns | 0.149 ns (hold, fast) | | | met |
+| sequencer layout: routing violations | 0 | 0 | | | met |
+| own: the self-checking bench and the reset test on the routed netlist | 0, 0 | 0, 0 | | | met (in place of the flow's LVS) |
 
 The leak figures of the two columns differ on purpose: quota_nmem's hold-node dummies are
 centred on the extracted cell, where about 0.1 fF of clock wiring reaches each hold node, which
@@ -91,7 +98,15 @@ only) at tt, ss_cold and ff_hot, the same CI run:
 doc/layout_quota_core.png, doc/layout_quota_nmem.png and doc/layout_quota_pmem.png show them
 (`make layout-plots`).
 
-The planted faults (tests/faults/) are caught: with stage A's NMOS dummies on the link's own
+The model (model/quota_model.sv) takes its parameters from block runs at tt in the same run:
+gain error +0.34 % a clock, leak -306 ppm a clock (a growth), noise 15.9 nA, offset 1e-7 nA at
+nominal; doc/datasheet.md gives its curves and a 255-clock frame that only the model can run.
+`make hold` (extracted, 3e9a5e1's cells) holds 8 uA through a phi2 stretched to 100 us: it
+drifts by 0.04 to 0.17 nA/us (ff_hot worst), so the sum stays within 10 nA for 60 us at ff_hot.
+
+The planted faults (tests/faults/) are caught: with quota_nout's main output copy at W 6 in
+place of 5 function_tt fails (12 %), with a dump one master period late the sequencer's bench
+fails (328 failed checks), with stage A's NMOS dummies on the link's own
 phase, in the schematic and the layout script alike, function_tt fails, and with two of quota_nmem's three substrate tie rails left out of its
 script latchup_ties fails (rules.py gives 26.3 um on a copy built with that patch). The offset bench prints beside the per-cycle figure the part that
 alternates with stage A's roles (offset.alternation_na, -53.3 to +63.2 nA over the 30

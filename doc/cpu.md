@@ -1,18 +1,23 @@
 # Run cost
 
-The signoff runs of `make test` inside `.ci/run` on a clean clone of commit 3e9a5e1 (8 cores;
-signoff/quota.toml on the drawn blocks' extracted netlists, the other blocks' schematics)
-took 21.7 minutes of wall time and 155.9 CPU-minutes summed over signoff and every simulation
-it waited for (`make test` prints both); the drawn blocks' configurations took 17 to 21 s of
-CPU each. The aims are 35 minutes on 8 cores, met, and 150 CPU-minutes, missed by 6: the aim
-stays open in signoff/pending. The same configuration run alone a little earlier, on the same
-commit's files, took 19.3 minutes and 143.7 CPU-minutes: the sum moves by about a tenth from
-run to run with what else runs on the machine. On a machine with 2 cores the run needs about
-80 minutes of CPU a core. Runs before: commit 6f72d79 (every block from its schematic), 23.2
-minutes and 174.8 CPU-minutes; 441d5b3, 25.9 and 197.2; e007c4a, 25.0 and 189.8; a6e62ce, 30.5
-and 233.2.
+The signoff runs of `make test` inside `.ci/run` on a clean clone of commit 959ca36 (8 cores;
+signoff/quota.toml on the drawn blocks' extracted netlists and the other blocks' schematics,
+with the model, logic and flow benches and four planted faults) took 29.1 minutes of wall time
+and 215.5 CPU-minutes summed over signoff and every simulation it waited for (`make test`
+prints both). The aims are 35 minutes on 8 cores, met, and 150 CPU-minutes, missed: the aim
+stays open in signoff/pending. The new benches cost little (the model bench 400 s of CPU at
+tt, the flow about 100 s, the logic bench and the two new faults seconds to a minute); the rest
+is that the same analog benches, on the same circuit, took 28 % more analysis time than in the
+clean-clone run of 3e9a5e1 an hour before (leak 4049 against 3155 s, linearity 2790 against
+2141 s, with the same figures to the last digit). The same work thus costs up to a quarter
+more CPU from one run to the next on this machine; the cause was not found (the new benches
+ran beside the others for a few minutes only). 3e9a5e1's run took 21.7 minutes and 155.9
+CPU-minutes, and signoff/quota.toml alone on the same files 19.3 minutes and 143.7 CPU-minutes.
+On a machine with 2 cores the run needs 80 to 110 minutes of CPU a core. Runs before: commit
+6f72d79 (every block from its schematic), 23.2 minutes and 174.8 CPU-minutes; 441d5b3, 25.9
+and 197.2; e007c4a, 25.0 and 189.8; a6e62ce, 30.5 and 233.2.
 
-The drawn blocks cost a run less than their schematics did, once Magic's netlists are reduced
+In 3e9a5e1's run the drawn blocks cost a run less than their schematics had, once Magic's netlists are reduced
 (layout/reduce.py, doc/design-notes.md 29): Magic writes each unit finger and each shorted
 dummy as a device of its own (450 devices in the cell and its load against 318), which took the
 step bench at tt 80.4 s of analysis against 53.2 s on the schematics; merged into one device
@@ -21,9 +26,29 @@ and leak benches (a sixth to a quarter fewer seconds each, tables below); the ci
 in the same commit (note 29), and which change saved the time is not analysed. The replicas
 that give the linearity bench its headroom add two operating points after its transient.
 
-The table gives ngspice's analysis seconds of each run in the CI run of 3e9a5e1, one thread a
-run, written by `python3 -m quota.runcost build/signoff/quota` from the run logs; the noise and
+The tables give ngspice's analysis seconds of each run in the CI runs of 959ca36 and 3e9a5e1,
+one thread a run, written by `python3 -m quota.runcost build/signoff/quota` from the run logs; the noise and
 stability decks print no such line and took about 50 to 70 s each in single-bench runs.
+
+959ca36:
+
+| bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
+|---|---|---|---|---|---|---|---|
+| drift |  |  |  |  |  | 586 (6 runs) | 586 |
+| gain | 118 | 120 | 120 | 115 | 126 |  | 599 |
+| gain2m | 167 | 143 | 142 | 152 | 176 |  | 780 |
+| leak | 845 | 801 | 836 | 788 | 778 |  | 4049 |
+| linearity | 518 | 593 | 593 | 561 | 525 |  | 2790 |
+| offset |  |  |  |  |  | 978 (30 runs) | 978 |
+| startup | 193 | 183 | 192 | 206 | 178 |  | 953 |
+| step | 68 | 62 | 67 | 66 | 64 |  | 327 |
+| supply |  |  |  |  | 44 |  | 44 |
+
+Seconds of ngspice's analysis time a run; 185.1 minutes over the runs that report it. Not
+counted (no rusage line): noise, stability, and the command benches (model 400 s of CPU at tt by
+its own count, flow, logic, noise_schematic, rules).
+
+3e9a5e1:
 
 | bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
 |---|---|---|---|---|---|---|---|

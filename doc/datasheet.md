@@ -15,10 +15,12 @@ in each core branch swap reader and copy roles every clock, so their mismatch le
 gain to first order; stage B matches itself.
 
 Figures below are marked with the netlist and the run that made them: **extracted** is the CI
-run of signoff/quota.toml on a clean clone of commit 3e9a5e1, where quota_core, quota_nmem and
+run of signoff/quota.toml on a clean clone of commit 959ca36 (the same figures as 3e9a5e1's), where quota_core, quota_nmem and
 quota_pmem are simulated from their drawn layout (capacitance-only extraction) and the other
-blocks from their schematics; **schematic** is `make schematic` on the same commit (every block
-from its schematic); **model** is the real-number model (model/quota_model.sv).
+blocks from their schematics; **schematic** is `make schematic` on commit 3e9a5e1, whose cells
+959ca36 keeps (every block from its schematic); **model** is the real-number model
+(model/quota_model.sv) with the parameters that the model bench takes from block runs at tt in
+that CI run; the hold figures are `make hold` on 3e9a5e1's cells (extracted).
 
 ## Pins
 
@@ -50,13 +52,48 @@ and the first clock of each frame is its dump clock. The input of clock n reache
 in phi1 of clock n+1, so the finished sum of a frame is on the output from the end of phi1 of
 the next frame's dump clock; done is high in that clock's phi2, and the sequencer stretches
 that phi2 until converted is seen. The held output during the stretch drifts slowly (make
-hold, a phi2 stretched to 100 us with 8 uA held, extracted):
+hold, a phi2 stretched to 100 us with 8 uA held, extracted, on 3e9a5e1's cells; it stretches
+the phi2 of a running clock, where the sequencer stretches a dump clock's, in which stage B
+holds in the same way but its feedback goes to vcm):
 
-HOLD_TABLE
+| corner | held sum | drift during the hold | hold within 10 nA (0.1 % of full scale) |
+|---|---|---|---|
+| tt | 8.009 uA | +0.064 nA/us | 157 us |
+| ss_cold | 8.020 uA | +0.039 nA/us | 258 us |
+| ff_hot | 7.984 uA | +0.168 nA/us | 60 us |
+| sf_cold | 8.019 uA | +0.050 nA/us | 198 us |
+| fs_cold | 8.002 uA | +0.051 nA/us | 194 us |
+
+The longest hold is therefore 60 us at 85 C, 3.6 V (ff) for a droop within 10 nA, and about
+150 us or more at the other corners; a converter must read the sum within that time after
+done rises. The first frame after a reset gives no done, since no finished sum precedes it.
 
 ## Performance
 
-PERFORMANCE_TABLE
+| row | limit | extracted: worst (corner) | schematic: worst (corner) | model (tt) |
+|---|---|---|---|---|
+| worst increment of the +1 uA step, tt | 5 % | 0.26 % | 0.83 % | |
+| the same at every corner | 5 % | 0.46 % (ff_hot) | 1.21 % (ff_hot) | |
+| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.24 % (ss_cold) | 0.87 % (ff_hot) | +0.34 % a clock (parameter) |
+| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.175 uA (ff_hot) | 0.554 uA (fs_cold), missed | -306 ppm a clock, a growth (parameter): -0.12 uA over 50 clocks at 8 uA |
+| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.011 uA (ff_hot) | 0.012 uA (ff_hot) | linear by construction |
+| noise per held sample (estimate: .noise plus kT/C) | 60 nA | 15.95 nA (fs_cold) | 16.27 nA (tt) | 15.9 nA rms (parameter, from the noise estimate) |
+| per-cycle offset, mean +- 3 sigma of 30 samples, tt | 100 nA | -59.3 / +52.7 nA | -45.6 / +45.2 nA | 1e-7 nA at nominal (parameter, the difference of the sides) |
+| supply current, tt, 3.3 V (iref not included) | 400 uA | 44.1 uA | 43.8 uA | |
+| phase margin, least of every loop | 45 deg | 60.5 deg (ff_hot) | 58.2 deg (ff_hot) | |
+| start-up from a supply ramp | 20 us | 6 us | 6 us | |
+| model against the transistors, 32-clock record, share of full scale | 2 % | 0.46 % (tt; an ideal integrator 0.24 %) | | |
+| sequencer: failed checks of the self-checking bench; unknown outputs after reset | 0; 0 | 0; 0 (the routed netlist: 0; 0) | | |
+| sequencer layout: worst slack at slow and fast corners, 5 % derate; routing violations | 0 ns; 0 | 0.149 ns (hold, fast corner); 0 | | |
+| stretch: gain error at a 2 MHz clock (the sequencer's 3/8 phases) | 3 % | 7.2 % (ff_hot), missed | 6.6 % (ff_hot) | |
+| leak under mismatch, six samples, tt | 0.4 uA | 0.104 uA | 0.512 uA, missed | |
+| summing-node common mode through a dump | 50 mV | 46.8 mV (ff_hot) | 49.5 mV (ff_hot) | |
+| summing-node input resistance a side | 10 kohm | 6.21 kohm (ff_hot) | 6.22 kohm (ff_hot) | |
+| headroom at +-10 uA beyond Vdsat, at least | 50 mV | -96.4 mV (ss_cold), missed | -95.5 mV (ss_cold) | |
+
+Full scale is reached without clipping at every corner; the headroom row is an own margin
+aim, missed at full scale by the floating pairs' P cascode at the cold corners and by stage
+B's NMOS memories (signoff/pending). The schematic's leak misses are pre-layout figures.
 
 The leak figures of the two netlists differ on purpose: quota_nmem's hold-node dummies are
 centred on the extracted cell, where about 0.1 fF of clock wiring reaches each hold node,
@@ -97,7 +134,20 @@ and the leak under mismatch of six samples against its 0.4 uA limit.
 
 ![mismatch](datasheet_mismatch.png)
 
-MODEL_CURVES
+Model bench at tt: the whole cell (extracted) on a dump and 31 clocks of varied input, the
+model with the parameters from the block runs, and the ideal sum. The model's largest
+difference is 0.46 % of full scale; the ideal sum's is 0.24 %, since the cell's error a clock
+depends on the input's sign, which the model's linear gain and leak do not follow
+(doc/design-notes.md, 31).
+
+![model](datasheet_model.png)
+
+From the model alone (Icarus, the tt parameters and the noise estimate as its noise): a frame
+of 255 clocks of a sensor current near 30 nA, against the ideal sum. This record is too long
+for CI's transistor runs, so it exists only for the model: after 255 clocks the model holds
+7935 nA against an ideal 7586 nA, mostly its +0.34 % gain a clock and its -306 ppm leak.
+
+![frame](datasheet_frame.png)
 
 ## Drawn blocks
 
@@ -109,4 +159,9 @@ MODEL_CURVES
 
 ![quota_core](layout_quota_core.png) ![quota_nmem](layout_quota_nmem.png) ![quota_pmem](layout_quota_pmem.png)
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/run.sh): FLOW_FIGURES.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/run.sh, the CI run
+of 959ca36): worst slack 0.149 ns (hold, fast corner; setup 46 ns at the slow corner) with a
+5 % derate, no routing violation, 237 cells (27 flip-flops) besides fill. Its routed netlist passes
+the self-checking bench and the reset test; the flow's own LVS does not run as installed, and
+the kit's KLayout deck reports density and fill items that chip-level fill answers
+(signoff/pending).

@@ -599,4 +599,5 @@ not used (signoff/pending, model-parameters).
   on the block alone and no width or spacing item; the flow's metal fill cleared only the
   top-metal ones, so it stays off and chip-level fill answers them (signoff/pending).
 Result: worst slack 0.149 ns (hold, fast corner; setup 46.1 ns at slow) with a 5 % derate in
-the SDC, no routing violation, 276 cells (26 flip-flops), about 75 s wall on 2 threads.
+the SDC, no routing violation, 237 cells (27 flip-flops) besides fill in the CI run of 959ca36,
+about 75 s wall on 2 threads.
