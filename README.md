@@ -170,7 +170,8 @@ pytest and klayout) and calls `make test`. Only signoff's last line SIGNOFF PASS
   signoff/pending.
 - ngspice with the kit's OSDI models, and the IHP SG13G2 kit under PDK_ROOT.
 - Python 3 with numpy and scipy for the measurement code (quota/measure.py), pytest for its
-  tests, and the klayout module for the layout rules (layout/rules.py) and plots.
+  tests, and the klayout module for the layout rules (layout/rules.py) and plots; matplotlib
+  for the datasheet's plots (doc/plots.py, outside CI).
 - Magic with the kit's device generators, for the layout scripts.
 - Icarus Verilog for the model and the sequencer's benches, Yosys (with read_slang) and
   OpenROAD-flow-scripts with OpenROAD and OpenSTA under FLOW_HOME for the sequencer's flow
