@@ -38,8 +38,9 @@ quota_accu (quota_bias + quota_cell, the deliverable).
 The extracted column comes from one run, `signoff run` on each configuration inside `.ci/run`
 on a clean clone of commit 959ca36 (2026-12-25, verdict SIGNOFF OPEN for signoff/quota.toml
 with only the headroom row open, SIGNOFF PASS for the three drawn blocks' own configurations,
-29.1 minutes on 8 cores, 215.5 CPU-minutes); the analog figures are the same to the last digit
-as in the clean-clone run of 3e9a5e1, which had no model, logic or flow benches yet. There
+29.1 minutes on 8 cores, 215.5 CPU-minutes; aa6ad97, documents only changed, gave the same
+figures in 29.6 minutes and 221.2 CPU-minutes); the analog figures are the same to the last
+digit as in the clean-clone run of 3e9a5e1, which had no model, logic or flow benches yet. There
 signoff/quota.toml simulates the three drawn blocks (quota_core,
 quota_nmem, quota_pmem) from their **extracted** netlists (Magic's capacitance-only extraction,
 parallel unit fingers merged by layout/reduce.py) and the blocks not drawn yet (bias, servo,
@@ -104,14 +105,16 @@ nominal; doc/datasheet.md gives its curves and a 255-clock frame that only the m
 `make hold` (extracted, 3e9a5e1's cells) holds 8 uA through a phi2 stretched to 100 us: it
 drifts by 0.04 to 0.17 nA/us (ff_hot worst), so the sum stays within 10 nA for 60 us at ff_hot.
 
-The planted faults (tests/faults/) are caught: with quota_nout's main output copy at W 6 in
-place of 5 function_tt fails (12 %), with a dump one master period late the sequencer's bench
-fails (328 failed checks), with stage A's NMOS dummies on the link's own
-phase, in the schematic and the layout script alike, function_tt fails, and with two of quota_nmem's three substrate tie rails left out of its
-script latchup_ties fails (rules.py gives 26.3 um on a copy built with that patch). The offset bench prints beside the per-cycle figure the part that
-alternates with stage A's roles (offset.alternation_na, -53.3 to +63.2 nA over the 30
-samples): it cancels over each pair of clocks and stays in an odd frame's sum as one
-clock's worth.
+The four planted faults (tests/faults/) are caught in the same run:
+- quota_nout's main output copy at W 6 in place of 5: function_tt 12.0 %;
+- stage A's NMOS dummies on the link's own phase, in the schematic and the layout script
+  alike: function_tt 13.2 %;
+- two of quota_nmem's three substrate tie rails left out of its script: latchup_ties 26.3 um;
+- the sequencer's dump one master period late: 328 failed checks of its bench.
+
+The offset bench prints beside the per-cycle figure the part that alternates with stage A's
+roles (offset.alternation_na, -52.3 to +41.9 nA over the 30 samples, extracted): it cancels
+over each pair of clocks and stays in an odd frame's sum as one clock's worth.
 
 Outside CI (doc/sweeps/, schematic, cells of 441d5b3 unless stated; these runs predate the
 drawn blocks' fingers and dummy sizes of note 29 and are not rerun yet):

@@ -9,9 +9,16 @@ stays open in signoff/pending. The new benches cost little (the model bench 400 
 tt, the flow about 100 s, the logic bench and the two new faults seconds to a minute); the rest
 is that the same analog benches, on the same circuit, took 28 % more analysis time than in the
 clean-clone run of 3e9a5e1 an hour before (leak 4049 against 3155 s, linearity 2790 against
-2141 s, with the same figures to the last digit). The same work thus costs up to a quarter
-more CPU from one run to the next on this machine; the cause was not found (the new benches
-ran beside the others for a few minutes only). 3e9a5e1's run took 21.7 minutes and 155.9
+2141 s, with the same figures to the last digit). The clean-clone run of aa6ad97 (documents
+only changed) repeated it: 29.6 minutes and 221.2 CPU-minutes, leak 4036 s and linearity
+2819 s. The leak run at tt took the same 197,886 Newton iterations and 56,366 time points in
+both runs, 306.7 s of analysis in 3e9a5e1's and 425.2 s in aa6ad97's: the iterations cost
+about a third more each. The same leak run at tt, run alone afterwards with nothing else on
+the machine, took 824 s of analysis for its two records (197,886 and 194,324 iterations, as
+before) against 617 s in 3e9a5e1's CI run and 796 s in aa6ad97's: the machine itself ran an
+iteration about a third slower in the later runs, whatever ran beside them. At 3e9a5e1's speed
+the run of 959ca36 would take about 170 CPU-minutes (215.5 scaled back by 28 %), over the
+aim of 150 as 3e9a5e1's 155.9 already was. 3e9a5e1's run took 21.7 minutes and 155.9
 CPU-minutes, and signoff/quota.toml alone on the same files 19.3 minutes and 143.7 CPU-minutes.
 On a machine with 2 cores the run needs 80 to 110 minutes of CPU a core. Runs before: commit
 6f72d79 (every block from its schematic), 23.2 minutes and 174.8 CPU-minutes; 441d5b3, 25.9

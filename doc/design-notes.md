@@ -576,7 +576,7 @@ the same netlists; at tt it compares the model with a 32-clock record of the who
   level. Fix: four clocks a level, the levels read only in clocks with no step, and the
   coupling read against the clock of the same stage-A role and added to the gain, as the cell
   feeds it back with the sum.
-Result, tt, extracted (signoff sim on a copy of the project): model_gain_err_pct 0.343,
+Result, tt, extracted (the clean-clone CI run of 959ca36): model_gain_err_pct 0.343,
 model_leak_ppm -306, model_noise_na 15.94; err_pct 0.46 % against 2 % (aim 1 %). Open: an
 ideal integrator gives 0.24 % on the same record. The record's error a clock depends on the
 input's sign (about +0.1 to 1.5 nA a +1 uA step, -3.4 to -5.4 nA a -1.25 uA step), which a
