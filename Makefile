@@ -9,9 +9,15 @@
 #                     simulates
 #   make test         everything: bench decks and quota_clk rebuilt from their generators, the
 #                     measurement tests, then `signoff run` on each configuration in signoff/ with
-#                     its wall time and the summed CPU of its simulations; prints signoff/pending.
+#                     its wall time, the summed CPU of its simulations and their Newton
+#                     iterations (within ITERATION_CAP); prints signoff/pending.
 #                     A verdict of FAIL or ERROR fails.
 #   make mismatch30   leak, gain and drift over 30 mismatch samples at tt, offset also at ss_cold
+#   make frame-start30 the drift bench (dump residue, odd-frame term, common mode through the
+#                     dump, leak under mismatch) over 30 mismatch samples at tt
+#   make lvl-crossings the level-shifter bench at vddl 1.08 V under vdd 3.6 V, at 85 C (ff) and
+#                     at -40 C (sf)
+#   make frame-harness quota_seq inside tb/quota_frame.sv for the frame and startup benches
 #   make hold-spread  the leak bench at every corner with each hold node 10 % larger and smaller
 #   make crossings    the shortest benches at two crossed corners (ss cold with best-case
 #                     passives, ff hot at 3.0 V with worst-case), the cell driven to 150 % of
@@ -30,11 +36,11 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/quota_*.tcl))
 PEX := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/quota_*.tcl))
 
-.PHONY: all sim logic flow layout pex layout-plots decks check-decks unit test signoff mismatch30 hold-spread crossings load-check schematic hold clean
+.PHONY: all sim logic frame-harness flow layout pex layout-plots decks check-decks unit test signoff mismatch30 frame-start30 lvl-crossings hold-spread crossings load-check schematic hold clean
 
 all: test
 
-sim: pex
+sim: pex frame-harness
 	$(SIGNOFF) sim signoff/quota.toml step --corner tt
 
 # each script draws one block and writes build/layout/BLOCK.gds, run from the project's root
@@ -47,6 +53,13 @@ build/layout/%.gds: layout/%.tcl
 
 logic:
 	bash benches/logic.sh
+
+# quota_seq inside the frame harness, for the frame and startup benches' d_cosim (Icarus)
+frame-harness: build/frame/quota_frame.vvp
+
+build/frame/quota_frame.vvp: tb/quota_frame.sv rtl/quota_seq.sv
+	@mkdir -p build/frame
+	iverilog -g2012 -Wall -Wno-timescale -o $@ tb/quota_frame.sv rtl/quota_seq.sv
 
 flow:
 	bash flow/run.sh
@@ -83,25 +96,32 @@ check-decks:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# CPU is the user and system time of signoff and every simulation it waits for
+# CPU is the user and system time of signoff and every simulation it waits for. The cost that
+# gates is counted, not timed: ngspice's transient Newton iterations over every run of every
+# configuration, faults and command benches included. Every deck prints `rusage traniter`
+# once after each transient that follows a reset (ngspice counts from the last reset).
+ITERATION_CAP := 5500000
 signoff:
 	@mkdir -p build; status=0; : > build/signoff.times; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  $(TIME) -f "%e %U %S" -o build/$$name.time $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; rc=$$?; \
 	  tail -n 60 build/$$name.signoff.log; \
-	  tail -n 1 build/$$name.time >> build/signoff.times; \
-	  echo "signoff run $$config: exit $$rc, $$(tail -n 1 build/$$name.time | awk '{printf "%.0f s wall, %.0f s CPU summed over its runs", $$1, $$2 + $$3}')"; \
+	  iterations=$$(grep -rh --include='*.log' '^Transient iterations = ' build/signoff/$$name | awk '{ n += $$4 } END { printf "%d", n }'); \
+	  echo "$$(tail -n 1 build/$$name.time) $$iterations" >> build/signoff.times; \
+	  echo "signoff run $$config: exit $$rc, $$(tail -n 1 build/$$name.time | awk '{printf "%.0f s wall, %.0f s CPU summed over its runs", $$1, $$2 + $$3}'), $$iterations Newton iterations"; \
 	  verdict=$$(tail -n 1 build/$$name.signoff.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; status=1;; esac; \
 	  [ $$rc -eq 0 ] || status=1; \
 	done; \
-	echo; awk -v cores=$$(nproc) 'NF != 3 { bad = 1 } { wall += $$1; cpu += $$2 + $$3 } \
-	  END { if (bad || NR == 0) { print "the run times were not recorded"; exit 1 } \
-	        printf "all signoff runs on %d cores: %.1f minutes wall (aim 35 on 8 cores), %.1f CPU-minutes summed (aim 150)\n", cores, wall / 60, cpu / 60 }' \
+	echo; awk -v cores=$$(nproc) -v cap=$(ITERATION_CAP) 'NF != 4 { bad = 1 } { wall += $$1; cpu += $$2 + $$3; iterations += $$4 } \
+	  END { if (bad || NR == 0 || iterations == 0) { print "the run times or Newton iterations were not recorded"; exit 1 } \
+	        printf "all signoff runs on %d cores: %.1f minutes wall, %.1f CPU-minutes summed, %.3f million Newton iterations (cap %.1f million)\n", \
+	          cores, wall / 60, cpu / 60, iterations / 1e6, cap / 1e6; \
+	        if (iterations > cap) { print "the Newton iterations are over the cap"; exit 1 } }' \
 	  build/signoff.times || status=1; \
 	echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
-test: check-decks unit layout pex
+test: check-decks unit layout pex frame-harness
 	$(MAKE) --no-print-directory signoff
 
 mismatch30:
@@ -110,6 +130,19 @@ mismatch30:
 	  cp $(SWEEPS)/mismatch_tt/spec/table.md doc/sweeps/mismatch30_tt.md; cp $(SWEEPS)/mismatch_tt/spec/values.csv doc/sweeps/mismatch30_tt.csv
 	$(SIGNOFF) sim sweeps/mismatch.toml offset --corner ss_cold --samples 30 --out $(SWEEPS)/mismatch_ss_cold; \
 	  cp $(SWEEPS)/mismatch_ss_cold/spec/table.md doc/sweeps/mismatch30_ss_cold.md; cp $(SWEEPS)/mismatch_ss_cold/spec/values.csv doc/sweeps/mismatch30_ss_cold.csv
+
+frame-start30:
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim signoff/quota.toml drift --corner tt --samples 30 -j $$(nproc) --out $(SWEEPS)/frame_start30 > $(SWEEPS)/frame_start30.log 2>&1; \
+	  status=$$?; cat $(SWEEPS)/frame_start30.log; \
+	  cp $(SWEEPS)/frame_start30/spec/table.md doc/sweeps/frame_start30.md; cp $(SWEEPS)/frame_start30/spec/values.csv doc/sweeps/frame_start30.csv; exit $$status
+
+lvl-crossings:
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim sweeps/lvl_crossings.toml lvl --corner x_sf_cold_hv --out $(SWEEPS)/lvl_sf_cold_hv; \
+	  cp $(SWEEPS)/lvl_sf_cold_hv/spec/table.md doc/sweeps/lvl_sf_cold_hv.md; cp $(SWEEPS)/lvl_sf_cold_hv/spec/values.csv doc/sweeps/lvl_sf_cold_hv.csv
+	$(SIGNOFF) sim sweeps/lvl_crossings.toml lvl --corner ff_hot --at vddl=1.08 --out $(SWEEPS)/lvl_ff_hot_1v08; \
+	  cp $(SWEEPS)/lvl_ff_hot_1v08/spec/table.md doc/sweeps/lvl_ff_hot_1v08.md; cp $(SWEEPS)/lvl_ff_hot_1v08/spec/values.csv doc/sweeps/lvl_ff_hot_1v08.csv
 
 hold-spread:
 	@mkdir -p $(SWEEPS) doc/sweeps

@@ -301,6 +301,7 @@ let oc = v(xno.h)
 let od = v(xpo.h)
 set opplot = $curplot
 tran 1n 1.5u
+rusage traniter
 meas tran ta find v(xnm.gb) at=1.45u
 meas tran tb find v(xpm.gb) at=1.45u
 meas tran tc find v(xno.h) at=1.45u

@@ -39,6 +39,7 @@ XDUT 0 r o p2 p2d rna rnb roa rob vbnc quota_nmem
 .tran 5n 6.6u
 .control
 run
+rusage traniter
 meas tran ir_t avg i(vrm) from=1.8u to=2.0u
 meas tran io_t avg i(vo) from=1.8u to=2.0u
 meas tran ir_1 avg i(vrm) from=2.8u to=3.0u

@@ -36,6 +36,7 @@ XDUT vdd r o p2 p2b rna rnb roa rob vbpc quota_pmem
 .control
 save i(vo) v(r)
 tran 1n 4500n
+rusage traniter
 meas tran io_iq avg i(vo) from=1500n to=1950n
 meas tran io_held avg i(vo) from=2200n to=2450n
 meas tran io_3iq avg i(vo) from=4000n to=4450n

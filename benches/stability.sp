@@ -218,6 +218,7 @@ foreach level 1 3
   delete all
   save v(xnma.gb) v(xpma.gb) v(xnmb.gb) v(xpmb.gb) v(xnoa.h) v(xpoa.h) v(xnob.h) v(xpob.h)
   tran 1n 1.2u 0 1n
+  rusage traniter
   foreach loop nma pma nmb pmb
     meas tran before find v(x{$loop}.gb) at=99n
     meas tran after find v(x{$loop}.gb) at=1.2u

@@ -20,7 +20,7 @@ module quota_model #(
 
   real    e;
   integer seed;
-  logic   dumping;                    // dump seen in this clock's phi1
+  logic   dumping;                    // dump level as phi1 fell in this clock
 
   initial begin
     seed    = SEED;
@@ -29,18 +29,17 @@ module quota_model #(
   end
 
   // DUMP OF THIS CLOCK
-  always @(phi1 or dump)
-    if (phi1 && dump)
-      dumping = 1'b1;
+  // The cell forms d = dump and not p1, so a dump is taken as the dump level when phi1 falls.
+  always @(negedge phi1)
+    dumping = dump;
 
   // END OF CLOCK N
   always @(negedge phi2) begin
     e = NOISE_RMS * $dist_normal(seed, 0, NOISE_STEPS) / NOISE_STEPS;
     if (dumping)
-      y = G * x + OFFSET + e;
+      y = G * x + OFFSET + e;          // y(n+1) = (1 + g) x(n) + o + e(n)
     else
-      y = A * y + G * x + OFFSET + e;
-    dumping = 1'b0;
+      y = A * y + G * x + OFFSET + e;  // y(n+1) = (1 - l) y(n) + (1 + g) x(n) + o + e(n)
   end
 
 endmodule

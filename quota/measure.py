@@ -31,9 +31,6 @@ DUMP_TOL = 20e-9     # dump 50 % crossings against mid-phi1
 STOP_TOL = 1e-9      # record end against the schedule's stop time
 SAMPLE_LEAD = 5e-9   # sample instant before the phi2 falling crossing
 
-STARTUP_TOL = 0.05   # settling and increment tolerance of the startup bench
-STARTUP_CM_MAX = 50e-3
-STARTUP_REF_CLOCKS = 4
 
 
 class RecordError(ValueError):
@@ -140,12 +137,15 @@ DRIFT_CLOCKS = 4
 
 
 def drift_schedule():
-    """A dump that loads 8 uA, 5 clocks of 0; a dump that loads 0, 5 clocks of 0; one clock of 0.
+    """A dump that loads 8 uA, 5 clocks of 0; a dump that loads 0, 5 clocks of 0; a dump, one
+    clock of 0; a dump, one clock of 0.
 
     The dump loads y = x in one clock (8 uA here, the leak row's state), so the drift of a
-    held 8 uA is read over clocks 2 to 6 and that of a held 0 over clocks 8 to 12."""
+    held 8 uA is read over clocks 2 to 6 and that of a held 0 over clocks 8 to 12. The last
+    two dumps start frames of 2 and 1 clocks of zero input after a held sum near zero, for
+    the frame-start figures (design review R26)."""
     half = [Clock(True, DRIFT_LOAD)] + [IDLE] * (DRIFT_CLOCKS + 1)
-    return Schedule(tuple(half + [DUMP] + [IDLE] * (DRIFT_CLOCKS + 1) + [IDLE]))
+    return Schedule(tuple(half + [DUMP] + [IDLE] * (DRIFT_CLOCKS + 1) + [DUMP, IDLE, DUMP, IDLE]))
 
 
 OFFSET_CLOCKS = 2
@@ -162,15 +162,6 @@ def supply_schedule():
     return Schedule(tuple([DUMP] + [IDLE] * 5))
 
 
-def startup_schedule(clocks, dump_clock):
-    """Clocks of 0, the dump at dump_clock, +1 uA on the next clock, 0 after."""
-    if dump_clock < 0 or dump_clock + 3 > clocks:
-        raise ValueError(f"startup schedule: dump clock {dump_clock} needs 0 <= dump clock "
-                         f"and dump clock + 3 <= clocks ({clocks})")
-    return Schedule(tuple([IDLE] * dump_clock + [DUMP] + _run(1 * UA, 1)
-                          + [IDLE] * (clocks - dump_clock - 2)))
-
-
 OVERRANGE_X = 1.875 * UA     # 8 clocks of it: a sum of 15 uA, 150 % of the 10 uA full scale
 OVERRANGE_CLOCKS = 8
 
@@ -182,11 +173,10 @@ def overrange_schedule():
                           + _run(1 * UA, 2) + [IDLE]))
 
 
-BENCHES = ("step", "gain", "leak", "linearity", "offset", "supply", "gain2m", "startup", "drift",
-           "overrange")
+BENCHES = ("step", "gain", "leak", "linearity", "offset", "supply", "gain2m", "drift", "overrange")
 
 
-def schedules(bench, clocks=None, dump_clock=None):
+def schedules(bench):
     """The schedule of each record the bench takes, in command-line order."""
     if bench == "step":
         return (step_schedule(),)
@@ -206,11 +196,6 @@ def schedules(bench, clocks=None, dump_clock=None):
         return (drift_schedule(),)
     if bench == "overrange":
         return (overrange_schedule(),)
-    if bench == "startup":
-        if clocks is None or dump_clock is None:
-            raise ValueError("startup needs the clock count and the dump clock")
-        sched = startup_schedule(clocks, dump_clock)
-        return (sched, sched)
     raise ValueError(f"unknown bench '{bench}'")
 
 
@@ -521,14 +506,27 @@ def leak_figures(record_a, schedule_a, record_b, schedule_b):
 def drift_figures(record, schedule):
     """leak_ua: the drift of a held 8 uA less that of a held 0, over DRIFT_CLOCKS clocks (an
     even number, so that stage A's alternating roles cancel), scaled to the leak row's 50
-    clocks; drift_8ua_na and drift_0_na, the two drifts a clock."""
+    clocks; drift_8ua_na and drift_0_na, the two drifts a clock.
+
+    Frame start (design review R26): a zero-input frame of N clocks holds what its dump left,
+    N per-clock offsets o and, for odd N, one term a of stage A's alternating offset. The
+    frame after the dump of the running 8 uA and the frame after the dump of a sum near zero
+    are both read after 2 clocks, so dump_residue_na, their difference, holds only what the
+    dumps left. odd_term_na is a = Y(N = 1) - Y(N = 2) / 2 of the last two frames;
+    cm_excursion_mv the largest summing-node common-mode error in the clock of the 8 uA
+    dump and the clock after it."""
     y = output_samples(record, schedule)
-    first, second = schedule.dump_clocks
+    first, second, empty_dump, single = schedule.dump_clocks
     loaded = (y[first + 2 + DRIFT_CLOCKS] - y[first + 2]) / DRIFT_CLOCKS
     empty = (y[second + 2 + DRIFT_CLOCKS] - y[second + 2]) / DRIFT_CLOCKS
+    period = schedule.timing.period
     return {"leak_ua": abs(loaded - empty) * 50 * 1e6,
             "drift_8ua_na": loaded * 1e9,
-            "drift_0_na": empty * 1e9}
+            "drift_0_na": empty * 1e9,
+            "dump_residue_na": abs(y[second + 2] - y[empty_dump + 2]) * 1e9,
+            "odd_term_na": (y[single + 1] - y[empty_dump + 2] / 2) * 1e9,
+            "cm_excursion_mv": window_max_abs(record.time, cm_error(record),
+                                              second * period, (second + 2) * period) * 1e3}
 
 
 def overrange_figures(record, schedule):
@@ -593,45 +591,6 @@ def supply_figures(record, schedule):
     return {"idd_ua": window_mean(record.time, record["idd"], 2 * period, 6 * period) * 1e6}
 
 
-def startup_figures(record_r, record_n, schedule):
-    """settle_us and startup_ok of a supply-ramp record R against the steady record N.
-
-    A clock is settled when its idd mean is within 5 % of N's idd mean over
-    N's last 4 clocks and its icore sample is within 5 % of N's last icore
-    sample.  settle_us is the start of the first clock from which every clock
-    is settled (the record's length if the last clock is not).  startup_ok
-    also needs Y(d+2) - Y(d+1) within 5 % of x(d+1) and |CM error| < 50 mV at
-    the last row.
-    """
-    period, count = schedule.timing.period, len(schedule)
-    t_r, t_n = record_r.time, record_n.time
-    ref_idd = window_mean(t_n, record_n["idd"], (count - STARTUP_REF_CLOCKS) * period,
-                          count * period)
-    ref_icore = record_n.at("icore", sample_instants(record_n, schedule)[-1])
-
-    instants = sample_instants(record_r, schedule)
-    settled = []
-    for m in range(count):
-        idd = window_mean(t_r, record_r["idd"], m * period, (m + 1) * period)
-        icore = record_r.at("icore", instants[m])
-        settled.append(abs(idd - ref_idd) <= STARTUP_TOL * abs(ref_idd)
-                       and abs(icore - ref_icore) <= STARTUP_TOL * abs(ref_icore))
-
-    first = count
-    while first > 0 and settled[first - 1]:
-        first -= 1
-    if first == count:
-        return {"settle_us": t_r[-1] * 1e6, "startup_ok": 0.0}
-
-    d = schedule.dump_clocks[0]
-    x = schedule.clocks[d + 1].x
-    y = record_r.at("iop", instants) - record_r.at("ion", instants)
-    increment_ok = abs((y[d + 2] - y[d + 1]) - x) <= STARTUP_TOL * abs(x)
-    cm_ok = abs(cm_error(record_r)[-1]) < STARTUP_CM_MAX
-    return {"settle_us": first * period * 1e6,
-            "startup_ok": 1.0 if increment_ok and cm_ok else 0.0}
-
-
 # ------------------------------------------------------------ bench runner
 
 COLUMNS = {
@@ -642,24 +601,22 @@ COLUMNS = {
     "linearity": ("iop", "ion"),
     "offset": ("iop", "ion"),
     "supply": ("idd",),
-    "drift": ("iop", "ion"),
+    "drift": ("iop", "ion", "vinp", "vinn", "vcm"),
     "overrange": ("iop", "ion"),
 }
-STARTUP_COLUMNS = (("iop", "ion", "vinp", "vinn", "vcm", "idd", "icore"),
-                   ("idd", "icore"))
 
 
 def record_count(bench):
     """Number of records the bench takes."""
-    return 2 if bench in ("leak", "startup") else 1
+    return 2 if bench == "leak" else 1
 
 
-def measure(bench, paths, clocks=None, dump_clock=None):
+def measure(bench, paths):
     """Read and check the bench's records and return its figures, name -> value."""
     if len(paths) != record_count(bench):
         raise ValueError(f"{bench} takes {record_count(bench)} record(s), got {len(paths)}")
-    scheds = schedules(bench, clocks, dump_clock)
-    columns = STARTUP_COLUMNS if bench == "startup" else [COLUMNS[bench]] * len(paths)
+    scheds = schedules(bench)
+    columns = [COLUMNS[bench]] * len(paths)
     records = []
     for path, sched, cols in zip(paths, scheds, columns):
         record = read_record(path)
@@ -680,10 +637,8 @@ def measure(bench, paths, clocks=None, dump_clock=None):
         figures = supply_figures(records[0], scheds[0])
     elif bench == "drift":
         figures = drift_figures(records[0], scheds[0])
-    elif bench == "overrange":
-        figures = overrange_figures(records[0], scheds[0])
     else:
-        figures = startup_figures(records[0], records[1], scheds[0])
+        figures = overrange_figures(records[0], scheds[0])
 
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -697,25 +652,13 @@ def main(argv=None):
         description="Check quota-accumulator bench records and print their figures.")
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("records", nargs="+", metavar="RECORD",
-                        help="wrdata record(s): leak takes A then B, startup takes R then N")
-    parser.add_argument("--clocks", type=int, help="startup: clock count of the deck")
-    parser.add_argument("--dump-clock", type=int, help="startup: index of the dump clock")
+                        help="wrdata record(s): leak takes A then B")
     args = parser.parse_args(argv)
 
     if len(args.records) != record_count(args.bench):
         parser.error(f"{args.bench} takes {record_count(args.bench)} record(s)")
-    if args.bench == "startup":
-        if args.clocks is None or args.dump_clock is None:
-            parser.error("startup needs --clocks and --dump-clock")
-        try:
-            startup_schedule(args.clocks, args.dump_clock)
-        except ValueError as err:
-            parser.error(str(err))
-    elif args.clocks is not None or args.dump_clock is not None:
-        parser.error("--clocks and --dump-clock are for startup only")
-
     try:
-        figures = measure(args.bench, args.records, args.clocks, args.dump_clock)
+        figures = measure(args.bench, args.records)
     except RecordError as err:
         print(f"quota.measure {args.bench}: {err}", file=sys.stderr)
         return 2

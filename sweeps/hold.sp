@@ -6,18 +6,21 @@ quota-accumulator hold bench: the held 8 uA through a phi2 stretched to 100 us, 
 .include ../cells/quota_cell.spice
 .include ../benches/quota_next.spice
 .param vdd=3.3
-* cell supply (its current is the supply figure), the next cell's supply, and the reference
-* (5 uA into each iref pin, from a supply of its own: the reference is not counted in idd)
+.param vddl=1.2
+* cell supply (its current is the supply figure), the next cell's supply, the sequencer's
+* supply vddl, and the reference (5 uA into each iref pin, from a supply of its own: the
+* reference is not counted in idd)
 Vdd vdd 0 {vdd}
 Vdd2 vdd2 0 {vdd}
+Vddl vddl 0 {vddl}
 Vref vref 0 {vdd}
 Iref vref iref 5u
 Iref2 vref iref2 5u
-* clocks and dump through 100 ohm, 5 ns edges
-Vph1 ph1s 0 PULSE(0 {vdd} 25.0000n 5.0000n 5.0000n 470.0000n 1000.0000n 10)
+* clocks and dump at vddl levels through 100 ohm, 5 ns edges
+Vph1 ph1s 0 PULSE(0 {vddl} 25.0000n 5.0000n 5.0000n 470.0000n 1000.0000n 10)
 * phi2: nine clocks as PULSE gives them, then the stretched phi2 of clock 9
-Vph2 ph2s 0 PWL(0 0 525n 0 530n {vdd} 1000n {vdd} 1005n 0 1525n 0 1530n {vdd} 2000n {vdd} 2005n 0 2525n 0 2530n {vdd} 3000n {vdd} 3005n 0 3525n 0 3530n {vdd} 4000n {vdd} 4005n 0 4525n 0 4530n {vdd} 5000n {vdd} 5005n 0 5525n 0 5530n {vdd} 6000n {vdd} 6005n 0 6525n 0 6530n {vdd} 7000n {vdd} 7005n 0 7525n 0 7530n {vdd} 8000n {vdd} 8005n 0 8525n 0 8530n {vdd} 9000n {vdd} 9005n 0 9525n 0 9530n {vdd} 109525n {vdd} 109530n 0)
-Vdmp dmps 0 PWL(0 0 262.5000n 0 267.5000n {vdd} 1262.5000n {vdd} 1267.5000n 0)
+Vph2 ph2s 0 PWL(0 0 525n 0 530n {vddl} 1000n {vddl} 1005n 0 1525n 0 1530n {vddl} 2000n {vddl} 2005n 0 2525n 0 2530n {vddl} 3000n {vddl} 3005n 0 3525n 0 3530n {vddl} 4000n {vddl} 4005n 0 4525n 0 4530n {vddl} 5000n {vddl} 5005n 0 5525n 0 5530n {vddl} 6000n {vddl} 6005n 0 6525n 0 6530n {vddl} 7000n {vddl} 7005n 0 7525n 0 7530n {vddl} 8000n {vddl} 8005n 0 8525n 0 8530n {vddl} 9000n {vddl} 9005n 0 9525n 0 9530n {vddl} 109525n {vddl} 109530n 0)
+Vdmp dmps 0 PWL(0 0 262.5000n 0 267.5000n {vddl} 1262.5000n {vddl} 1267.5000n 0)
 Rph1 ph1s phi1 100
 Rph2 ph2s phi2 100
 Rdmp dmps dump 100
@@ -28,7 +31,7 @@ Rsp inp 0 1G
 Rsn inn 0 1G
 Csp inp 0 100f
 Csn inn 0 100f
-XDUT vdd 0 iref inp inn outp outn phi1 phi2 dump quota_accu
+XDUT vdd vddl 0 iref inp inn outp outn phi1 phi2 dump quota_accu
 * the next cell's input stage: its summing nodes load the outputs through 0 V sources
 * that read them
 Vop outp nxp 0

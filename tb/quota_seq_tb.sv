@@ -65,9 +65,12 @@ module quota_seq_tb;
   integer run = 0;                 // samples the phase pair has held
   integer last_high = 0;           // 1 or 2, the phase high before this gap
   logic   from_reset = 1'b1;       // the previous sample was in reset
-  logic   frame_fast = 1'b0;
+  logic   frame_fast = 1'b0;       // rate the frame asked for, from its second clock
+  logic   clock_fast = 1'b0;       // rate this clock must run at
   integer frame_length = 1;
   integer clock_index = 0;
+  integer rise_period = 0;         // master period in which phi1 of this clock rose
+  logic   after_dump_clock = 1'b0; // the previous clock was a frame's first clock
   logic   follows_frame = 1'b0;    // a finished frame precedes this one
   real    reference = 0.0;
   real    y_before = 0.0;
@@ -84,6 +87,7 @@ module quota_seq_tb;
   // COVERAGE
   integer seen_one = 0, seen_full = 0, seen_zero = 0, seen_slow = 0, seen_fast = 0;
   integer seen_early = 0, seen_late = 0, seen_prompt = 0, resets = 0, frames_after_reset = 0;
+  integer seen_faster = 0, seen_slower = 0, seen_dump_held = 0, fast_after_reset = 0;
   integer applied_count = 0;
   integer finished_length = 1;     // the frame whose sum is held for done
   integer finished_count = 0;
@@ -92,6 +96,10 @@ module quota_seq_tb;
 
   function automatic integer width(input logic rate);
     return rate ? 3 : 7;
+  endfunction
+
+  function automatic string rate_name(input logic rate);
+    return rate ? "2 MHz" : "1 MHz";
   endfunction
 
   function automatic real magnitude(input real value);
@@ -130,8 +138,10 @@ module quota_seq_tb;
   // Samples are taken at the falling master edge, so the inputs read here are those the
   // sequencer saw at the rising edge just before.
   task automatic check_sample;
-    logic   expect_phi1, expect_phi2, new_frame, last_clock, done_clock, phi2_fell, phi1_rose;
-    integer w;
+    logic   expect_phi1, expect_phi2, expect_dump, new_frame, last_clock, done_clock, phi2_fell, phi1_rose;
+    logic   previous_fast;
+    integer w, since_rise;
+    string  where;
 
     if (counting) begin
       sampled_edges = sampled_edges + (phi1 != prev_phi1) + (phi2 != prev_phi2)
@@ -147,11 +157,12 @@ module quota_seq_tb;
         fail("an output is not low in reset");
       if (prev_phi2 && !phi2)
         reference = (clock_index == 0) ? G * x + OFFSET : A * reference + G * x + OFFSET;
-      from_reset    = 1'b1;
-      follows_frame = 1'b0;
-      counting      = 1;
+      from_reset       = 1'b1;
+      follows_frame    = 1'b0;
+      after_dump_clock = 1'b0;
+      counting         = 1;
     end else begin
-      w          = width(frame_fast);
+      w          = width(clock_fast);
       last_clock = clock_index == frame_length - 1;
       done_clock = clock_index == 0 && follows_frame;
 
@@ -174,7 +185,8 @@ module quota_seq_tb;
         fail("phi1 and phi2 overlap");
       if (phi1 !== expect_phi1) begin
         if (prev_phi1)
-          fail("phi1 has the wrong width");
+          fail($sformatf("phi1 is not %0d master periods long in clock %0d of the frame, which must run at %s",
+                         w, clock_index, rate_name(clock_fast)));
         else if (from_reset)
           fail("phi1 does not start the first frame after reset");
         else
@@ -184,7 +196,8 @@ module quota_seq_tb;
         if (prev_phi2 && done_clock)
           fail("the first phi2 of the frame is not held until converted");
         else if (prev_phi2)
-          fail("phi2 has the wrong width");
+          fail($sformatf("phi2 is not %0d master periods long in clock %0d of the frame, which must run at %s",
+                         w, clock_index, rate_name(clock_fast)));
         else
           fail("the gap before phi2 is not one master period");
       end
@@ -207,23 +220,47 @@ module quota_seq_tb;
         fail("the held sum changed outside the end of phi2");
       end
 
+      // A frame's first clock runs at the finished frame's rate, and the first frame after
+      // reset at its own.
       if (phi1_rose) begin
-        new_frame = from_reset || last_clock;
+        new_frame        = from_reset || last_clock;
+        after_dump_clock = !from_reset && clock_index == 0;
+        previous_fast    = clock_fast;
+        rise_period      = periods;
         if (new_frame) begin
           follows_frame = !from_reset;
+          clock_fast    = from_reset ? fast : frame_fast;
           frame_fast    = fast;
           applied_count = count;
           frame_length  = (count == 8'd0) ? 1 : count;
           clock_index   = 0;
         end else begin
+          clock_fast  = frame_fast;
           clock_index = clock_index + 1;
         end
+        if (clock_index == 1 && clock_fast && !previous_fast) seen_faster = seen_faster + 1;
+        if (clock_index == 1 && !clock_fast && previous_fast) seen_slower = seen_slower + 1;
+        if (from_reset && clock_fast) fast_after_reset = fast_after_reset + 1;
         done_clock = clock_index == 0 && follows_frame;
       end
 
-      // dump and done
-      if (dump !== (phi1 && clock_index == 0))
-        fail("dump is not high exactly in phi1 of the first clock of the frame");
+      // dump, one master period after phi1 rises in a frame's first clock to the same in the next
+      since_rise  = periods - rise_period;
+      expect_dump = (clock_index == 0 && since_rise >= 1) || (after_dump_clock && since_rise == 0);
+      if (dump !== expect_dump) begin
+        where = $sformatf("at master period %0d of clock %0d of the frame (phi1 rises at 0)", since_rise, clock_index);
+        if (dump === 1'b1 && !prev_dump)
+          fail({"dump rises ", where, (clock_index == 0 && !after_dump_clock) ? ", 1 expected" : ", where it must stay low"});
+        else if (dump === 1'b0 && prev_dump)
+          fail({"dump falls ", where, (clock_index != 0 && after_dump_clock) ? ", 1 expected" : ", where it must stay high"});
+        else if (expect_dump)
+          fail({"dump is not high ", where});
+        else
+          fail({"dump is high ", where});
+      end
+      if (phi1_rose && after_dump_clock && clock_index == 0 && dump === 1'b1)
+        seen_dump_held = seen_dump_held + 1;
+
       if (done !== (phi2 && done_clock))
         fail("done is not high exactly in phi2 of the first clock after a finished frame");
 
@@ -291,7 +328,7 @@ module quota_seq_tb;
       if (clock_index == 0 && follows_frame) begin
         mode      = $random(seed) & 3;
         mode      = mode == 3 ? LATE : mode;
-        late_wait = (($random(seed) & 1) ? width(frame_fast) : 1 + ($random(seed) & 511) % LATE_MAX);
+        late_wait = (($random(seed) & 1) ? width(clock_fast) : 1 + ($random(seed) & 511) % LATE_MAX);
         converted = mode == EARLY;
       end else begin
         converted = $random(seed);
@@ -343,10 +380,18 @@ module quota_seq_tb;
       fail("the frames did not cover early, prompt and late conversions");
     if (resets == 0 || frames_after_reset == 0)
       fail("no frame was checked after a reset in the middle of a frame");
+    if (seen_faster == 0 || seen_slower == 0)
+      fail("the frames did not cover a rate change both ways in a frame of two clocks or more");
+    if (fast_after_reset == 0)
+      fail("no first frame after reset ran at 2 MHz");
+    if (seen_dump_held == 0)
+      fail("no dump was held through frames of one clock back to back");
 
     $display("checked %0d frames in %0d master periods with %0d resets: %0d of one clock, %0d of 255, %0d slow, %0d fast, %0d early, %0d prompt and %0d late conversions",
              frames_checked, periods, resets, seen_one, seen_full, seen_slow, seen_fast,
              seen_early, seen_prompt, seen_late);
+    $display("rate changes in a second clock: %0d to 2 MHz, %0d to 1 MHz; first frames after reset at 2 MHz: %0d; dumps held into the next frame's first clock: %0d",
+             seen_faster, seen_slower, fast_after_reset, seen_dump_held);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -16,39 +16,30 @@ sys.path.insert(0, str(ROOT))
 
 from quota import measure as qm  # noqa: E402
 
-STARTUP_ARGS = ("--clocks", "12", "--dump-clock", "6")
-STARTUP_OPTS = {"clocks": 12, "dump_clock": 6}
-
 # One bent point among 9 evenly spaced ones (u = -4..4): its residual from the
 # least-squares line is bend * (1 - 1/9 - u^2/60), larger than any other's.
 BEND_LEVERAGE = 1 - 1 / 9 - 9 / 60
 
 FIGURE_CASES = [
-    ("step", ["step_gain098"], {}, {"incr_err_pct": 2.0}),
-    ("step", ["step_worst_first"], {}, {"incr_err_pct": 3.0}),
-    ("step", ["step_worst_last"], {}, {"incr_err_pct": 2.5}),
-    ("gain", ["gain_asym"], {},
+    ("step", ["step_gain098"], {"incr_err_pct": 2.0}),
+    ("step", ["step_worst_first"], {"incr_err_pct": 3.0}),
+    ("step", ["step_worst_last"], {"incr_err_pct": 2.5}),
+    ("gain", ["gain_asym"],
      {"err_pct": 1.25, "cm_excursion_mv": 14.0, "dump_out_na": 7.0}),
-    ("gain2m", ["gain2m_asym"], {},
+    ("gain2m", ["gain2m_asym"],
      {"err_pct": 1.875, "cm_excursion_mv": 13.0, "dump_out_na": 5.0}),
-    ("leak", ["leak_a", "leak_b"], {}, {"drift_ua": 0.250, "r_in_kohm": 8.0}),
-    ("leak", ["leak_last_step", "leak_b"], {}, {"drift_ua": 0.502, "r_in_kohm": 8.0}),
-    ("linearity", ["linearity_bend_low"], {}, {"inl_ua": 0.050 * BEND_LEVERAGE, "headroom_mv": 120.0}),
-    ("linearity", ["linearity_bend_high"], {}, {"inl_ua": 0.030 * BEND_LEVERAGE, "headroom_mv": 80.0}),
-    ("overrange", ["overrange"], {}, {"peak_ua": 14.85, "dump_err_na": 30.0, "incr_err_pct": 2.0}),
-    ("offset", ["offset_pos"], {}, {"per_cycle_na": 3.0, "alternation_na": 40.0}),
-    ("offset", ["offset_neg"], {}, {"per_cycle_na": -2.5, "alternation_na": -25.0}),
-    ("supply", ["supply"], {}, {"idd_ua": 101.5}),
-    ("drift", ["drift_loss"], {}, {"leak_ua": 0.300, "drift_8ua_na": -5.0, "drift_0_na": 1.0}),
-    ("drift", ["drift_gain"], {}, {"leak_ua": 0.150, "drift_8ua_na": 2.0, "drift_0_na": -1.0}),
-    ("startup", ["startup_ok", "startup_n"], STARTUP_OPTS,
-     {"settle_us": 5.0, "startup_ok": 1.0}),
-    ("startup", ["startup_bad_increment", "startup_n"], STARTUP_OPTS,
-     {"settle_us": 5.0, "startup_ok": 0.0}),
-    ("startup", ["startup_bad_cm", "startup_n"], STARTUP_OPTS,
-     {"settle_us": 5.0, "startup_ok": 0.0}),
-    ("startup", ["startup_unsettled", "startup_n"], STARTUP_OPTS,
-     {"settle_us": 12.0, "startup_ok": 0.0}),
+    ("leak", ["leak_a", "leak_b"], {"drift_ua": 0.250, "r_in_kohm": 8.0}),
+    ("leak", ["leak_last_step", "leak_b"], {"drift_ua": 0.502, "r_in_kohm": 8.0}),
+    ("linearity", ["linearity_bend_low"], {"inl_ua": 0.050 * BEND_LEVERAGE, "headroom_mv": 120.0}),
+    ("linearity", ["linearity_bend_high"], {"inl_ua": 0.030 * BEND_LEVERAGE, "headroom_mv": 80.0}),
+    ("overrange", ["overrange"], {"peak_ua": 14.85, "dump_err_na": 30.0, "incr_err_pct": 2.0}),
+    ("offset", ["offset_pos"], {"per_cycle_na": 3.0, "alternation_na": 40.0}),
+    ("offset", ["offset_neg"], {"per_cycle_na": -2.5, "alternation_na": -25.0}),
+    ("supply", ["supply"], {"idd_ua": 101.5}),
+    ("drift", ["drift_loss"], {"leak_ua": 0.300, "drift_8ua_na": -5.0, "drift_0_na": 1.0,
+                                   "dump_residue_na": 18.0, "odd_term_na": 3.0, "cm_excursion_mv": 30.0}),
+    ("drift", ["drift_gain"], {"leak_ua": 0.150, "drift_8ua_na": 2.0, "drift_0_na": -1.0,
+                                   "dump_residue_na": 15.0, "odd_term_na": -20.0, "cm_excursion_mv": 12.0}),
 ]
 
 FAILURE_CASES = [
@@ -85,9 +76,8 @@ def run_cli(*args):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def cli_args(bench, files, opts):
-    args = [bench, *(case(name) for name in files)]
-    return args + list(STARTUP_ARGS) if opts else args
+def cli_args(bench, files):
+    return [bench, *(case(name) for name in files)]
 
 
 def case_id(param):
@@ -129,7 +119,7 @@ def test_readme_lists_every_case():
     ("linearity", 73, 73.0, list(range(0, 72, 8))),
     ("offset", 4, 4.0, [0]),
     ("supply", 6, 6.0, [0]),
-    ("drift", 13, 13.0, [0, 6]),
+    ("drift", 16, 16.0, [0, 6, 12, 14]),
 ])
 def test_schedule_shape(bench, clocks, stop_us, dumps):
     (sched,) = qm.schedules(bench)
@@ -155,18 +145,8 @@ def test_schedule_inputs():
 
 def test_drift_schedule_loads_8ua():
     (sched,) = qm.schedules("drift")
-    assert [c.x for c in sched.clocks] == [8e-6] + [0.0] * 12
+    assert [c.x for c in sched.clocks] == [8e-6] + [0.0] * 15
     assert qm.DRIFT_CLOCKS % 2 == 0
-
-
-def test_startup_schedule():
-    sched = qm.startup_schedule(12, 6)
-    assert len(sched) == 12 and sched.dump_clocks == [6]
-    assert [c.x for c in sched.clocks] == [0.0] * 7 + [1e-6] + [0.0] * 4
-    with pytest.raises(ValueError):
-        qm.startup_schedule(8, 6)
-    with pytest.raises(ValueError):
-        qm.schedules("startup")
 
 
 def test_timings():
@@ -239,17 +219,17 @@ def test_window_mean_and_max():
 
 # ----------------------------------------------------------------- figures
 
-@pytest.mark.parametrize("bench, files, opts, expected", FIGURE_CASES, ids=case_id)
-def test_figures(bench, files, opts, expected):
-    figures = qm.measure(bench, [case(name) for name in files], **opts)
+@pytest.mark.parametrize("bench, files, expected", FIGURE_CASES, ids=case_id)
+def test_figures(bench, files, expected):
+    figures = qm.measure(bench, [case(name) for name in files])
     assert list(figures) == list(expected)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-4, abs=1e-6), name
 
 
-@pytest.mark.parametrize("bench, files, opts, expected", FIGURE_CASES, ids=case_id)
-def test_cli_prints_figures(bench, files, opts, expected):
-    result = run_cli(*cli_args(bench, files, opts))
+@pytest.mark.parametrize("bench, files, expected", FIGURE_CASES, ids=case_id)
+def test_cli_prints_figures(bench, files, expected):
+    result = run_cli(*cli_args(bench, files))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert len(lines) == len(expected)
@@ -289,16 +269,9 @@ def test_cli_refuses_a_bad_second_record():
     assert "fail_truncated.txt: truncated" in result.stderr
 
 
-def test_startup_checks_both_records():
-    result = run_cli("startup", case("startup_ok"), case("fail_no_dump"), *STARTUP_ARGS)
-    assert result.returncode != 0 and result.stdout == ""
-
-
 @pytest.mark.parametrize("args", [
     ["leak", case("leak_a")],
     ["step", case("step_gain098"), case("step_gain098")],
-    ["startup", case("startup_ok"), case("startup_n")],
-    ["startup", case("startup_ok"), case("startup_n"), "--clocks", "12", "--dump-clock", "10"],
     ["step", case("step_gain098"), "--clocks", "10"],
     ["noise", case("step_gain098")],
 ])
@@ -307,13 +280,6 @@ def test_cli_usage_errors(args):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr
-
-
-def test_startup_wrong_dump_clock_is_refused():
-    result = run_cli("startup", case("startup_ok"), case("startup_n"),
-                     "--clocks", "12", "--dump-clock", "5")
-    assert result.returncode != 0 and result.stdout == ""
-    assert "dump of clock 5 missing" in result.stderr
 
 
 def test_linearity_without_device_margins_fails(tmp_path):

@@ -63,7 +63,6 @@ module quota_model_tb #(
       x    = value;
       dump = flag != 0;
       wait_until(start + PHI1_FALL);
-      dump = 1'b0;
       phi1 = 1'b0;
       wait_until(start + PHI2_RISE);
       phi2 = 1'b1;

@@ -4,7 +4,7 @@ Each record is what a bench deck writes with wrdata (set wr_singlescale,
 set wr_vecnames): the vector names on the first line, then one row per time
 point.  Waveforms are piecewise linear: phi1, phi2 and dump as the decks'
 PULSE sources (5 ns edges), the output y = iop - ion of an integrator whose
-sample values Y(m) are given per clock, and CM error, idd and icore profiles
+sample values Y(m) are given per clock, and CM error and idd profiles
 with known figures.  Rows are about 2 ns apart around every corner and 50 ns
 apart elsewhere, so linear interpolation of a record is exact.
 
@@ -19,6 +19,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from make_frame_cases import write_all as write_frame_cases  # noqa: E402
 
 UA = 1e-6
 NA = 1e-9
@@ -179,12 +182,8 @@ LIN_X = np.linspace(-1.25, 1.25, 9) * UA
 LINEARITY = [c for x in LIN_X for c in [(True, x)] + [(False, x)] * 7] + [I]
 OFFSET = [D] + [I] * 3
 SUPPLY = [D] + [I] * 5
-DRIFT = [(True, 8 * UA)] + [I] * 5 + [D] + [I] * 5 + [I]
+DRIFT = [(True, 8 * UA)] + [I] * 5 + [D] + [I] * 5 + [D, I, D, I]
 OVERRANGE = [D] + [(False, 1.875 * UA)] * 8 + [(True, 1 * UA)] + [(False, 1 * UA)] * 2 + [I]
-STARTUP_CLOCKS, STARTUP_DUMP = 12, 6
-STARTUP = ([I] * STARTUP_DUMP + [D, (False, 1 * UA)]
-           + [I] * (STARTUP_CLOCKS - STARTUP_DUMP - 2))
-
 
 def stop(clk, schedule):
     return len(schedule) * clk.period
@@ -285,19 +284,24 @@ def offset_case(first, offset, alternation):
     return bench(CLK_1MHZ, OFFSET, y)
 
 
-def drift_case(first, loaded, empty):
+def drift_case(first, loaded, empty, frames, cm_peaks):
     """Drift record: Y(1) = 8 uA loaded by the first dump, a first-clock step `first`, then
     4 clocks alternating about `loaded` per clock (+-2 nA, as stage A's alternating roles
     make it); Y(7) = 10 nA left by the second dump, 30 nA more at Y(8), then 4 clocks
     alternating about `empty` per clock. Reading over an odd number of clocks, or from the
-    dump's own sample, gives another figure."""
+    dump's own sample, gives another figure. `frames` gives Y(13), Y(14) and Y(15) of the
+    two short frames after the third and fourth dumps; the summing-node common mode has a
+    bump at each (time, peak) of `cm_peaks`."""
     y = [0.6 * UA, 8 * UA, 8 * UA + first]
     for k in range(4):
         y.append(y[-1] + loaded + (2 * NA if k % 2 == 0 else -2 * NA))
     y += [10 * NA, 40 * NA]
     for k in range(4):
         y.append(y[-1] + empty + (2 * NA if k % 2 == 0 else -2 * NA))
-    return bench(CLK_1MHZ, DRIFT, y)
+    y += list(frames)
+    columns = bench(CLK_1MHZ, DRIFT, y)
+    columns.update(cm_columns(bumps(cm_peaks)))
+    return columns
 
 
 def overrange_case():
@@ -316,52 +320,6 @@ def supply_case():
     phi1 = cols["phi1"]
     cols["idd"] = add(base, [(t, v * 40 * UA / VDD) for t, v in phi1])
     return cols
-
-
-STARTUP_IDD = 100 * UA            # steady N: idd = 100 uA + 30 uA while phi1 is high
-STARTUP_IDD_PHI1 = 30 * UA        # per-clock mean 114.25 uA
-STARTUP_ICORE = 20 * UA
-
-
-def startup_case(idd_ratio, icore_ratio, increment, cm_last):
-    """Startup record: per-clock idd mean and icore sample as ratios of N's,
-    Y(8) - Y(7) = increment, CM error cm_last over the last clock."""
-    clk, sched = CLK_1MHZ, STARTUP
-    mean_n = STARTUP_IDD + STARTUP_IDD_PHI1 * 0.475
-    y = [0.3 * UA, -0.2 * UA, 0.1 * UA, 0.0, 0.05 * UA, 0.0, 0.02 * UA, 1 * NA, 1 * NA + increment]
-    y += [y[-1]] * 3
-    cols = bench(clk, sched, y)
-    base = steps([(m * clk.period, r * mean_n - STARTUP_IDD_PHI1 * 0.475)
-                  for m, r in enumerate(idd_ratio)])
-    cols["idd"] = add(base, [(t, v * STARTUP_IDD_PHI1 / VDD) for t, v in cols["phi1"]])
-    cols["icore"] = held_wave(clk, [r * STARTUP_ICORE for r in icore_ratio])
-    last = (STARTUP_CLOCKS - 1) * clk.period
-    cols.update(cm_columns(steps([(0.0, 30e-3), (2 * US, 5e-3), (last + 200 * NS, cm_last)])))
-    return cols
-
-
-def startup_cases():
-    n = STARTUP_CLOCKS
-    idd = [0.1, 0.6, 1.04, 0.93, 1.03] + [1.005] * (n - 5)      # in from clock 4 on
-    icore = [0.0, 0.3, 0.8, 0.97, 0.90] + [1.01] * (n - 5)      # in from clock 5 on
-    steady = bench(CLK_1MHZ, STARTUP, [0.1 * UA] * 7 + [1 * NA, 1.001 * UA] + [1.001 * UA] * 3)
-    # N: 150 uA more idd and 4 uA more icore over its first 2 clocks, steady after
-    base = steps([(0.0, STARTUP_IDD + 150 * UA), (2 * US, STARTUP_IDD)])
-    steady["idd"] = add(base, [(t, v * STARTUP_IDD_PHI1 / VDD) for t, v in steady["phi1"]])
-    steady["icore"] = held_wave(CLK_1MHZ, [STARTUP_ICORE + 4 * UA] * 2
-                                + [STARTUP_ICORE] * (n - 2))
-    steady.update(cm_columns(constant(2e-3)))
-    return {
-        "startup_n": steady,
-        # settles at 5 us, increment 0.98 uA, CM 10 mV at the end: startup_ok 1
-        "startup_ok": startup_case(idd, icore, 0.98 * UA, 10e-3),
-        # settles at 5 us, increment 0.5 uA: startup_ok 0
-        "startup_bad_increment": startup_case(idd, icore, 0.5 * UA, 10e-3),
-        # settles at 5 us, CM error 80 mV at the end: startup_ok 0
-        "startup_bad_cm": startup_case(idd, icore, 0.98 * UA, 80e-3),
-        # icore off by 10 % in the last clock: never settled, settle_us 12.0
-        "startup_unsettled": startup_case(idd, icore[:-1] + [0.9], 0.98 * UA, 10e-3),
-    }
 
 
 def failure_cases():
@@ -425,12 +383,20 @@ def write_all(outdir):
     put_case("supply", supply_case(), CLK_1MHZ, SUPPLY)
     # overrange: peak_ua 14.85, dump_err_na 30.0, incr_err_pct 2.0
     put_case("overrange", overrange_case(), CLK_1MHZ, OVERRANGE)
-    # drift_loss: -5 nA a clock at 8 uA against +1 at 0: leak_ua 0.300
-    # drift_gain: +2 nA a clock at 8 uA against -1 at 0: leak_ua 0.150
-    put_case("drift_loss", drift_case(50 * NA, -5 * NA, 1 * NA), CLK_1MHZ, DRIFT)
-    put_case("drift_gain", drift_case(-30 * NA, 2 * NA, -1 * NA), CLK_1MHZ, DRIFT)
-    for name, cols in startup_cases().items():
-        put_case(name, cols, CLK_1MHZ, STARTUP)
+    # drift_loss: -5 nA a clock at 8 uA against +1 at 0: leak_ua 0.300; Y(8) = 40 nA
+    # against Y(14) = 22 nA: dump_residue_na 18.0; Y(15) = 14 nA: odd_term_na 3.0; worst
+    # common mode in clocks 6 and 7 -30 mV at 6.6 us (the larger bumps at the start and at
+    # the later dumps lie outside): cm_excursion_mv 30.0
+    # drift_gain: +2 nA a clock at 8 uA against -1 at 0: leak_ua 0.150; Y(14) = 25 nA:
+    # dump_residue_na 15.0; Y(15) = -7.5 nA: odd_term_na -20.0; cm_excursion_mv 12.0
+    put_case("drift_loss", drift_case(50 * NA, -5 * NA, 1 * NA, (5 * NA, 22 * NA, 14 * NA),
+                                      [(0.4 * US, 80e-3), (6.6 * US, -30e-3), (7.5 * US, 10e-3),
+                                       (12.6 * US, 60e-3)]), CLK_1MHZ, DRIFT)
+    put_case("drift_gain", drift_case(-30 * NA, 2 * NA, -1 * NA, (-20 * NA, 25 * NA, -7.5 * NA),
+                                      [(0.4 * US, -80e-3), (7.3 * US, 12e-3), (8.6 * US, 40e-3),
+                                       (14.6 * US, -60e-3)]), CLK_1MHZ, DRIFT)
+    # the frame and startup benches' records come from their own script
+    write_frame_cases(outdir)
 
     good, cases = failure_cases()
     for name, cols in cases.items():

@@ -1,6 +1,7 @@
 # Synthetic bench records
 
-Every `*.txt` file in this folder is written by `make_cases.py`:
+Every `*.txt` file in this folder is written by `make_cases.py`, which calls
+`make_frame_cases.py` for the records of the frame and startup benches:
 
     python3 tests/cases/make_cases.py          # rewrites them here
     python3 tests/cases/make_cases.py OUTDIR   # writes them elsewhere
@@ -8,7 +9,8 @@ Every `*.txt` file in this folder is written by `make_cases.py`:
 The records follow the ngspice `wrdata` format of the benches (vector names on
 the first line, `time` first, no comment lines), so they carry no mark of their
 origin; this list is it. `tests/test_measure.py` checks that the script still
-writes exactly these files and holds the expected figures.
+writes exactly these files and holds the expected figures; `tests/test_frame.py` reads
+the frame and power-up records with `quota.frame`.
 
 Waveforms are piecewise linear: phi1, phi2 and dump as the decks' PULSE
 sources with 5 ns edges, the output of an integrator with given sample values
@@ -31,13 +33,13 @@ elsewhere.
 | offset_neg.txt | offset | Y(1) = -6 nA, then increments of -2.5 nA a clock alternating by -+25 nA | per_cycle_na -2.5, alternation_na -25.0 |
 | supply.txt | supply | idd 150 uA to 1.55 us, 80 uA to 5 us, 90 uA after, plus 40 uA while phi1 is high | idd_ua 101.5 |
 | overrange.txt | overrange | dump, 8 increments of 0.99 * 1.875 uA to Y(9) = 14.85 uA (150 % of full scale), a dump loading 1 uA that leaves Y(10) = 1.03 uA, increments 0.98 and 1.01 uA | peak_ua 14.85, dump_err_na 30.0, incr_err_pct 2.0 |
-| drift_loss.txt | drift | dump loading 8 uA; Y(1) to Y(2) +50 nA; then -5 nA a clock (-3, -7, -3, -7); second dump leaves 10 nA, 40 nA at Y(8), then +1 nA a clock (+3, -1, +3, -1) | leak_ua 0.300, drift_8ua_na -5.0, drift_0_na 1.0 |
-| drift_gain.txt | drift | as drift_loss with -30 nA, +2 and -1 nA a clock | leak_ua 0.150, drift_8ua_na 2.0, drift_0_na -1.0 |
-| startup_n.txt | startup (N) | idd 100 uA + 30 uA while phi1 is high, icore 20 uA, both higher (+150 uA, +4 uA) over the first 2 clocks; 12 clocks, dump at clock 6 | reference |
-| startup_ok.txt | startup (R) | idd settled from clock 4, icore from clock 5; increment 0.98 uA; CM 10 mV at the end | settle_us 5.0, startup_ok 1 |
-| startup_bad_increment.txt | startup (R) | as startup_ok, increment 0.5 uA | settle_us 5.0, startup_ok 0 |
-| startup_bad_cm.txt | startup (R) | as startup_ok, CM error 80 mV at the end | settle_us 5.0, startup_ok 0 |
-| startup_unsettled.txt | startup (R) | as startup_ok, icore 10 % low in the last clock | settle_us 12.0, startup_ok 0 |
+| drift_loss.txt | drift | dump loading 8 uA; Y(1) to Y(2) +50 nA; then -5 nA a clock (-3, -7, -3, -7); second dump leaves 10 nA, 40 nA at Y(8), then +1 nA a clock (+3, -1, +3, -1) | leak_ua 0.300, drift_8ua_na -5.0, drift_0_na 1.0, dump_residue_na 18.0 (Y(8) 40 nA against Y(14) 22 nA), odd_term_na 3.0 (Y(15) 14 nA), cm_excursion_mv 30.0 |
+| drift_gain.txt | drift | as drift_loss with -30 nA, +2 and -1 nA a clock | leak_ua 0.150, drift_8ua_na 2.0, drift_0_na -1.0, dump_residue_na 15.0, odd_term_na -20.0, cm_excursion_mv 12.0 |
+| frame_ok.txt | frame | nine 1 MHz clocks at vddl levels in frames of 1, 2, 5 and 1 (dump from master period 1 of each frame's first clock to period 1 of the next clock), a code a clock; done in phi2 of clocks 1, 3 and 8 with held sums 4, -7 and 2 nA off the sums of their frames; p2 rises 62.5 ns after p1 falls | err_na 7, frames 3, gap_ns 62.5 |
+| frame_bad.txt | frame | as frame_ok, the 5-clock frame 150 nA off, p2 rising 30 ns after p1 falls | err_na 150, frames 3, gap_ns 30 |
+| frame_short.txt | frame | four clocks: done reports two frames only | refused |
+| powerup_ok.txt | startup | the supply ramps to 5 us, idd 40 uA with 300 uA from 2 to 2.5 us, 100 uA from 5 us; clocks from 8.064 us, frames of 1 and 2 clocks held 3 and -5 nA off | err_na 5, frames 2, settle_us 9.6041 (done of the first frame plus 40 ns), idd_max_ua 300, early_edges 0 |
+| powerup_bad.txt | startup | as powerup_ok, the first frame 150 nA off, 600 uA on the ramp, three p1 pulses inside the cell before the clocks | err_na 150, frames 2, settle_us 11.6041, idd_max_ua 600, early_edges 3 |
 | fail_truncated.txt | step | stops at 9.5 us | refused |
 | fail_swapped_phases.txt | step | phi1 and phi2 columns swapped | refused |
 | fail_no_dump.txt | step | dump never high | refused |
