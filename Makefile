@@ -15,6 +15,7 @@
 #   make mismatch30   leak, gain and drift over 30 mismatch samples at tt, offset also at ss_cold
 #   make frame-start30 the drift bench (dump residue, odd-frame term, common mode through the
 #                     dump, leak under mismatch) over 30 mismatch samples at tt
+#   make frame-corners the frame bench at all five corners (CI runs the three that bound it)
 #   make lvl-crossings the level-shifter bench at vddl 1.08 V under vdd 3.6 V, at 85 C (ff) and
 #                     at -40 C (sf)
 #   make frame-harness quota_seq inside tb/quota_frame.sv for the frame and startup benches
@@ -36,7 +37,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/quota_*.tcl))
 PEX := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/quota_*.tcl))
 
-.PHONY: all sim logic frame-harness flow layout pex layout-plots decks check-decks unit test signoff mismatch30 frame-start30 lvl-crossings hold-spread crossings load-check schematic hold clean
+.PHONY: all sim logic frame-harness flow layout pex layout-plots decks check-decks unit test signoff mismatch30 frame-start30 frame-corners lvl-crossings hold-spread crossings load-check schematic hold clean
 
 all: test
 
@@ -136,6 +137,12 @@ frame-start30:
 	$(SIGNOFF) sim signoff/quota.toml drift --corner tt --samples 30 -j $$(nproc) --out $(SWEEPS)/frame_start30 > $(SWEEPS)/frame_start30.log 2>&1; \
 	  status=$$?; cat $(SWEEPS)/frame_start30.log; \
 	  cp $(SWEEPS)/frame_start30/spec/table.md doc/sweeps/frame_start30.md; cp $(SWEEPS)/frame_start30/spec/values.csv doc/sweeps/frame_start30.csv; exit $$status
+
+frame-corners: frame-harness
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim sweeps/frame_corners.toml frame -j 5 --out $(SWEEPS)/frame_corners > $(SWEEPS)/frame_corners.log 2>&1; \
+	  status=$$?; cat $(SWEEPS)/frame_corners.log; \
+	  cp $(SWEEPS)/frame_corners/spec/table.md doc/sweeps/frame_corners.md; cp $(SWEEPS)/frame_corners/spec/values.csv doc/sweeps/frame_corners.csv; exit $$status
 
 lvl-crossings:
 	@mkdir -p $(SWEEPS) doc/sweeps

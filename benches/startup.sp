@@ -1,4 +1,4 @@
-quota-accumulator startup bench: power-up in the datasheet's order, then the first frames from quota_seq's RTL
+quota-accumulator startup bench: power-up in the datasheet's order, then the first frame from quota_seq's RTL
 * Hand-written. vdd, the reference and the next cell's supply ramp from 0 in 5 us; vddl, the
 * sequencer's 1.2 V domain, stays at 0 until 6 us and is up by 7 us; the sequencer's reset is
 * released at 8 us. The harness (make frame-harness) and its drive are in sequencer.spice.
@@ -41,12 +41,12 @@ XNXT vdd2 0 iref2 nxp nxn quota_next
 .ic v(xdut.xcell.xclk.par)=0 v(xdut.xcell.xclk.ps)=0 v(xdut.xcell.xclk.pm)=0 v(xdut.xcell.xclk.pmb)=0
 
 * RUN
-* phi1 of the first clock rises near 8.059 us; the harness's first frames are of 1 and 2
-* clocks, so done reports them in clocks 1 and 3. The record ends about 60 ns after the
-* second done, near 11.559 us. The largest step is 5 ns: with 20 ns the operating point of a cold
-* corner was lost on the supply ramp ('timestep too small' at iref, sf_cold).
+* phi1 of the first clock rises near 8.059 us; the harness's first frame is of 1 clock, so
+* done reports it in phi2 of the second clock, near 9.559 us. The record ends 60 ns after.
+* The largest step is 5 ns: with 20 ns the operating point of a cold corner was lost on the
+* supply ramp ('timestep too small' at iref, sf_cold).
 .save v(phi1) v(phi2) v(dump) v(done) i(vop) i(von) v(xua) v(vdd) i(vdd) v(xdut.xcell.p1) v(xdut.xcell.p2)
-.tran 2n 11620n 0 5n
+.tran 2n 9620n 0 5n
 .control
 * XSPICE devices make ngspice tighten trtol from 7 to 1; the other benches run at 7.
 set xtrtol=7

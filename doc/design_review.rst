@@ -5,8 +5,9 @@ Each case below was found by reading the plan or the built cell, before or after
 landing, and each names the row, test or run that answers it. R1 to R10 come from the review
 of the plan, S1 to S3 from a second reading of it, R11 to R15 from the review of the first
 landing, R16 from reading the offset records of the mismatch samples clock by clock, and H1
-to H4 from a fresh reading of the stage-A role swap before it was built, and D1 to D3 from
-the first runs of the whole cell on the drawn blocks.
+to H4 from a fresh reading of the stage-A role swap before it was built, D1 to D3 from
+the first runs of the whole cell on the drawn blocks, and R17 to R27 from a review of the
+landed cell, sequencer and model read together, with runs of the reviewers' own.
 Figures are from the extracted cell unless marked schematic; README.md names the run that
 made each one.
 
@@ -189,3 +190,60 @@ made each one.
        one net, and gives such a dummy's source its drain's junction (doc/design-notes.md 29)
      - step bench at tt on both netlists, figures side by side in note 29; LVS of the reduced
        netlist in every run of signoff/quota.toml
+   * - R17
+     - The sequencer's dump, high only while phi1 is high, never clears the cell, which forms
+       d = dump and not p1: 8.01 uA held after a dump where 0 was due; the model latched a
+       dump on phi1 and dump, so the self-checking bench passed
+     - high
+     - One dump rule at quota_accu's pins (rises in phi1 of a frame's first clock, falls in
+       phi1 of the next), followed by quota_seq, the model (dump read as phi1 falls), every
+       bench and the datasheet (doc/design-notes.md 33)
+     - planted fault seq_dump_phi1 (the old shape) caught by the self-checking bench; own
+       rows frame_error and powerup_frames: quota_seq's RTL through d_cosim with the cell
+   * - R18
+     - No level shifter between the 1.2 V sequencer and the 3.3 V cell: the two cannot be
+       joined on a chip
+     - high
+     - quota_lvl, three channels inside quota_accu, second supply pin vddl; the locked
+       corners carry vddl (doc/design-notes.md 34)
+     - own rows lvl_delay, lvl_skew, lvl_gap, lvl_gap_drives at every corner, frame_gap;
+       make lvl-crossings (vddl 1.08 V under vdd 3.6 V at 85 C and -40 C,
+       doc/sweeps/lvl_*.md)
+   * - R21, R26
+     - Frame-start rows judged at nominal only, and as planned they measure the per-clock
+       offset: a zero-input frame of N clocks holds N o plus, for odd N, one term of stage
+       A's alternating offset (4 to 102 nA over 30 samples)
+     - medium
+     - The dump residue is the difference of two held sums of the same length and parity,
+       after the dump of a running 8 uA and after the dump of a sum near zero; the odd-frame
+       term printed beside it (doc/design-notes.md 35)
+     - own rows dump_residue and cm_excursion on six samples in CI; make frame-start30
+       (doc/sweeps/frame_start30.md)
+   * - R25
+     - A rate change at a frame boundary moves the finished frame's result: the next frame's
+       dump clock already runs at the new rate while the last increment settles (59 nA at
+       ff_hot, 1 to 2 MHz)
+     - medium
+     - A new rate takes effect from the second clock of a frame; the clock after a frame
+       runs at the finished frame's rate (quota_seq, the model, the datasheet)
+     - the self-checking bench checks the clock in which a rate change takes effect; the
+       transistor pair of frames waits for the 2 MHz rate (signoff/pending, frame-2mhz)
+   * - R27
+     - With vdd up and vddl not, a level shifter's output is whatever the ramp left; both
+       phases high make quota_clk a ring of three inversions (1.34 ns, 564 uA at tt)
+     - high
+     - quota_lvl holds its output low while vddl is below about 0.5 to 0.8 V; power-up order
+       vdd, vddl, then reset, in the datasheet (doc/design-notes.md 34, 37)
+     - own rows lvl_off_out, lvl_off_idd; the startup bench in that order at every corner:
+       own rows powerup_idd (400 uA), powerup_edges (none), powerup_frames and the locked
+       startup row
+   * - R19, R20, R22, R23, R24
+     - The model's parameters are not the cell's; the leak hangs on a femtofarad of clock
+       wiring; a long frame is offset-bound; the planned rows did not fit a 2-core run; at
+       2 MHz the cell leaks about 1 % a clock
+     - medium
+     - R23: the run's cost is counted in Newton iterations against one cap, which make test
+       gates. The others are open
+     - signoff/pending: model-parameters, leak-sensitivity, offset-mode, gain-2mhz-stretch,
+       frame-2mhz
+

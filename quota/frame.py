@@ -2,9 +2,9 @@
 
 frame:   err_na, the worst held sum at done against the sum of its frame's inputs; frames, how
          many frames done reported; gap_ns, the least non-overlap of p1 and p2 inside the cell.
-startup: the same held sums after the power-up, and settle_us, the time from the start of the
-         supply ramp to done of the first frame held within ERR_MAX, every later frame held so
-         too (the record's length when the last is not); idd_max_ua, the largest 0.25 us mean
+startup: the held sum of the first frame after the power-up, and settle_us, the time from the
+         start of the supply ramp to the reading of the first frame held within ERR_MAX, every
+         later one held so too (the record's length when the last is not); idd_max_ua, the largest 0.25 us mean
          of the cell's supply current from t = 0 until phi1 first rises at the pin (the
          power-up window: the sequencer's reset is released about 64 ns before); early_edges,
          the rises of p1 and p2 inside the cell in that window.
@@ -17,8 +17,8 @@ import numpy as np
 from quota.measure import RecordError, high_intervals, read_record, window_mean
 
 # The harness's frame table (tb/quota_frame.sv) less the frame that only starts: the frame
-# bench reports three frames, the startup bench the first two.
-FRAME_LENGTHS = {"frame": (1, 2, 5), "startup": (1, 2)}
+# bench reports three frames, the startup bench the first.
+FRAME_LENGTHS = {"frame": (1, 2, 5), "startup": (1,)}
 ERR_MAX = 100e-9            # a frame is held correctly within 1 % of full scale
 IDD_WINDOW = 0.25e-6        # supply current averaged over windows this long
 HOLD_DELAY = 40e-9          # held sum read after done rises

@@ -114,8 +114,20 @@ def gain_schedule(timing=TIMING_1MHZ):
 
 
 def leak_schedule(x=1 * UA):
-    """Dump, 8 clocks of x, 51 clocks of 0 (x = 0 for the reference record B)."""
+    """Dump, 8 clocks of x, 51 clocks of 0."""
     return Schedule(tuple([DUMP] + _run(x, 8) + [IDLE] * 51))
+
+
+# The zero-input run B holds a sum near zero, so its drift is the per-clock offset alone,
+# linear in the clock count; over an even count stage A's alternating term cancels. It is read
+# over LEAK_REF_CLOCKS from the same Y(9) as run A and scaled to A's 50 clocks.
+LEAK_CLOCKS = 50
+LEAK_REF_CLOCKS = 10
+
+
+def leak_reference_schedule():
+    """Run B: dump, 9 + LEAK_REF_CLOCKS clocks of 0."""
+    return Schedule(tuple([DUMP] + [IDLE] * (9 + LEAK_REF_CLOCKS)))
 
 
 LINEARITY_POINTS = tuple(np.linspace(-1.25, 1.25, 9) * UA)
@@ -185,7 +197,7 @@ def schedules(bench):
     if bench == "gain2m":
         return (gain_schedule(TIMING_2MHZ),)
     if bench == "leak":
-        return (leak_schedule(), leak_schedule(0.0))
+        return (leak_schedule(), leak_reference_schedule())
     if bench == "linearity":
         return (linearity_schedule(),)
     if bench == "offset":
@@ -492,14 +504,17 @@ def gain_figures(record, schedule):
 
 
 def leak_figures(record_a, schedule_a, record_b, schedule_b):
-    """drift_ua: change of yA - yB from Y(9) to Y(59), over the 50 zero-input clocks; r_in_kohm."""
+    """drift_ua: change of yA from Y(9) to Y(59), over the 50 zero-input clocks, less the
+    zero-input run's change from Y(9) over LEAK_REF_CLOCKS scaled to 50; r_in_kohm."""
     ya = output_samples(record_a, schedule_a)
     yb = output_samples(record_b, schedule_b)
+    ref = 9 + LEAK_REF_CLOCKS
     # r_in a side: the summing nodes' differential voltage over the differential
     # current fed back into them at Y(9), run A against run B (design review R1)
     at = sample_instants(record_a, schedule_a)[9], sample_instants(record_b, schedule_b)[9]
     vd = [r.at("vinp", t) - r.at("vinn", t) for r, t in zip((record_a, record_b), at)]
-    return {"drift_ua": abs((ya[59] - yb[59]) - (ya[9] - yb[9])) * 1e6,
+    return {"drift_ua": abs((ya[9 + LEAK_CLOCKS] - ya[9])
+                            - (yb[ref] - yb[9]) * LEAK_CLOCKS / LEAK_REF_CLOCKS) * 1e6,
             "r_in_kohm": abs((vd[0] - vd[1]) / (ya[9] - yb[9])) / 1e3}
 
 

@@ -16,14 +16,18 @@ Vddl vddl 0 {vddl}
 Vref vref 0 {vdd}
 Iref vref iref 5u
 Iref2 vref iref2 5u
-* clocks and dump at vddl levels through 100 ohm, 5 ns edges
+* clocks and dump at vddl levels, 5 ns source edges through 10 kohm into 50 fF at each pin,
+* as on the generated benches
 Vph1 ph1s 0 PULSE(0 {vddl} 25.0000n 5.0000n 5.0000n 470.0000n 1000.0000n 10)
 * phi2: nine clocks as PULSE gives them, then the stretched phi2 of clock 9
 Vph2 ph2s 0 PWL(0 0 525n 0 530n {vddl} 1000n {vddl} 1005n 0 1525n 0 1530n {vddl} 2000n {vddl} 2005n 0 2525n 0 2530n {vddl} 3000n {vddl} 3005n 0 3525n 0 3530n {vddl} 4000n {vddl} 4005n 0 4525n 0 4530n {vddl} 5000n {vddl} 5005n 0 5525n 0 5530n {vddl} 6000n {vddl} 6005n 0 6525n 0 6530n {vddl} 7000n {vddl} 7005n 0 7525n 0 7530n {vddl} 8000n {vddl} 8005n 0 8525n 0 8530n {vddl} 9000n {vddl} 9005n 0 9525n 0 9530n {vddl} 109525n {vddl} 109530n 0)
 Vdmp dmps 0 PWL(0 0 262.5000n 0 267.5000n {vddl} 1262.5000n {vddl} 1267.5000n 0)
-Rph1 ph1s phi1 100
-Rph2 ph2s phi2 100
-Rdmp dmps dump 100
+Rph1 ph1s phi1 10k
+Rph2 ph2s phi2 10k
+Rdmp dmps dump 10k
+Cph1 phi1 0 50f
+Cph2 phi2 0 50f
+Cdmp dump 0 50f
 * input: +x/2 into inp and -x/2 into inn, from sources with 1 Gohm and 100 fF beside them
 Iinp 0 inp PWL(0 0 1262.5000n 0 1267.5000n {5e-07} 9262.5000n {5e-07} 9267.5000n {0})
 Iinn 0 inn PWL(0 0 1262.5000n 0 1267.5000n {-5e-07} 9262.5000n {-5e-07} 9267.5000n {-0})

@@ -26,10 +26,10 @@ def run(bench, name):
     ("frame", "frame_ok", {"err_na": 7.0, "frames": 3, "gap_ns": 62.5}),
     ("frame", "frame_bad", {"err_na": 150.0, "frames": 3, "gap_ns": 30.0}),
     # settled when done of the first frame rises (9.5641 us) and its sum is read 40 ns later
-    ("startup", "powerup_ok", {"err_na": 5.0, "frames": 2, "settle_us": 9.6041,
+    ("startup", "powerup_ok", {"err_na": 3.0, "frames": 1, "settle_us": 9.6041,
                                "idd_max_ua": 300.0, "early_edges": 0}),
-    # the first frame is 150 nA off, so the cell counts as settled from the second
-    ("startup", "powerup_bad", {"err_na": 150.0, "frames": 2, "settle_us": 11.6041,
+    # the first frame is 150 nA off: not settled, the record's length
+    ("startup", "powerup_bad", {"err_na": 150.0, "frames": 1, "settle_us": 9.644,
                                 "idd_max_ua": 600.0, "early_edges": 3}),
 ])
 def test_figures(bench, name, expected):

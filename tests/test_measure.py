@@ -134,7 +134,8 @@ def test_schedule_inputs():
     gain = qm.gain_schedule()
     assert [c.x for c in gain.clocks[10:18]] == [-1e-6] * 8
     leak_a, leak_b = qm.schedules("leak")
-    assert len(leak_a) == len(leak_b) == 60
+    assert len(leak_a) == 60 and len(leak_b) == 10 + qm.LEAK_REF_CLOCKS == 20
+    assert qm.LEAK_REF_CLOCKS % 2 == 0
     assert [c.x for c in leak_a.clocks[9:]] == [0.0] * 51
     assert all(c.x == 0.0 for c in leak_b.clocks)
     assert np.allclose(qm.LINEARITY_POINTS, np.arange(-1.25, 1.26, 0.3125) * 1e-6)
@@ -205,7 +206,8 @@ def test_leak_last_step_case_moves_in_the_last_clock():
     sched_a, sched_b = qm.schedules("leak")
     ya = qm.output_samples(qm.read_record(case("leak_last_step")), sched_a)
     yb = qm.output_samples(qm.read_record(case("leak_b")), sched_b)
-    change = (ya - yb) - (ya[9] - yb[9])
+    reference = (yb[19] - yb[9]) / qm.LEAK_REF_CLOCKS * (np.arange(len(ya)) - 9)
+    change = ya - ya[9] - reference
     assert change[[58, 59]] == pytest.approx([-98e-9, 502e-9], abs=1e-12)
 
 
@@ -240,10 +242,11 @@ def test_cli_prints_figures(bench, files, expected):
         assert float(match.group(2)) == pytest.approx(value, rel=1e-4, abs=1e-6)
 
 
-@pytest.mark.parametrize("name, drift", [("leak_a", 0.250), ("leak_last_step", 0.502)])
-def test_leak_records_in_either_order(name, drift):
-    figures = qm.measure("leak", [case("leak_b"), case(name)])
-    assert figures["drift_ua"] == pytest.approx(drift, rel=1e-4)
+@pytest.mark.parametrize("name", ["leak_a", "leak_last_step"])
+def test_leak_records_in_the_wrong_order_are_refused(name):
+    """Run B is 20 clocks against run A's 60: given first, it is read as a truncated A."""
+    with pytest.raises(qm.RecordError, match="truncated"):
+        qm.measure("leak", [case("leak_b"), case(name)])
 
 
 # ---------------------------------------------------------------- failures

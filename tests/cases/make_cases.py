@@ -177,7 +177,7 @@ D, I = (True, 0.0), (False, 0.0)
 STEP = [D] + [(False, 1 * UA)] * 8 + [I]
 GAIN = [D] + [(False, 1 * UA)] * 8 + [D] + [(False, -1 * UA)] * 8 + [I]
 LEAK_A = [D] + [(False, 1 * UA)] * 8 + [I] * 51
-LEAK_B = [D] + [I] * 59
+LEAK_B = [D] + [I] * 19
 LIN_X = np.linspace(-1.25, 1.25, 9) * UA
 LINEARITY = [c for x in LIN_X for c in [(True, x)] + [(False, x)] * 7] + [I]
 OFFSET = [D] + [I] * 3
@@ -235,7 +235,7 @@ def leak_cases():
     samples = {
         "leak_a": [c + s for c, s in zip(common, steady)],
         "leak_last_step": [c + s for c, s in zip(common, last_step)],
-        "leak_b": common,
+        "leak_b": common[:len(LEAK_B)],
     }
     cases = {}
     for name, y in samples.items():

@@ -111,7 +111,7 @@ FRAME_NAMES = ["phi1", "phi2", "dump", "done", "iop", "ion", "x", "supply", "p1"
 FRAME_START = 104 * NS
 FRAME_STOP = FRAME_START + 8 * PERIOD + 8 * TM + 77 * NS
 STARTUP_START = 8.064 * US
-STARTUP_STOP = STARTUP_START + 3 * PERIOD + 8 * TM + 80 * NS
+STARTUP_STOP = STARTUP_START + PERIOD + 8 * TM + 80 * NS
 
 
 def idd_profile(peak):
@@ -122,7 +122,7 @@ def idd_profile(peak):
 
 def cases():
     frame = lambda errors, **kw: record(FRAME_START, 9, errors, FRAME_STOP, **kw)
-    startup = lambda errors, **kw: record(STARTUP_START, 4, errors, STARTUP_STOP,
+    startup = lambda errors, **kw: record(STARTUP_START, 2, errors, STARTUP_STOP,
                                           supply_ramp=True, **kw)
     return {
         # errors +4, -7 and +2 nA, gap 62.5 ns: err_na 7, frames 3, gap_ns 62.5
@@ -132,11 +132,12 @@ def cases():
         # the record stops before the third done: refused
         "frame_short": (record(FRAME_START, 4, [0, 0, 0], FRAME_START + 3 * PERIOD
                                + 9 * TM), FRAME_NAMES),
-        # errors +3 and -5 nA, idd at most 300 uA: settle at the first done + 40 ns
-        "powerup_ok": (startup([3 * NA, -5 * NA], idd=idd_profile(300 * UA)),
+        # the first frame 3 nA off, idd at most 300 uA: settled at its done + 40 ns
+        "powerup_ok": (startup([3 * NA], idd=idd_profile(300 * UA)),
                        FRAME_NAMES + ["idd"]),
-        # first frame 150 nA off, 600 uA through the ramp, three p1 pulses before the clocks
-        "powerup_bad": (startup([150 * NA, -5 * NA], idd=idd_profile(600 * UA),
+        # the first frame 150 nA off, 600 uA through the ramp, three p1 pulses before the
+        # clocks: not settled within the record
+        "powerup_bad": (startup([150 * NA], idd=idd_profile(600 * UA),
                                 early_pulses=3), FRAME_NAMES + ["idd"]),
     }
 

@@ -16,8 +16,12 @@ every clock, so their mismatch alternates in sign and leaves the loop gain to fi
 one that feeds back.
 
 ```
+ clk (16 MHz) --> quota_seq (rtl/, 1.2 V core cells on vddl) --> done; count, fast, converted in
+                     | phi1 phi2 dump at vddl levels
+                     v
+ quota_accu:   quota_lvl x3 (vddl to vdd; held low while vddl is down) --(ph1 ph2 dmp)--> quota_clk
  iref --> quota_bias --(vbn vbnc vbp vbpc vcm)--> every block
- phi1 phi2 dump --> quota_clk --(p1 p1b sn snb sp spb sdn sdp p2 p2b p2d d db, roles rna rnb roa rob)--> switches
+ quota_clk --(p1 p1b sn snb sp spb sdn sdp p2 p2b p2d d db, roles rna rnb roa rob)--> switches
 
  inp/inn ==> summing nodes ==> quota_core ==> stage A: quota_nmem + quota_pmem ==> stage B: quota_nout + quota_pout
    x          ^      ^        (class AB)     memories A and B: one reads in the  self-matching memories, track in phi1
@@ -30,8 +34,11 @@ one that feeds back.
 Blocks (cells/, one SPICE subcircuit a file, with the reason for each size beside its
 devices; hand-written, but for quota_clk, whose gates cells/make_clk.py types out):
 quota_bias, quota_core, quota_nmem, quota_pmem, quota_nout, quota_pout, quota_cmfb,
-quota_clk; the levels above, quota_cell (one integrator, bias nets as ports) and
-quota_accu (quota_bias + quota_cell, the deliverable).
+quota_clk, quota_lvl (one level-shifter channel from vddl to vdd); the levels above,
+quota_cell (one integrator, bias nets as ports) and quota_accu (three quota_lvl channels,
+quota_bias and quota_cell: the deliverable, with the pin rules for dump, rate and power-up in
+its port comment). The sequencer quota_seq (rtl/quota_seq.sv) makes phi1, phi2, dump and done
+from the 16 MHz master clock; the frame and startup benches run its RTL with the cell.
 
 ## Results
 
@@ -150,11 +157,19 @@ doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md t
     make pex           # their extracted netlists (signoff extract, then layout/reduce.py), into build/pex
     make layout-plots  # doc/layout_*.png from that GDS
     make test          # everything: bench decks and quota_clk checked against their generators,
-                       # the measurement tests, then `signoff run` on each configuration in
-                       # signoff/ with its wall time and the summed CPU of its simulations, and
-                       # the list signoff/pending
+                       # the measurement tests, the layout, its extraction and the frame
+                       # harness, then `signoff run` on each configuration in signoff/ with its
+                       # wall time, the summed CPU of its simulations and their Newton
+                       # iterations (at most 5.5 million in all), and the list signoff/pending
     make mismatch30    # outside CI: leak, gain and drift over 30 mismatch samples at tt,
                        # offset also at ss_cold; tables to doc/sweeps/
+    make frame-start30 # outside CI: the drift bench (dump residue, common mode through the
+                       # dump, leak under mismatch) over 30 mismatch samples at tt
+    make frame-corners # outside CI: the frame bench at all five corners (CI runs the three
+                       # that bound it)
+    make lvl-crossings # outside CI: the level-shifter bench at vddl 1.08 V under vdd 3.6 V,
+                       # at 85 C and -40 C
+    make frame-harness # quota_seq inside tb/quota_frame.sv, for the frame and startup benches
     make hold-spread   # outside CI: the leak bench at every corner, each hold node +-10 %
     make load-check    # outside CI: step and leak with a whole next cell as the load
     make hold          # outside CI: the held output through a phi2 stretched to 100 us
@@ -185,10 +200,15 @@ pytest and klayout) and calls `make test`. Only signoff's last line SIGNOFF PASS
 - cells/: the blocks and the two levels above them; cells/make_clk.py types out
   quota_clk.spice from its list of gates (`make decks`).
 - benches/: plain ngspice decks. The transient decks (step, gain, gain2m, leak, linearity,
-  offset, supply, startup, drift) are typed out by benches/make_benches.py from the schedules
-  in quota/measure.py, and say so; each loads the cell with the next cell's input stage,
-  benches/quota_next.spice. noise.sp and stability.sp are hand-written; noise_schematic.sh
-  runs noise.sp on the schematic cells through signoff's header.
+  offset, supply, drift) are typed out by benches/make_benches.py from the schedules in
+  quota/measure.py, and say so; each loads the cell with the next cell's input stage,
+  benches/quota_next.spice. Hand-written: noise.sp and stability.sp; lvl.sp (three quota_lvl
+  channels into quota_clk through a power-up and three clocks); frame.sp and startup.sp, which
+  run quota_seq's RTL in Icarus through ngspice's d_cosim (tb/quota_frame.sv, the harness;
+  benches/sequencer.spice, its master clock, bridges and output cells) with the cell: frames
+  of 1, 2 and 5 clocks back to back, and a power-up in the datasheet's order followed by the
+  first frames. noise_schematic.sh runs noise.sp on the schematic cells through signoff's
+  header.
 - layout/: one Magic script a drawn block (quota_core, quota_nmem, quota_pmem), placing and
   wiring the kit's generated devices; rules.py measures LU.b and the wide-metal spacing on
   their GDS (the rules bench of signoff/quota.toml, tests in tests/test_rules.py); plot.py
@@ -202,15 +222,21 @@ pytest and klayout) and calls `make test`. Only signoff's last line SIGNOFF PASS
 - model/quota_model.sv: the real-number model, y(n+1) = (1 - l) y(n) + (1 + g) x(n) + o + e(n);
   benches/model.py takes its parameters from block runs at each corner (benches/model/) and
   compares it with the whole cell at tt.
-- rtl/quota_seq.sv: the sequencer; tb/ holds its self-checking bench around the model and its
-  reset test (benches/logic.sh runs both); flow/ runs it through the kit's stock OpenROAD flow
+- rtl/quota_seq.sv: the sequencer; tb/ holds its self-checking bench around the model, its
+  reset test (benches/logic.sh runs both) and the frame harness of the frame and startup
+  benches; flow/ runs it through the kit's stock OpenROAD flow
   (flow/run.sh, which also runs the routed netlist through both benches).
 - quota/measure.py: reads each transient record, checks it against its bench's schedule
-  (stop time, phase order, dump position) and prints the figures; tests/ holds its tests
-  and the synthetic records they use (tests/cases/, written by tests/cases/make_cases.py).
+  (stop time, phase order, dump position) and prints the figures; quota/frame.py does the same
+  for the frame and startup benches (held sums at done against their frames' inputs, the
+  p1-p2 gap, the power-up window's supply current and edges); tests/ holds their tests and
+  the synthetic records they use (tests/cases/, written by tests/cases/make_cases.py and
+  make_frame_cases.py).
   quota/runcost.py tabulates each run's time from the run logs (doc/cpu.md).
 - tests/faults/: the planted faults, patches that signoff applies to a copy (stage A's dummy
-  phase in quota_nmem's schematic and layout script; two of quota_nmem's tie rails left out).
+  phase in quota_nmem's schematic and layout script; quota_nout's copy width; two of
+  quota_nmem's tie rails left out; the sequencer's dump one master period late; the dump
+  high only while phi1 is high, as the sequencer once made it).
 - signoff/: quota.limits.toml (the locked limits, an unchanged copy), quota.toml (cells,
   benches, the project's own rows, the planted fault) and pending.
 - doc/: datasheet.md (the document an IP user reads first, its plots written by doc/plots.py

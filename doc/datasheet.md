@@ -30,19 +30,33 @@ that CI run; the hold figures are `make hold` on 3e9a5e1's cells (extracted).
 | iref | input | 5 uA into the pin | bias reference; sets I_Q = 5/3 uA a branch |
 | inp, inn | input | summing nodes at vcm (about vdd/2), at most 10 kohm a side | +x/2 into inp, -x/2 into inn; full scale 10 uA peak differential |
 | outp, outn | output | current into the next cell's summing nodes (at its vcm) | +y/2 out of outp, -y/2 out of outn |
-| phi1, phi2 | input | 3.3 V CMOS, non-overlapping, active high | stage B tracks in phi1, stage A in phi2 |
-| dump | input | 3.3 V CMOS, active high | high only while phi1 is high, in the first clock of a frame |
+| vddl | supply | 1.08 to 1.32 V (1.2 V nominal) | the sequencer's 1.2 V core domain, the level shifters' input side; 0.14 to 0.34 uA a channel from vdd while it is up (schematic, lvl bench) |
+| phi1, phi2 | input | vddl CMOS (1.2 V core-cell outputs), non-overlapping, active high | stage B tracks in phi1, stage A in phi2; through quota_lvl to the cell's 3.3 V clock block |
+| dump | input | vddl CMOS, active high | rises while phi1 of a frame's first clock is high and falls while phi1 of the next clock is high (stays high over frames of one clock back to back); a clock is a dump clock when dump is high as phi1 falls |
 
-The sequencer (rtl/quota_seq.sv, 1.2 V core cells; a level shifter to 3.3 V is a later block):
+Pin rules, written once in quota_accu's port comment and followed by the sequencer, the model
+and every bench:
+- Dump: as in the table. The cell forms d = dump and not p1, so the dump must last past phi1's
+  fall through that clock's phi2; a dump high only while phi1 is high does not clear the sum.
+- Rate: the clock after a frame (the next frame's dump clock, in which the last increment
+  settles and the finished sum is read) runs at the finished frame's rate; a new rate takes
+  effect from the second clock of a frame.
+- Power-up: vdd first, then vddl, then the sequencer's reset released. While vddl is below
+  about 0.5 to 0.8 V each level shifter holds its output low (hold threshold 0.49 V at ff
+  85 C to 0.72 V at ss -40 C, schematic, lvl bench), so neither phase is driven before the sequencer is
+  powered and in reset; with both phases high at once the clock block would ring at about
+  560 uA.
+
+The sequencer (rtl/quota_seq.sv, the kit's 1.2 V core cells on vddl):
 
 | pin | direction | function |
 |---|---|---|
 | clk | input | 16 MHz master clock |
 | rst | input | synchronous reset, active high: every output low, the sequence at a frame's dump clock |
-| fast | input | 0: 1 MHz clocks, 1: 2 MHz clocks; read at the start of each frame |
+| fast | input | 0: 1 MHz clocks, 1: 2 MHz clocks (not yet meeting its rows: see below); read at the start of each frame, in effect from the frame's second clock |
 | count[7:0] | input | N, clocks a frame, 1 to 255 (0 is taken as 1); read at the start of each frame |
 | converted | input | the converter has read the held sum |
-| phi1, phi2, dump, done | output | the cell's phases and dump; done while the finished sum is held |
+| phi1, phi2, dump, done | output | the cell's phases and dump at vddl levels, by the rules above; done while the finished sum is held |
 
 ## Timing
 
@@ -67,6 +81,16 @@ holds in the same way but its feedback goes to vcm):
 The longest hold is therefore 60 us at 85 C, 3.6 V (ff) for a droop within 10 nA, and about
 150 us or more at the other corners; a converter must read the sum within that time after
 done rises. The first frame after a reset gives no done, since no finished sum precedes it.
+
+The sequencer's outputs reach the cell through quota_lvl, one level-shifter channel each for
+phi1, phi2 and dump: 1.0 to 1.2 ns from 50 % of vddl at the pin to 50 % of vdd at the clock block,
+either edge, with a channel's rising and falling delays within 0.6 ns of each other, so the
+sequencer's 62.5 ns gaps leave 59 to 61 ns of non-overlap between p1 and p2 inside the cell (lvl bench, schematic, and
+frame bench, drawn blocks extracted, at the five corners).
+
+The 2 MHz rate (fast = 1) does not yet meet its rows: the gain error reaches 7.2 % at ff_hot
+against the 3 % stretch row, and a held sum loses about 1 % a clock to settling (design review
+R24). It is not in the frame bench and is not offered for a frame until it does.
 
 ## Performance
 
@@ -98,6 +122,19 @@ B's NMOS memories (signoff/pending). The schematic's leak misses are pre-layout 
 The leak figures of the two netlists differ on purpose: quota_nmem's hold-node dummies are
 centred on the extracted cell, where about 0.1 fF of clock wiring reaches each hold node,
 which no schematic holds (doc/design-notes.md, 29).
+
+## The cell with its sequencer
+
+Two benches run quota_seq's RTL in Icarus through ngspice's d_cosim with the transistors (drawn
+blocks extracted), its outputs through the output cells of the 1.2 V domain into quota_lvl:
+- Frames of 1, 2 and 5 clocks at 1 MHz back to back with seeded inputs within full scale (the
+  frame bench): the held sum at done within 4.0 to 6.8 nA of each frame's ideal sum
+  (sf_cold worst) against 100 nA, p1-p2 gap at least 59.0 ns (make frame-corners,
+  doc/sweeps/frame_corners.md).
+- Power-up in the order above, vdd from 0 to its level in 5 us, vddl from 6 to 7 us, the reset
+  released at 8 us (the startup bench): no edge of p1 or p2 inside the cell before the
+  clocks, the supply current at most 24 to 29 uA (0.25 us means) through that window against
+  400 uA, the first frame held within 5 nA, settled 9.60 us after the ramp began.
 
 ## Error budget
 

@@ -601,3 +601,130 @@ not used (signoff/pending, model-parameters).
 Result: worst slack 0.149 ns (hold, fast corner; setup 46.1 ns at slow) with a 5 % derate in
 the SDC, no routing violation, 237 cells (27 flip-flops) besides fill in the CI run of 959ca36,
 about 75 s wall on 2 threads.
+
+## 33. The sequencer's dump never cleared the cell (rtl/quota_seq.sv, model, benches)
+Seen: a step run with dump shaped as quota_seq made it (high exactly while phi1 was high) held
+8.01 uA after the dump where 0 was due, at tt, ff_hot and ss_cold, extracted core and memories
+(design review R17).
+Cause: the clock block forms d = dump and not p1, which needs dump past phi1's fall through that
+clock's phi2. The sequencer registered dump with phi1; the model latched a dump whenever phi1 and
+dump were both high, so the self-checking bench passed; the transistor benches shaped dump from
+mid-phi1 to mid-phi1; nothing ran the sequencer and the cell together.
+Fix: one dump rule, written in quota_accu's port comment and followed by every view: dump rises
+while phi1 of a frame's first clock is high and falls while phi1 of the next clock is high (master
+period 1 of each, at both rates), staying high over frames of one clock back to back. The model
+takes a dump as the cell does, the dump level as phi1 falls; the self-checking bench checks both
+edges to the master period. With it one rate rule: the clock after a frame, in which the last
+increment settles and the finished sum is read, runs at the finished frame's rate, and a new rate
+takes effect from the second clock (design review R25; a register clock_fast). The two rates'
+tick numbers became one table. The old shape is the planted fault seq_dump_phi1 (6,048 failures
+of the self-checking bench), beside seq_dump_late (302). The frame bench (note 36) runs the RTL
+with the transistors.
+Result: logic bench failures 0, unknown outputs 0; the stock flow's worst slack 0.141 ns (hold,
+fast corner), setup 47.2 ns, 244 cells with 28 flip-flops, no routing violation (runs of this
+change's flow bench).
+
+## 34. quota_lvl, the level shifter (cells/quota_lvl.spice, benches/lvl.sp)
+- A first channel took its output from an inverter on x: on a 0.1 us vdd ramp with vddl at 0
+  the inverter's gate coupled up and one output was left high. Fix: the output inverter is
+  driven from xb, whose wide PMOS gate pulls xb up with vdd towards the held-low state, and a
+  hold-low detector (a long PMOS from vdd with its gate on vddl, an NMOS at vddl) forces x low
+  through XN3 while vddl is below about 0.5 to 0.8 V.
+- The detector's node off was pulled down by XDP's channel charge as it turned on: with a 5 fF
+  capacitor x still reached 1.5 V on a 0.1 us ramp (ff, 85 C, the channel alone). Fix: a 40 fF
+  MOS capacitor from vdd to off, so off follows vdd from the start.
+- The first bench used PULSE sources with a 20 ns largest step and stopped on 'timestep too
+  small' at 10.5 us, the start of a pulse. Fix: PWL sources and a 10 ns largest step.
+Result (lvl bench, schematic): at tt delay 1.07 ns, skew 0.56 ns, p1-p2 gap 60.5 ns, outputs
+at most 0.18 V and 0.002 uA while vddl is below 0.5 V; hold threshold 0.61 V, release 0.66 V.
+At vddl 1.08 V under vdd 3.6 V (make lvl-crossings, doc/sweeps/lvl_*.md): delay 1.00 ns and
+skew 0.23 ns at sf -40 C, 1.12 ns and 0.51 ns at ff 85 C. The level shifters cost the step
+bench at tt 36,839 Newton iterations against 32,765 without them (+12.4 %; sub-nanosecond
+edges now reach only their inputs, and 5 ns input edges cost 38,910).
+
+## 35. Frame-start errors on real parts (quota/measure.py, benches/drift.sp)
+Seen: over 30 mismatch samples at tt the held output after a dump with zero input read 4 to
+102 nA against the own row's 20 nA, and the common mode through the dump 35 to 60 mV against
+50 mV, judged at nominal only (design review R21, R26).
+Cause: most of the first figure was not the dump's: a zero-input frame of N clocks holds N
+times the per-clock offset plus, for odd N, one term of stage A's alternating offset.
+Fix, attempt 1 (recorded): the drift bench takes 16 clocks (dump loading 8 uA, 5 clocks of 0;
+dump, 5 of 0; dump, 1 of 0; dump, 1 of 0). The dump residue is |Y(8) - Y(14)|, two held sums
+of the same length and parity, one after the dump of a running 8 uA and one after the dump of
+a sum near zero, which cancels both offsets; the odd-frame term Y(15) - Y(14)/2 is printed
+beside it. Both rows run on six fixed-seed samples in CI; make frame-start30 runs 30.
+Result: on six samples at tt (drawn blocks extracted, before the level shifters) residue 0.02
+to 0.11 nA, common mode 38.8 to 41.1 mV, odd-frame term -28.0 to +48.1 nA; the 30-sample run
+is in doc/sweeps/frame_start30.md.
+
+## 36. The frame bench: ngspice's d_cosim with the transistors (benches/frame.sp, sequencer.spice)
+- A master clock from d_osc placed its edges by the analog time steps: they wandered by
+  0.6 ns. Fix: a pulse source through an adc bridge.
+- With d_cosim's default 1 ns output delay, ngspice cut back steps that had passed an output's
+  instant and Icarus then saw time run backwards. Fix: outputs 40 ns after the master edge,
+  twice the largest step (25 ns also ran at every corner with the fix below).
+- XSPICE devices make ngspice tighten trtol from 7 to 1; set back to 7 as on the other
+  benches (trtol 1 cost half as many iterations again).
+- Bridges driving the cell's pins, or a buffer's gates, directly stopped runs on 'timestep too
+  small' at an output edge: 0.17 ns ramps at 4.6 us at tt (the same instant with 0.35 ns, 0.5
+  ns, 100 ohm in series and a buffer after the bridge); 2 ns ramps into a buffer ran at tt and
+  stopped at ff_hot at 0.17 us, and at fs_cold at 5.6 us with a 40 ns delay; 0.17 ns ramps
+  with a 40 ns delay stopped at every corner; a master clock from a d_source file stopped
+  within the first microsecond. Fix: each bridge drives a linear load only, 2 ns ramps through
+  10 kohm and 50 fF, and a buffer with the transistors of the kit's sg13g2_buf_1 on vddl gives
+  the pins the edges of a core cell.
+Result (frame bench, drawn blocks extracted, the five corners): worst held sum 4.0 to 6.8 nA
+from the ideal sums of frames of 1, 2 and 5 clocks, p1-p2 gap 59.0 to 59.5 ns, 44 to 45
+thousand Newton iterations a corner.
+
+## 37. The start-up bench becomes the power-up (benches/startup.sp, quota/frame.py)
+Seen: the start-up bench ramped vdd with the clocks running and vddl up from t = 0, which is not
+the power-up order the cell needs (design review R27: with vdd up and vddl not, both phases high
+would make quota_clk ring at 564 uA), and its two 12-clock runs cost about 92 thousand Newton
+iterations a corner.
+Fix: one run in the datasheet's order: vdd, the reference and the next cell's supply ramp from
+0 in 5 us, vddl from 6 to 7 us, the sequencer's reset released at 8 us, then quota_seq's RTL
+through d_cosim as on the frame bench. It prints the held sums of the first two frames, the
+settling time (the first frame held within 100 nA, every later one so too), the largest 0.25 us
+mean of the supply current before phi1 first rises, and the rises of p1 and p2 inside the cell
+in that window.
+Result (drawn blocks extracted, the five corners): settled at 9.60 us, first frames within 3.6
+to 4.9 nA, supply current at most 24 to 29 uA, no edge inside the cell before the clocks; 33
+thousand iterations a corner.
+
+## 38. Runs stopped at phase edges and replica operating points behind the level shifters (benches/make_benches.py)
+- Seen: with the level shifters in quota_accu and the phases from 0.2 ns source ramps through
+  100 ohm, the linearity bench at tt stopped on 'timestep too small' (the step cut down to
+  2.5e-20 s, 'trouble with node iref') at 56.03 us, the start of a phi1 ramp, after 420,136
+  Newton iterations, about 7.5 thousand a clock against 3.6 thousand before. With 2 ns ramps it
+  stopped at fs_cold (17.5 us) and ff_hot (53.0 us). The frame bench's first cuts stopped the
+  same way at bridge edges (note 36). Cause: not found; every stop came at the start of a
+  ramp that a transistor's gate followed directly, and none where the ramp reached the gates
+  through a linear RC. Fix: each phase and dump source drives its pin through 10 kohm into
+  50 fF (0.5 ns), a weak core-cell output into its wire and the level shifter's input.
+  Result: the linearity bench ran at the five corners in about 275 thousand iterations
+  (3.8 thousand a clock), the step bench at tt in 37,145 against 36,839 with 100 ohm.
+- Seen: the linearity bench's headroom replicas take two operating points after the
+  transient; at ss_cold, sf_cold and fs_cold both failed (dynamic and true gmin stepping and
+  source stepping). A deck of the step bench's circuit with an operating point alone failed
+  the same way at ss_cold, and passed with the level shifters taken out; a level shifter alone
+  converged at once, and .nodeset values, more iterations, more gmin or source steps and
+  rshunt 1e9 did not help. Fix: the replicas sit on sources of their own and need no cell, so
+  the cell's supplies and references are set to 0 before their operating points, which then
+  converge at once at every corner.
+
+## 39. Run cost with the level shifters (quota/measure.py, benches/make_benches.py)
+Seen: single runs at tt (Newton iterations of one run: step 37,145, gain 70,540, gain2m
+69,995, leak 224,206 and 218,545 for its two 60-clock records, linearity about 275,000, offset
+14,852 a sample, drift 61,180 a sample, frame 45,184, startup 33,057, lvl 13,277) put the
+whole run at about 6.0 million against the cap of 5.5 million. The level shifters add about a
+tenth to every clock, the frame, startup and lvl benches about 0.46 million (0.17 million of
+it paid by the startup bench's single record, note 37), and the drift bench's 16 clocks on
+six samples 0.1 million more than its 12.
+Fix: the leak bench's zero-input run B holds a sum near zero, so its drift is the per-clock
+offset alone, linear in the clock count, and cancels stage A's alternating term over an even
+count. It is read over 10 clocks from the same Y(9) as run A and scaled to A's 50, in a
+record of 20 clocks against 60. On the same two 60-clock records at tt the row reads
+0.03314 uA either way (0.0331425 from the whole of run B, 0.0331434 from its first 10 clocks; run B moves 1 pA a clock at nominal), and the leak bench takes
+297,476 iterations a corner against about 440,000.
+Result: the clean-clone run's count is in doc/cpu.md.

@@ -25,7 +25,7 @@ elsewhere.
 | step_worst_last.txt | step | increments 7 x 0.995 then 1.025 uA, Y(1) = 1.5 nA | 2.5 |
 | gain_asym.txt | gain | Y(9) = 8.1 uA, Y(18) = -7.7 uA, Y(1) = 2 uA left by the first dump, Y(10) = 7 nA left by the second; CM bumps -150 mV in the first dump clock (0.4 us), -14 mV in the second (9.6 us), 6 mV in the clock after it (10.5 us), 40 mV just after that (11.3 us) | err_pct 1.25, cm_excursion_mv 14.0, dump_out_na 7.0 (2000 if read after the first dump) |
 | gain2m_asym.txt | gain2m | 2 MHz, Y(9) = 7.8 uA, Y(18) = -7.9 uA, Y(1) = -1.5 uA, Y(10) = -5 nA; CM bumps 100 mV in the first dump clock (0.2 us), 5 mV in the second (4.7 us), -13 mV in the clock after it (5.2 us), 30 mV just after that (5.8 us) | err_pct 1.875, cm_excursion_mv 13.0, dump_out_na 5.0 (1500 if read after the first dump) |
-| leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A's 8 uA sum loses 5 nA per clock from Y(9); summing nodes at 8 kohm a side | drift_ua 0.250 over the 50 zero-input clocks to Y(59) (0.245 if read at Y(58), one clock short), r_in_kohm 8.0 |
+| leak_a.txt, leak_b.txt | leak | both drift 2 nA per clock; A (60 clocks): the 8 uA sum loses 5 nA per clock from Y(9); B (20 clocks, read from Y(9) to Y(19) and scaled by 5); summing nodes at 8 kohm a side | drift_ua 0.250 over the 50 zero-input clocks to Y(59) (0.245 if read at Y(58), one clock short), r_in_kohm 8.0 |
 | leak_last_step.txt | leak (A, with leak_b.txt as B) | as leak_a.txt, but the sum loses 2 nA per clock to Y(58) and rises 600 nA in the last zero-input clock | drift_ua 0.502 (0.098 if read at Y(58)), r_in_kohm 8.0 |
 | linearity_bend_low.txt | linearity | frames of 8 clocks whose dump loads x_i: finals 0.99 * 8 x_i + 20 nA at Y(8), Y(16), ... Y(72), point 1 moved by -50 nA; device margins hr_a, hr_b least at the first full-scale sample (0.12 V), a lower dip at mid-scale that must not count | inl_ua 0.050 * (1 - 1/9 - 9/60), headroom_mv 120 |
 | linearity_bend_high.txt | linearity | as above, point 7 moved by +30 nA; margins least at the last full-scale sample (0.08 V) | inl_ua 0.030 * (1 - 1/9 - 9/60), headroom_mv 80 |
@@ -38,8 +38,8 @@ elsewhere.
 | frame_ok.txt | frame | nine 1 MHz clocks at vddl levels in frames of 1, 2, 5 and 1 (dump from master period 1 of each frame's first clock to period 1 of the next clock), a code a clock; done in phi2 of clocks 1, 3 and 8 with held sums 4, -7 and 2 nA off the sums of their frames; p2 rises 62.5 ns after p1 falls | err_na 7, frames 3, gap_ns 62.5 |
 | frame_bad.txt | frame | as frame_ok, the 5-clock frame 150 nA off, p2 rising 30 ns after p1 falls | err_na 150, frames 3, gap_ns 30 |
 | frame_short.txt | frame | four clocks: done reports two frames only | refused |
-| powerup_ok.txt | startup | the supply ramps to 5 us, idd 40 uA with 300 uA from 2 to 2.5 us, 100 uA from 5 us; clocks from 8.064 us, frames of 1 and 2 clocks held 3 and -5 nA off | err_na 5, frames 2, settle_us 9.6041 (done of the first frame plus 40 ns), idd_max_ua 300, early_edges 0 |
-| powerup_bad.txt | startup | as powerup_ok, the first frame 150 nA off, 600 uA on the ramp, three p1 pulses inside the cell before the clocks | err_na 150, frames 2, settle_us 11.6041, idd_max_ua 600, early_edges 3 |
+| powerup_ok.txt | startup | the supply ramps to 5 us, idd 40 uA with 300 uA from 2 to 2.5 us, 100 uA from 5 us; two clocks from 8.064 us, the first frame (1 clock) held 3 nA off | err_na 3, frames 1, settle_us 9.6041 (its done plus 40 ns), idd_max_ua 300, early_edges 0 |
+| powerup_bad.txt | startup | as powerup_ok, the frame 150 nA off, 600 uA on the ramp, three p1 pulses inside the cell before the clocks | err_na 150, frames 1, settle_us 9.644 (the record's length), idd_max_ua 600, early_edges 3 |
 | fail_truncated.txt | step | stops at 9.5 us | refused |
 | fail_swapped_phases.txt | step | phi1 and phi2 columns swapped | refused |
 | fail_no_dump.txt | step | dump never high | refused |
