@@ -23,13 +23,21 @@ def _t(seconds):
     return f"{seconds * 1e9:.4f}n"
 
 
-def clocks(timing, scale="{vddl}"):
-    """PULSE sources whose 50 % crossings are the timing's."""
-    t = timing
-    width = t.phi1_fall - t.phi1_rise - CLOCK_EDGE
-    edge = _t(CLOCK_EDGE)
-    return (f"Vph1 ph1s 0 PULSE(0 {scale} {_t(t.phi1_rise - CLOCK_EDGE / 2)} {edge} {edge} {_t(width)} {_t(t.period)})\n"
-            f"Vph2 ph2s 0 PULSE(0 {scale} {_t(t.phi2_rise - CLOCK_EDGE / 2)} {edge} {edge} {_t(width)} {_t(t.period)})\n")
+def clocks(schedule, scale="{vddl}"):
+    """PWL sources of phi1 and phi2, one pulse a clock of the schedule, whose 50 % crossings
+    are the timing's. PWL, not PULSE: with PULSE phases the level shifters' runs stopped on
+    'timestep too small' at the very start of a ramp (doc/design-notes.md 38)."""
+    t, half = schedule.timing, CLOCK_EDGE / 2
+    lines = []
+    for name, node, (rise, fall) in (("Vph1", "ph1s", (0, 1)), ("Vph2", "ph2s", (2, 3))):
+        points = ["0 0"]
+        for m in range(len(schedule)):
+            edges = t.edges(m)
+            points.append(f"{_t(edges[rise] - half)} 0 {_t(edges[rise] + half)} {scale} "
+                          f"{_t(edges[fall] - half)} {scale} {_t(edges[fall] + half)} 0")
+        body = "\n+ ".join(points)
+        lines.append(f"{name} {node} 0 PWL({body})\n")
+    return "".join(lines)
 
 
 def mid_phi1(timing, m):
@@ -88,14 +96,14 @@ def surroundings(schedule, xscale=""):
     """Supplies, reference, clocks, dump and input of one cell, and the next cell as its load."""
     supply = ("Vdd vdd 0 {vdd}\nVdd2 vdd2 0 {vdd}\nVddl vddl 0 {vddl}\nVref vref 0 {vdd}\n"
               "Iref vref iref 5u\nIref2 vref iref2 5u\n")
-    drive = clocks(schedule.timing) + f"Vdmp dmps 0 {dump_pwl(schedule)}\n"
+    drive = clocks(schedule) + f"Vdmp dmps 0 {dump_pwl(schedule)}\n"
     return f"""* cell supply (its current is the supply figure), the next cell's supply, the sequencer's
 * supply vddl, and the reference (5 uA into each iref pin, from a supply of its own: the
 * reference is not counted in idd)
 {supply}* clocks and dump at vddl levels, 0.2 ns source edges through 10 kohm into 50 fF at each pin
-* (0.5 ns): a weak core-cell output into its wire and the level shifter's input. A source
-* ramp straight at the level shifter's input stopped runs on 'timestep too small' at a
-* phase edge, one edge in a few hundred (doc/design-notes.md 38)
+* (0.5 ns): a weak core-cell output into its wire and the level shifter's input. Runs with
+* PULSE phases, or with ramps straight at the level shifters' inputs, stopped on 'timestep
+* too small' at the start of a ramp (doc/design-notes.md 38)
 {drive}Rph1 ph1s phi1 10k
 Rph2 ph2s phi2 10k
 Rdmp dmps dump 10k

@@ -1,7 +1,7 @@
 * The sequencer and the input as the frame and startup benches drive the cell (hand-written):
 * quota_seq's RTL inside the frame harness (tb/quota_frame.sv, built by `make frame-harness`)
-* run by ngspice's d_cosim in Icarus, its outputs at vddl levels through the output cells of
-* the 1.2 V core domain, and the harness's seeded codes as the input current.
+* run by ngspice's d_cosim in Icarus, its outputs at vddl levels as a core cell gives them into
+* its wire, and the harness's seeded codes as the input current.
 * The deck gives the parameters vddl and release (the instant the reset is let go) and the
 * node vddl, the sequencer's supply.
 
@@ -19,36 +19,23 @@ Aclk [clks rsts] [clk rst] deck_input
 * the first node of each is the vector's top bit. Outputs are given 40 ns after the master
 * edge, twice the largest time step. d_cosim cannot take back what Icarus has run: with the
 * default 1 ns, ngspice cut back steps that had passed the output's instant and Icarus then
-* saw time run backwards. 25 ns also ran at the five corners (doc/design-notes.md 36).
+* saw time run backwards (doc/design-notes.md 36).
 Aseq [clk rst] [seq_phi1 seq_phi2 seq_dump seq_done c3 c2 c1 c0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/frame/quota_frame.vvp"] delay=40n
 
 * OUTPUT CELLS
-* Each output through a buffer with the transistors of the kit's sg13g2_buf_1 on vddl, into
-* about 20 fF of wire to the cell, so the edges at the cell's pins are those of a core cell
-* (about 0.1 ns) and follow vddl through the power-up. A bridge drives only a linear load:
-* 2 ns ramps through 10 kohm and 50 fF (0.5 ns) to the buffer's gate. A bridge driving a gate
-* directly stopped runs at its edges ('timestep too small', with 0.17 to 5 ns ramps).
-.subckt core_buf a x vddl
-XN0 n1 a 0 0 sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u
-XP0 n1 a vddl vddl sg13_lv_pmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.36u pd=2.36u
-XN1 x n1 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
-XP1 x n1 vddl vddl sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
-.ends core_buf
-.model core_output dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
+* Each output at vddl levels as on the other benches: 0.2 ns ramps through 10 kohm into 50 fF
+* at the pin (0.5 ns), a weak core-cell output into its wire and the level shifter's input
+* (doc/design-notes.md 36, 38). A bridge driving the pin directly stopped runs at its edges
+* ('timestep too small').
+.model core_output dac_bridge out_low=0 out_high={vddl} t_rise=0.2n t_fall=0.2n
 Aphase [seq_phi1 seq_phi2 seq_dump seq_done] [r1 r2 rd done] core_output
-Rr1 r1 q1 10k
-Rr2 r2 q2 10k
-Rrd rd qd 10k
-Cr1 q1 0 50f
-Cr2 q2 0 50f
-Crd qd 0 50f
-XB1 q1 phi1 vddl core_buf
-XB2 q2 phi2 vddl core_buf
-XB3 qd dump vddl core_buf
-XWB1 phi1 0 cparasitic c=20f
-XWB2 phi2 0 cparasitic c=20f
-XWB3 dump 0 cparasitic c=20f
+Rr1 r1 phi1 10k
+Rr2 r2 phi2 10k
+Rrd rd dump 10k
+Cr1 phi1 0 50f
+Cr2 phi2 0 50f
+Crd dump 0 50f
 
 * INPUT
 * The code (x in steps of 0.25 uA) as a voltage in uA on xua; every bit ramps over the same

@@ -123,8 +123,9 @@ The offset bench prints beside the per-cycle figure the part that alternates wit
 roles (offset.alternation_na, -52.3 to +41.9 nA over the 30 samples, extracted): it cancels
 over each pair of clocks and stays in an odd frame's sum as one clock's worth.
 
-Outside CI (doc/sweeps/, schematic, cells of 441d5b3 unless stated; these runs predate the
-drawn blocks' fingers and dummy sizes of note 29 and are not rerun yet):
+Outside CI (doc/sweeps/, schematic, cells of 441d5b3 unless stated; make crossings,
+mismatch30, hold-spread and load-check predate the drawn blocks' fingers and dummy sizes of
+note 29 and the level shifters, and are not rerun yet):
 - make crossings: at ss -40 C 3.0 V with best-case passives and at ff 85 C 3.0 V with
   worst-case passives, step, gain, drift (six samples), stability and noise meet every row
   (function 0.13 and 0.19 %, leak under mismatch at most 0.181 uA, phase margin at least
@@ -134,10 +135,20 @@ drawn blocks' fingers and dummy sizes of note 29 and are not rerun yet):
   with 10 Mohm sources gives 0.161 uA at tt against 0.080 uA with 1 Gohm (design review R1).
 - make mismatch30, in part: offset at ss_cold over 30 samples -58.6 to +58.0 nA (mean +-
   3 sigma, aim 75 met). The tt part of doc/sweeps/mismatch30_tt.md (drift leak 0.002 to
-  0.194 uA, gain error 0.03 to 0.73 %) is from commit 1abaef0's cells, and it shows the dump
-  residue at up to 102 nA and the common mode through the dump at up to 60 mV, above the
-  own rows' limits, which CI holds at nominal only (signoff/pending). The leak bench itself
-  over 30 samples is not run yet.
+  0.194 uA, gain error 0.03 to 0.73 %) is from commit 1abaef0's cells, and its dump residue
+  (up to 102 nA) is the older measure that held the per-clock offset (design review R26).
+  The leak bench itself over 30 samples is not run yet.
+- make frame-start30 (extracted drawn blocks, with the level shifters, this release's cells;
+  doc/sweeps/frame_start30.md): over 30 samples at tt the dump residue is at most 0.33 nA
+  against 20 nA, the common mode through the dump 31.6 to 45.9 mV against 50 mV, the leak
+  under mismatch at most 0.243 uA against 0.4 uA; the odd-frame term, printed beside them,
+  -77.7 to +61.8 nA (one term of stage A's alternating offset, left in an odd frame's sum).
+- make frame-corners (doc/sweeps/frame_corners.md, drawn blocks extracted): the frame bench
+  at all five corners, held sums within 4.0 to 6.8 nA (ss_cold) of their frames' ideal sums,
+  p1-p2 gap 59.4 (ff_hot) to 60.1 ns; CI runs tt, ss_cold and ff_hot, which bound both.
+- make lvl-crossings (schematic; doc/sweeps/lvl_sf_cold_hv.md, lvl_ff_hot_1v08.md): vddl
+  1.08 V under vdd 3.6 V, delay 1.00 ns and skew 0.23 ns at sf -40 C, 1.12 ns and 0.51 ns at
+  ff 85 C, p1-p2 gap at least 60.6 ns, outputs at most 0.20 V while vddl is down.
 - make hold-spread: the leak bench at every corner with each hold node's capacitance 10 %
   larger and 10 % smaller, as the drawn blocks' wiring may make it: at most 0.260 uA
   (ff_hot, larger) and 0.152 uA (tt, smaller), within the 0.3 uA aim.

@@ -30,7 +30,7 @@ that CI run; the hold figures are `make hold` on 3e9a5e1's cells (extracted).
 | iref | input | 5 uA into the pin | bias reference; sets I_Q = 5/3 uA a branch |
 | inp, inn | input | summing nodes at vcm (about vdd/2), at most 10 kohm a side | +x/2 into inp, -x/2 into inn; full scale 10 uA peak differential |
 | outp, outn | output | current into the next cell's summing nodes (at its vcm) | +y/2 out of outp, -y/2 out of outn |
-| vddl | supply | 1.08 to 1.32 V (1.2 V nominal) | the sequencer's 1.2 V core domain, the level shifters' input side; 0.14 to 0.34 uA a channel from vdd while it is up (schematic, lvl bench) |
+| vddl | supply | 1.08 to 1.32 V (1.2 V nominal) | the sequencer's 1.2 V core domain, the level shifters' input side; 0.14 to 0.16 uA a channel from vdd while it is up (schematic, lvl bench) |
 | phi1, phi2 | input | vddl CMOS (1.2 V core-cell outputs), non-overlapping, active high | stage B tracks in phi1, stage A in phi2; through quota_lvl to the cell's 3.3 V clock block |
 | dump | input | vddl CMOS, active high | rises while phi1 of a frame's first clock is high and falls while phi1 of the next clock is high (stays high over frames of one clock back to back); a clock is a dump clock when dump is high as phi1 falls |
 
@@ -85,8 +85,8 @@ done rises. The first frame after a reset gives no done, since no finished sum p
 The sequencer's outputs reach the cell through quota_lvl, one level-shifter channel each for
 phi1, phi2 and dump: 1.0 to 1.2 ns from 50 % of vddl at the pin to 50 % of vdd at the clock block,
 either edge, with a channel's rising and falling delays within 0.6 ns of each other, so the
-sequencer's 62.5 ns gaps leave 59 to 61 ns of non-overlap between p1 and p2 inside the cell (lvl bench, schematic, and
-frame bench, drawn blocks extracted, at the five corners).
+sequencer's 62.5 ns gaps leave 59.4 to 60.8 ns of non-overlap between p1 and p2 inside the cell (lvl bench, schematic,
+and frame bench, drawn blocks extracted, at the five corners).
 
 The 2 MHz rate (fast = 1) does not yet meet its rows: the gain error reaches 7.2 % at ff_hot
 against the 3 % stretch row, and a held sum loses about 1 % a clock to settling (design review
@@ -129,7 +129,7 @@ Two benches run quota_seq's RTL in Icarus through ngspice's d_cosim with the tra
 blocks extracted), its outputs through the output cells of the 1.2 V domain into quota_lvl:
 - Frames of 1, 2 and 5 clocks at 1 MHz back to back with seeded inputs within full scale (the
   frame bench): the held sum at done within 4.0 to 6.8 nA of each frame's ideal sum
-  (sf_cold worst) against 100 nA, p1-p2 gap at least 59.0 ns (make frame-corners,
+  (ss_cold worst) against 100 nA, p1-p2 gap at least 59.4 ns (ff_hot) (make frame-corners,
   doc/sweeps/frame_corners.md).
 - Power-up in the order above, vdd from 0 to its level in 5 us, vddl from 6 to 7 us, the reset
   released at 8 us (the startup bench): no edge of p1 or p2 inside the cell before the

@@ -635,12 +635,16 @@ change's flow bench).
   MOS capacitor from vdd to off, so off follows vdd from the start.
 - The first bench used PULSE sources with a 20 ns largest step and stopped on 'timestep too
   small' at 10.5 us, the start of a pulse. Fix: PWL sources and a 10 ns largest step.
-Result (lvl bench, schematic): at tt delay 1.07 ns, skew 0.56 ns, p1-p2 gap 60.5 ns, outputs
-at most 0.18 V and 0.002 uA while vddl is below 0.5 V; hold threshold 0.61 V, release 0.66 V.
-At vddl 1.08 V under vdd 3.6 V (make lvl-crossings, doc/sweeps/lvl_*.md): delay 1.00 ns and
-skew 0.23 ns at sf -40 C, 1.12 ns and 0.51 ns at ff 85 C. The level shifters cost the step
-bench at tt 36,839 Newton iterations against 32,765 without them (+12.4 %; sub-nanosecond
-edges now reach only their inputs, and 5 ns input edges cost 38,910).
+- An input inverter of hv devices in place of the kit's lv core devices (1/0.45 and 3/0.4 um,
+  for about 0.4 V of overdrive at vddl 1.08 V, ss, -40 C) was tried against the stops of note
+  38. It did not remove them, and its skew was 0.67 to 0.89 ns against 0.23 to 0.60 ns: not
+  kept.
+Result (lvl bench, schematic, the five corners): delay 1.00 to 1.22 ns (ss_cold), skew 0.40
+to 0.60 ns, p1-p2 gap 60.5 to 60.8 ns, outputs at most 0.20 V and 0.10 uA while vddl is below
+0.5 V; hold threshold 0.49 V (ff_hot) to 0.72 V (ss_cold), release 0.55 to 0.81 V; 0.14 to
+0.16 uA a channel from vdd with vddl up. At vddl 1.08 V under vdd 3.6 V:
+make lvl-crossings, doc/sweeps/lvl_*.md. The level shifters cost the step bench at tt 36,839
+Newton iterations against 32,765 without them (+12.4 %).
 
 ## 35. Frame-start errors on real parts (quota/measure.py, benches/drift.sp)
 Seen: over 30 mismatch samples at tt the held output after a dump with zero input read 4 to
@@ -654,8 +658,11 @@ of the same length and parity, one after the dump of a running 8 uA and one afte
 a sum near zero, which cancels both offsets; the odd-frame term Y(15) - Y(14)/2 is printed
 beside it. Both rows run on six fixed-seed samples in CI; make frame-start30 runs 30.
 Result: on six samples at tt (drawn blocks extracted, before the level shifters) residue 0.02
-to 0.11 nA, common mode 38.8 to 41.1 mV, odd-frame term -28.0 to +48.1 nA; the 30-sample run
-is in doc/sweeps/frame_start30.md.
+to 0.11 nA, common mode 38.8 to 41.1 mV, odd-frame term -28.0 to +48.1 nA. Over 30 samples
+with the level shifters (make frame-start30, doc/sweeps/frame_start30.md, lv input inverter
+and 100 ohm pins, the cells of 71400cf): residue at most 0.33 nA, common mode 31.6 to 45.9 mV,
+leak under mismatch at most 0.243 uA, odd-frame term -77.7 to +61.8 nA. Every sample meets
+both rows; the earlier 4 to 102 nA were the per-clock offset.
 
 ## 36. The frame bench: ngspice's d_cosim with the transistors (benches/frame.sp, sequencer.spice)
 - A master clock from d_osc placed its edges by the analog time steps: they wandered by
@@ -670,12 +677,14 @@ is in doc/sweeps/frame_start30.md.
   ns, 100 ohm in series and a buffer after the bridge); 2 ns ramps into a buffer ran at tt and
   stopped at ff_hot at 0.17 us, and at fs_cold at 5.6 us with a 40 ns delay; 0.17 ns ramps
   with a 40 ns delay stopped at every corner; a master clock from a d_source file stopped
-  within the first microsecond. Fix: each bridge drives a linear load only, 2 ns ramps through
-  10 kohm and 50 fF, and a buffer with the transistors of the kit's sg13g2_buf_1 on vddl gives
-  the pins the edges of a core cell.
-Result (frame bench, drawn blocks extracted, the five corners): worst held sum 4.0 to 6.8 nA
-from the ideal sums of frames of 1, 2 and 5 clocks, p1-p2 gap 59.0 to 59.5 ns, 44 to 45
-thousand Newton iterations a corner.
+  within the first microsecond. Fix, first: each bridge drove a linear load only, 2 ns ramps
+  through 10 kohm and 50 fF into a buffer with the transistors of the kit's sg13g2_buf_1 on
+  vddl; it ran at the five corners. Then (note 38) the buffer's lv devices went: 0.2 ns
+  ramps through 10 kohm into 50 fF at the pin, as on the other benches.
+Result (make frame-corners, doc/sweeps/frame_corners.md, drawn blocks extracted): worst held
+sum 4.0 to 6.8 nA (ss_cold) from the ideal sums of frames of 1, 2 and 5 clocks, p1-p2 gap 59.4
+(ff_hot) to 60.1 ns, about 45 thousand Newton iterations a corner. CI runs tt, ss_cold and
+ff_hot, which bound both figures.
 
 ## 37. The start-up bench becomes the power-up (benches/startup.sp, quota/frame.py)
 Seen: the start-up bench ramped vdd with the clocks running and vddl up from t = 0, which is not
@@ -684,26 +693,41 @@ would make quota_clk ring at 564 uA), and its two 12-clock runs cost about 92 th
 iterations a corner.
 Fix: one run in the datasheet's order: vdd, the reference and the next cell's supply ramp from
 0 in 5 us, vddl from 6 to 7 us, the sequencer's reset released at 8 us, then quota_seq's RTL
-through d_cosim as on the frame bench. It prints the held sums of the first two frames, the
-settling time (the first frame held within 100 nA, every later one so too), the largest 0.25 us
-mean of the supply current before phi1 first rises, and the rises of p1 and p2 inside the cell
-in that window.
-Result (drawn blocks extracted, the five corners): settled at 9.60 us, first frames within 3.6
-to 4.9 nA, supply current at most 24 to 29 uA, no edge inside the cell before the clocks; 33
-thousand iterations a corner.
+through d_cosim as on the frame bench. It prints the held sum of the first frame (1 clock,
+read at done in the second clock), the settling time (that frame held within 100 nA), the
+largest 0.25 us mean of the supply current before phi1 first rises, and the rises of p1 and
+p2 inside the cell in that window.
+Result (drawn blocks extracted, the five corners): settled at 9.60 us, the first frame within
+3.6 to 4.2 nA, supply current at most 24 to 29 uA, no edge inside the cell before the clocks;
+about 30 thousand iterations a corner.
 
-## 38. Runs stopped at phase edges and replica operating points behind the level shifters (benches/make_benches.py)
+## 38. Runs stopped at phase edges behind the level shifters (cells/quota_lvl.spice, benches)
 - Seen: with the level shifters in quota_accu and the phases from 0.2 ns source ramps through
   100 ohm, the linearity bench at tt stopped on 'timestep too small' (the step cut down to
   2.5e-20 s, 'trouble with node iref') at 56.03 us, the start of a phi1 ramp, after 420,136
-  Newton iterations, about 7.5 thousand a clock against 3.6 thousand before. With 2 ns ramps it
-  stopped at fs_cold (17.5 us) and ff_hot (53.0 us). The frame bench's first cuts stopped the
-  same way at bridge edges (note 36). Cause: not found; every stop came at the start of a
-  ramp that a transistor's gate followed directly, and none where the ramp reached the gates
-  through a linear RC. Fix: each phase and dump source drives its pin through 10 kohm into
-  50 fF (0.5 ns), a weak core-cell output into its wire and the level shifter's input.
-  Result: the linearity bench ran at the five corners in about 275 thousand iterations
-  (3.8 thousand a clock), the step bench at tt in 37,145 against 36,839 with 100 ohm.
+  Newton iterations, about 7.5 thousand a clock against 3.6 thousand before. With 2 ns ramps
+  it stopped at fs_cold (17.5 us) and ff_hot (53.0 us). The frame bench's first cuts stopped
+  the same way at bridge edges (note 36).
+- Fix, attempt 1 (kept): each phase and dump source drives its pin through 10 kohm into 50 fF
+  (0.5 ns), a weak core-cell output into its wire and the level shifter's input. The
+  linearity bench then ran at the five corners in about 275 thousand iterations (3.8 thousand
+  a clock). But the clean-clone run of 71400cf stopped twice more at ff_hot, the leak bench at
+  31.03 us and gain2m at 0.562 us, each at the very start of a phi1 source ramp, from a quiet
+  state; the gain2m stop repeats, and neither itl4 50, trtol 1, gmin 1e-11 nor abstol 1e-11
+  moved it.
+- Attempt 2 (not kept): the level shifters' input inverters of hv devices (note 34). On that
+  gain2m run the stop went with 0.5/0.45 and 1/0.4 um devices and came back at the same
+  instant with 1/0.45 and 3/0.4 um; taking out the hold-low detector or its MOS capacitor, or
+  a linear capacitor in its place, did not move it.
+- Cause, narrowed but not proven: every stop came at the first step of a PULSE source's ramp
+  (27.4 ns into a 1 MHz clock, 62.4 ns into a 2 MHz one) or of a bridge's, from a quiet
+  state, and no step or Newton setting moved it; the lvl bench had stopped the same way with
+  PULSE phases (note 34). A PULSE source finds each next breakpoint anew from its period,
+  where a PWL source lists them.
+- Fix, attempt 3 (kept): the phases as PWL sources with every clock's edges listed
+  (benches/make_benches.py); the frame and startup benches drive the pins through the same
+  10 kohm and 50 fF, with no model of the core cell's lv buffer. The gain2m run at ff_hot
+  that stopped at 0.562 us runs through.
 - Seen: the linearity bench's headroom replicas take two operating points after the
   transient; at ss_cold, sf_cold and fs_cold both failed (dynamic and true gmin stepping and
   source stepping). A deck of the step bench's circuit with an operating point alone failed
@@ -712,6 +736,7 @@ thousand iterations a corner.
   rshunt 1e9 did not help. Fix: the replicas sit on sources of their own and need no cell, so
   the cell's supplies and references are set to 0 before their operating points, which then
   converge at once at every corner.
+Result: in doc/cpu.md's clean-clone run every bench ran at every corner and sample.
 
 ## 39. Run cost with the level shifters (quota/measure.py, benches/make_benches.py)
 Seen: single runs at tt (Newton iterations of one run: step 37,145, gain 70,540, gain2m
@@ -723,8 +748,8 @@ it paid by the startup bench's single record, note 37), and the drift bench's 16
 six samples 0.1 million more than its 12.
 Fix: the leak bench's zero-input run B holds a sum near zero, so its drift is the per-clock
 offset alone, linear in the clock count, and cancels stage A's alternating term over an even
-count. It is read over 10 clocks from the same Y(9) as run A and scaled to A's 50, in a
-record of 20 clocks against 60. On the same two 60-clock records at tt the row reads
-0.03314 uA either way (0.0331425 from the whole of run B, 0.0331434 from its first 10 clocks; run B moves 1 pA a clock at nominal), and the leak bench takes
-297,476 iterations a corner against about 440,000.
+count. It is read over 10 clocks from the same Y(9) as run A and scaled to A's 50, in a record
+of 20 clocks against 60. On the same two 60-clock records at tt the row reads 0.03314 uA either
+way (0.0331425 from the whole of run B, 0.0331434 from its first 10 clocks; run B moves 1 pA a
+clock at nominal), and the leak bench takes 297,476 iterations a corner against about 440,000.
 Result: the clean-clone run's count is in doc/cpu.md.
