@@ -43,50 +43,63 @@ from the 16 MHz master clock; the frame and startup benches run its RTL with the
 ## Results
 
 The extracted column comes from one run, `signoff run` on each configuration inside `.ci/run`
-on a clean clone of commit 959ca36 (2026-12-25, verdict SIGNOFF OPEN for signoff/quota.toml
+on a clean clone of commit 8a7ca35 (2026-12-25, verdict SIGNOFF OPEN for signoff/quota.toml
 with only the headroom row open, SIGNOFF PASS for the three drawn blocks' own configurations,
-29.1 minutes on 8 cores, 215.5 CPU-minutes; aa6ad97, documents only changed, gave the same
-figures in 29.6 minutes and 221.2 CPU-minutes); the analog figures are the same to the last
-digit as in the clean-clone run of 3e9a5e1, which had no model, logic or flow benches yet. There
-signoff/quota.toml simulates the three drawn blocks (quota_core,
-quota_nmem, quota_pmem) from their **extracted** netlists (Magic's capacitance-only extraction,
-parallel unit fingers merged by layout/reduce.py) and the blocks not drawn yet (bias, servo,
-clock block, stage B) from their schematics, at the five corners of the locked limits (tt
-3.3 V 27 C; ss_cold 3.0 V -40 C; ff_hot 3.6 V 85 C; sf_cold and fs_cold 3.0 V -40 C). The
-schematic column is `make schematic` on commit 3e9a5e1, whose cells 959ca36 keeps: every bench
-with every block from its **schematic** (doc/sweeps/schematic.md), pre-layout figures. Mismatch rows use fixed-seed samples at tt. The noise
-figure is an estimate from .noise plus kT/C and is labelled so. Where a row has no schematic
-figure, the schematic run does not hold its bench.
+5.201 million Newton iterations against the cap of 5.5 million, 35.1 minutes on 8 cores,
+256.6 CPU-minutes; doc/cpu.md). There signoff/quota.toml simulates the three drawn blocks
+(quota_core, quota_nmem, quota_pmem) from their **extracted** netlists (Magic's
+capacitance-only extraction, parallel unit fingers merged by layout/reduce.py) and the blocks
+not drawn yet (bias, servo, clock block, stage B, the level shifters) from their schematics,
+at the five corners of the locked limits (tt 3.3 V 27 C vddl 1.2 V; ss_cold 3.0 V -40 C
+1.08 V; ff_hot 3.6 V 85 C 1.32 V; sf_cold and fs_cold 3.0 V -40 C 1.08 V); signoff's table
+calls such a run "on the schematic" since five leaves are not drawn. The schematic column is
+`make schematic` on commit 3e9a5e1 (doc/sweeps/schematic.md): every block from its
+**schematic**, pre-layout figures, with the benches of that commit, before the level shifters,
+the phases through 10 kohm and 50 fF, and this release's dump, drift and power-up benches;
+where a row has no schematic figure, that run does not hold its bench. Mismatch rows use
+fixed-seed samples at tt. The noise figure is an estimate from .noise plus kT/C and is
+labelled so.
 
 | row | limit | extracted: worst (corner) | extracted: best | schematic: worst (corner) | status (extracted) |
 |---|---|---|---|---|---|
-| function_tt: worst increment of the +1 uA step | 5 % | 0.26 % (tt) | | 0.83 % (tt) | met |
-| function: the same at every corner | 5 % | 0.46 % (ff_hot) | 0.26 % | 1.21 % (ff_hot) | met |
-| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.24 % (ss_cold) | 0.022 % | 0.87 % (ff_hot) | met |
-| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.175 uA (ff_hot) | 0.045 uA | 0.554 uA (fs_cold), missed | met |
-| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0112 uA (ff_hot) | 0.0025 uA | 0.0122 uA (ff_hot) | met |
+| function_tt: worst increment of the +1 uA step | 5 % | 0.22 % (tt) | | 0.83 % (tt) | met |
+| function: the same at every corner | 5 % | 0.58 % (ff_hot) | 0.22 % | 1.21 % (ff_hot) | met |
+| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.27 % (ff_hot) | 0.0067 % | 0.87 % (ff_hot) | met |
+| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.218 uA (ff_hot) | 0.0003 uA | 0.554 uA (fs_cold), missed | met |
+| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0114 uA (ff_hot) | 0.0027 uA | 0.0122 uA (ff_hot) | met |
 | noise per held sample (estimate: .noise plus kT/C), every source | 60 nA | 15.95 nA (fs_cold) | 15.71 nA | 16.27 nA (tt, noise_schematic) | met |
-| per-cycle offset (mean over one role pair), mean +- 3 sigma of 30 samples | 100 nA | -59.3 nA (tt; +52.7 on the other side) | | -45.6 nA (+45.2) | met |
-| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 44.1 uA (tt) | | 43.8 uA | met |
+| per-cycle offset (mean over one role pair), mean +- 3 sigma of 30 samples | 100 nA | +54.0 nA (tt; -49.0 on the other side) | | -45.6 nA (+45.2) | met |
+| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 44.5 uA (tt) | | 43.8 uA | met |
 | phase margin, least of every loop (servo in both phases, memory loops) | 45 deg | 60.5 deg (ff_hot) | 68.8 deg | 58.2 deg (ff_hot) | met |
-| start-up from a supply ramp | 20 us | 6 us (all) | | 6 us (all) | met |
-| stretch: gain error at a 2 MHz clock | 3 % | 7.2 % (ff_hot) | 2.9 % | 6.6 % (ff_hot) | missed (stretch, gates nothing) |
-| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.104 uA (sample 2) | 0.007 uA | 0.512 uA (sample 4), missed | met |
-| own: output after the gain bench's second dump, zero input (R6) | 20 nA | 2.53 nA (ss_cold) | 2.28 nA | 0.005 nA (ff_hot) | met |
-| own: summing-node common mode through that dump (R7) | 50 mV | 46.8 mV (ff_hot) | 27.3 mV | 49.5 mV (ff_hot) | met |
+| start-up: from the start of vdd's ramp, in the power-up order (vddl, then reset), to the first frame's settled sum | 20 us | 9.60 us (all) | | 6 us (all; 3e9a5e1's bench, supply ramp then clocks) | met |
+| stretch: gain error at a 2 MHz clock | 3 % | 7.26 % (ff_hot) | 2.94 % | 6.6 % (ff_hot) | missed (stretch, gates nothing) |
+| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.131 uA (sample 5) | 0.0016 uA | 0.512 uA (sample 4), missed | met |
+| own: dump residue, two held sums of a 2-clock frame after the dump of 8 uA and of a sum near zero, six samples (R6, R26) | 20 nA | 0.20 nA (sample 5) | 0.00004 nA | | met |
+| own: summing-node common mode through that dump, six samples (R7, R21) | 50 mV | 43.1 mV (sample 6) | 33.8 mV | | met |
+| own: summing-node common mode through the gain bench's dump, every corner (R7) | 50 mV | 46.7 mV (ff_hot) | 27.4 mV | 49.5 mV (ff_hot) | met |
 | own: summing-node input resistance a side (R1) | 10 kohm | 6.21 kohm (ff_hot) | 4.73 kohm | 6.22 kohm (ff_hot) | met |
 | own: servo loop with stage B tracking (phi1) | 45 deg | 60.7 deg (ff_hot) | 75.2 deg | 58.5 deg (ff_hot) | met |
 | own: high-swing memory loops, least margin | 45 deg | 68.0 deg (ss_cold) | 73.5 deg | 67.8 deg (ss_cold) | met |
 | own: memory loops' step overshoot | 23 % | 5.6 % (ss_cold) | 2.7 % | 6.3 % (ss_cold) | met |
-| own: after ramp and dump, a correct increment and CM within 50 mV | 1 | 1 (all) | | 1 (all) | met |
 | own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 3.1 mV (ff_hot) | 1.5 mV | 3.1 mV (ff_hot) | met |
-| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -96.4 mV (ss_cold) | -25.5 mV | -95.5 mV (ss_cold) | open after three attempts: the floating pairs' P cascode (cold corners) and stage B's NMOS memories |
+| own: power-up, the first frame's held sum against its input (R27) | 100 nA | 4.23 nA (fs_cold) | 3.56 nA | | met |
+| own: power-up, largest 0.25 us mean of the supply current until phi1 first rises (R27) | 400 uA | 28.5 uA (ff_hot) | 24.4 uA | | met |
+| own: power-up, rises of p1 or p2 inside the cell before phi1 first rises (R27) | 0 | 0 (all) | | | met |
+| own: frame bench, quota_seq's RTL through d_cosim, frames of 1, 2 and 5 clocks: held sum at done against the ideal (R17, R25) | 100 nA | 6.81 nA (ss_cold) | 4.05 nA | | met (tt, ss_cold, ff_hot; all five by make frame-corners) |
+| own: frame bench, least p1-p2 non-overlap inside the cell (R18) | 25 ns | 59.40 ns (ff_hot) | 59.84 ns | | met (as above) |
+| own: quota_lvl, longest channel delay, 50 % vddl to 50 % vdd (R18) | 3 ns | 1.22 ns (ss_cold) | 1.00 ns | | met |
+| own: quota_lvl, largest rise-fall delay difference (R18) | 1 ns | 0.60 ns (ff_hot) | 0.40 ns | | met |
+| own: least p1-p2 non-overlap inside quota_clk behind three channels (R18) | 25 ns | 60.46 ns (tt) | 60.75 ns | | met |
+| own: the same over p1, p1b, p2 and p2b, drives let go against drives closing (R18) | 25 ns | 60.25 ns (ss_cold) | 60.56 ns | | met |
+| own: quota_lvl outputs while vddl is below 0.5 V (R27) | 0.5 V | 0.199 V (sf_cold) | 0.167 V | | met |
+| own: supply current of three channels and quota_clk while vddl is below 0.5 V (R27) | 1 uA | 0.100 uA (ff_hot) | 0.0009 uA | | met |
+| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -96.4 mV (ss_cold) | -25.4 mV | -95.5 mV (ss_cold) | open after three attempts: the floating pairs' P cascode (cold corners) and stage B's NMOS memories |
 | own: LU.b, largest distance from N+ outside a well to a substrate tie (drawn GDS) | 20 um | 11.86 um | | | met |
 | own: space beside a wide line less the rule's, Metal1 to TopMetal2 (drawn GDS) | 0 um | 0.12 um | | | met |
-| model against the transistors, 32-clock record at tt, share of full scale (model bench) | 2 % | 0.46 % (tt) | | | met (aim 1 %; an ideal integrator gives 0.24 %) |
+| model against the transistors, 32-clock record at tt, share of full scale (model bench) | 2 % | 0.52 % (tt) | | | met (aim 1 %; an ideal integrator gives 0.29 %) |
 | sequencer: failed checks of its self-checking bench around the model (Icarus) | 0 | 0 | | | met |
 | sequencer: outputs unknown after reset (Icarus) | 0 | 0 | | | met |
-| sequencer layout: worst setup and hold slack, slow and fast corners, 5 % derate (stock flow) | 0 ns | 0.149 ns (hold, fast) | | | met |
+| sequencer layout: worst setup and hold slack, slow and fast corners, 5 % derate (stock flow) | 0 ns | 0.141 ns (hold, fast) | | | met |
 | sequencer layout: routing violations | 0 | 0 | | | met |
 | own: the self-checking bench and the reset test on the routed netlist | 0, 0 | 0, 0 | | | met (in place of the flow's LVS) |
 
@@ -108,20 +121,22 @@ doc/layout_quota_core.png, doc/layout_quota_nmem.png and doc/layout_quota_pmem.p
 
 The model (model/quota_model.sv) takes its parameters from block runs at tt in the same run:
 gain error +0.34 % a clock, leak -306 ppm a clock (a growth), noise 15.9 nA, offset 1e-7 nA at
-nominal; doc/datasheet.md gives its curves and a 255-clock frame that only the model can run.
+nominal (signoff/pending, model-parameters); doc/datasheet.md gives its curves and a
+255-clock frame that only the model can run.
 `make hold` (extracted, 3e9a5e1's cells) holds 8 uA through a phi2 stretched to 100 us: it
 drifts by 0.04 to 0.17 nA/us (ff_hot worst), so the sum stays within 10 nA for 60 us at ff_hot.
 
-The four planted faults (tests/faults/) are caught in the same run:
+The five planted faults (tests/faults/) are caught in the same run:
 - quota_nout's main output copy at W 6 in place of 5: function_tt 12.0 %;
 - stage A's NMOS dummies on the link's own phase, in the schematic and the layout script
-  alike: function_tt 13.2 %;
+  alike: function_tt 13.3 %;
 - two of quota_nmem's three substrate tie rails left out of its script: latchup_ties 26.3 um;
-- the sequencer's dump one master period late: 328 failed checks of its bench.
+- the sequencer's dump one master period late: 302 failed checks of its bench;
+- the sequencer's old dump, high only while phi1 is high: 6048 failed checks of its bench.
 
 The offset bench prints beside the per-cycle figure the part that alternates with stage A's
-roles (offset.alternation_na, -52.3 to +41.9 nA over the 30 samples, extracted): it cancels
-over each pair of clocks and stays in an odd frame's sum as one clock's worth.
+roles (offset.alternation_na, -67.2 to +70.1 nA over the 30 samples): it cancels over each
+pair of clocks and stays in an odd frame's sum as one clock's worth.
 
 Outside CI (doc/sweeps/, schematic, cells of 441d5b3 unless stated; make crossings,
 mismatch30, hold-spread and load-check predate the drawn blocks' fingers and dummy sizes of
@@ -138,12 +153,13 @@ note 29 and the level shifters, and are not rerun yet):
   0.194 uA, gain error 0.03 to 0.73 %) is from commit 1abaef0's cells, and its dump residue
   (up to 102 nA) is the older measure that held the per-clock offset (design review R26).
   The leak bench itself over 30 samples is not run yet.
-- make frame-start30 (extracted drawn blocks, with the level shifters, this release's cells;
-  doc/sweeps/frame_start30.md): over 30 samples at tt the dump residue is at most 0.33 nA
-  against 20 nA, the common mode through the dump 31.6 to 45.9 mV against 50 mV, the leak
+- make frame-start30 (drawn blocks extracted, with the level shifters, on a clean clone of
+  8a7ca35; doc/sweeps/frame_start30.md): over 30 samples at tt the dump residue is at most
+  0.33 nA against 20 nA, the common mode through the dump 31.6 to 45.9 mV against 50 mV, the leak
   under mismatch at most 0.243 uA against 0.4 uA; the odd-frame term, printed beside them,
   -77.7 to +61.8 nA (one term of stage A's alternating offset, left in an odd frame's sum).
-- make frame-corners (doc/sweeps/frame_corners.md, drawn blocks extracted): the frame bench
+- make frame-corners (doc/sweeps/frame_corners.md, drawn blocks extracted, 8a7ca35's cells
+  and benches; at tt, ss_cold and ff_hot the CI run gives the same figures): the frame bench
   at all five corners, held sums within 4.0 to 6.8 nA (ss_cold) of their frames' ideal sums,
   p1-p2 gap 59.4 (ff_hot) to 60.1 ns; CI runs tt, ss_cold and ff_hot, which bound both.
 - make lvl-crossings (schematic; doc/sweeps/lvl_sf_cold_hv.md, lvl_ff_hot_1v08.md): vddl

@@ -1,5 +1,85 @@
 # Run cost
 
+The cost that gates is counted, not timed: ngspice's Newton iterations (traniter) summed over
+every transient of every configuration in signoff/, the command benches', the mismatch
+samples' and the planted faults' included, at most 5.5 million (`make test` fails beyond it
+and prints the count beside the wall and CPU minutes). A machine's speed moves the seconds by
+a third from run to run (the tables of earlier runs below) but not the count.
+
+## The clean-clone run of 8a7ca35
+
+`.ci/run` on a clean clone of commit 8a7ca35 (8 cores, empty HOME; signoff/quota.toml on the
+three drawn blocks' extracted netlists and the other blocks' schematics, with the level
+shifters, the frame and power-up benches, the model, logic and flow benches and five planted
+faults) counted **5.201 million Newton iterations** against the cap of 5.5 million:
+5,164,473 in signoff/quota.toml (its faults' runs and command benches included), 8,819 in
+signoff/quota_nmem.toml and 27,804 in signoff/quota_pmem.toml (quota_core's own bench is an
+operating point). It took 35.1 minutes of wall time and 256.6 CPU-minutes. Verdict SIGNOFF
+OPEN for signoff/quota.toml (only the headroom row open), SIGNOFF PASS for the three drawn
+blocks' configurations.
+
+The seconds do not scale with the count from run to run. The step bench at tt, run alone on
+this machine afterwards with nothing beside it, took 37,124 iterations in 77.7 s of analysis
+(2.09 ms an iteration) on this commit and 32,765 in 66.9 s (2.04 ms) on commit 798b3c9, whose
+clean-clone run counted 5.03 million iterations and took 72 minutes on 2 cores: an iteration
+with the level shifters costs about the same, so the count's 3 % rise puts this run near 76
+minutes on such a machine (an estimate from those two figures, not a run on 2 cores). Inside
+the 8-core run the step bench took 89 to 113 s a corner with the same count: eight runs side
+by side took a seventh to a half longer each.
+
+Thousands of Newton iterations a run (`python3 -m quota.runcost build/signoff/quota`, from
+the run logs):
+
+| bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
+|---|---|---|---|---|---|---|---|
+| drift |  |  |  |  |  | 367 (6 runs) | 367 |
+| frame | 44 |  |  | 43 | 43 |  | 130 |
+| gain | 71 | 70 | 71 | 69 | 71 |  | 352 |
+| gain2m | 71 | 70 | 70 | 69 | 70 |  | 349 |
+| leak | 300 | 296 | 296 | 293 | 297 |  | 1482 |
+| linearity | 277 | 271 | 274 | 269 | 274 |  | 1365 |
+| lvl | 13 | 13 | 14 | 13 | 13 |  | 67 |
+| noise | 3 | 3 | 3 | 3 | 3 |  | 17 |
+| offset |  |  |  |  |  | 446 (30 runs) | 446 |
+| stability | 5 | 5 | 5 | 5 | 5 |  | 24 |
+| startup | 21 | 22 | 22 | 22 | 21 |  | 107 |
+| step | 37 | 37 | 37 | 37 | 37 |  | 185 |
+| supply |  |  |  |  | 22 |  | 22 |
+
+Thousands of Newton iterations a run; 4913 over the runs that report it.
+
+Seconds of ngspice's analysis time a run, the same run:
+
+| bench | ff_hot | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
+|---|---|---|---|---|---|---|---|
+| drift |  |  |  |  |  | 958 (6 runs) | 958 |
+| frame | 127 |  |  | 108 | 101 |  | 336 |
+| gain | 197 | 238 | 207 | 206 | 181 |  | 1030 |
+| gain2m | 188 | 210 | 206 | 190 | 217 |  | 1011 |
+| leak | 805 | 792 | 762 | 748 | 800 |  | 3906 |
+| linearity | 755 | 792 | 793 | 781 | 784 |  | 3906 |
+| lvl | 11 | 9 | 10 | 9 | 12 |  | 51 |
+| noise | n/a | n/a | n/a | n/a | n/a |  | 0 |
+| offset |  |  |  |  |  | 1427 (30 runs) | 1427 |
+| stability | n/a | n/a | n/a | n/a | n/a |  | 0 |
+| startup | 62 | 65 | 56 | 60 | 56 |  | 299 |
+| step | 113 | 111 | 89 | 102 | 99 |  | 513 |
+| supply |  |  |  |  | 56 |  | 56 |
+
+Seconds of ngspice's analysis time a run; 13495 over the runs that report it.
+No rusage line (not counted): noise/ff_hot, noise/fs_cold, noise/sf_cold, noise/ss_cold, noise/tt, stability/ff_hot, stability/fs_cold, stability/sf_cold, stability/ss_cold, stability/tt.
+
+Newton iterations in every log of build/signoff/quota, the faults' runs included: 5,164,473
+
+Where the cuts of this release went (doc/design-notes.md, 37 and 39): the leak bench's
+zero-input record is 20 clocks read over 10 (about 297 thousand iterations a corner against
+about 440 thousand), the power-up bench reads the first frame alone (about 21 thousand a
+corner), the frame bench runs in CI at tt and the two corners that bound its figures (make
+frame-corners runs all five), and the level shifters' own bench is about 13 thousand a
+corner.
+
+## Earlier runs (CPU-minute aims, replaced by the iteration count)
+
 The signoff runs of `make test` inside `.ci/run` on a clean clone of commit 959ca36 (8 cores;
 signoff/quota.toml on the drawn blocks' extracted netlists and the other blocks' schematics,
 with the model, logic and flow benches and four planted faults) took 29.1 minutes of wall time

@@ -15,18 +15,19 @@ in each core branch swap reader and copy roles every clock, so their mismatch le
 gain to first order; stage B matches itself.
 
 Figures below are marked with the netlist and the run that made them: **extracted** is the CI
-run of signoff/quota.toml on a clean clone of commit 959ca36 (the same figures as 3e9a5e1's), where quota_core, quota_nmem and
+run of signoff/quota.toml on a clean clone of commit 8a7ca35, where quota_core, quota_nmem and
 quota_pmem are simulated from their drawn layout (capacitance-only extraction) and the other
-blocks from their schematics; **schematic** is `make schematic` on commit 3e9a5e1, whose cells
-959ca36 keeps (every block from its schematic); **model** is the real-number model
-(model/quota_model.sv) with the parameters that the model bench takes from block runs at tt in
-that CI run; the hold figures are `make hold` on 3e9a5e1's cells (extracted).
+blocks, the level shifters among them, from their schematics; **schematic** is `make
+schematic` on commit 3e9a5e1 (every block from its schematic, with that commit's benches,
+before the level shifters); **model** is the real-number model (model/quota_model.sv) with the
+parameters that the model bench takes from block runs at tt in the CI run of 8a7ca35; the hold
+figures are `make hold` on 3e9a5e1's cells (extracted), before the level shifters.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd, vss | supply | 3.0 to 3.6 V | supply; the cell draws 44.1 uA at 3.3 V, tt (extracted), iref not included |
+| vdd, vss | supply | 3.0 to 3.6 V | supply; the cell draws 44.5 uA at 3.3 V, tt (extracted), iref not included |
 | iref | input | 5 uA into the pin | bias reference; sets I_Q = 5/3 uA a branch |
 | inp, inn | input | summing nodes at vcm (about vdd/2), at most 10 kohm a side | +x/2 into inp, -x/2 into inn; full scale 10 uA peak differential |
 | outp, outn | output | current into the next cell's summing nodes (at its vcm) | +y/2 out of outp, -y/2 out of outn |
@@ -88,7 +89,7 @@ either edge, with a channel's rising and falling delays within 0.6 ns of each ot
 sequencer's 62.5 ns gaps leave 59.4 to 60.8 ns of non-overlap between p1 and p2 inside the cell (lvl bench, schematic,
 and frame bench, drawn blocks extracted, at the five corners).
 
-The 2 MHz rate (fast = 1) does not yet meet its rows: the gain error reaches 7.2 % at ff_hot
+The 2 MHz rate (fast = 1) does not yet meet its rows: the gain error reaches 7.3 % at ff_hot
 against the 3 % stretch row, and a held sum loses about 1 % a clock to settling (design review
 R24). It is not in the frame bench and is not offered for a frame until it does.
 
@@ -96,22 +97,23 @@ R24). It is not in the frame bench and is not offered for a frame until it does.
 
 | row | limit | extracted: worst (corner) | schematic: worst (corner) | model (tt) |
 |---|---|---|---|---|
-| worst increment of the +1 uA step, tt | 5 % | 0.26 % | 0.83 % | |
-| the same at every corner | 5 % | 0.46 % (ff_hot) | 1.21 % (ff_hot) | |
-| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.24 % (ss_cold) | 0.87 % (ff_hot) | +0.34 % a clock (parameter) |
-| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.175 uA (ff_hot) | 0.554 uA (fs_cold), missed | -306 ppm a clock, a growth (parameter): -0.12 uA over 50 clocks at 8 uA |
+| worst increment of the +1 uA step, tt | 5 % | 0.22 % | 0.83 % | |
+| the same at every corner | 5 % | 0.58 % (ff_hot) | 1.21 % (ff_hot) | |
+| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.27 % (ff_hot) | 0.87 % (ff_hot) | +0.34 % a clock (parameter) |
+| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.218 uA (ff_hot) | 0.554 uA (fs_cold), missed | -306 ppm a clock, a growth (parameter): -0.12 uA over 50 clocks at 8 uA |
 | linearity, nine inputs, worst distance from the line | 0.15 uA | 0.011 uA (ff_hot) | 0.012 uA (ff_hot) | linear by construction |
 | noise per held sample (estimate: .noise plus kT/C) | 60 nA | 15.95 nA (fs_cold) | 16.27 nA (tt) | 15.9 nA rms (parameter, from the noise estimate) |
-| per-cycle offset, mean +- 3 sigma of 30 samples, tt | 100 nA | -59.3 / +52.7 nA | -45.6 / +45.2 nA | 1e-7 nA at nominal (parameter, the difference of the sides) |
-| supply current, tt, 3.3 V (iref not included) | 400 uA | 44.1 uA | 43.8 uA | |
+| per-cycle offset, mean +- 3 sigma of 30 samples, tt | 100 nA | -49.0 / +54.0 nA | -45.6 / +45.2 nA | 1e-7 nA at nominal (parameter, the difference of the sides) |
+| supply current, tt, 3.3 V (iref not included) | 400 uA | 44.5 uA | 43.8 uA | |
 | phase margin, least of every loop | 45 deg | 60.5 deg (ff_hot) | 58.2 deg (ff_hot) | |
-| start-up from a supply ramp | 20 us | 6 us | 6 us | |
-| model against the transistors, 32-clock record, share of full scale | 2 % | 0.46 % (tt; an ideal integrator 0.24 %) | | |
+| start-up: from the start of vdd's ramp, in the power-up order, to the first frame's settled sum | 20 us | 9.60 us (every corner) | 6 us (3e9a5e1's bench: a supply ramp, then clocks) | |
+| model against the transistors, 32-clock record, share of full scale | 2 % | 0.52 % (tt; an ideal integrator 0.29 %) | | |
 | sequencer: failed checks of the self-checking bench; unknown outputs after reset | 0; 0 | 0; 0 (the routed netlist: 0; 0) | | |
-| sequencer layout: worst slack at slow and fast corners, 5 % derate; routing violations | 0 ns; 0 | 0.149 ns (hold, fast corner); 0 | | |
-| stretch: gain error at a 2 MHz clock (the sequencer's 3/8 phases) | 3 % | 7.2 % (ff_hot), missed | 6.6 % (ff_hot) | |
-| leak under mismatch, six samples, tt | 0.4 uA | 0.104 uA | 0.512 uA, missed | |
-| summing-node common mode through a dump | 50 mV | 46.8 mV (ff_hot) | 49.5 mV (ff_hot) | |
+| sequencer layout: worst slack at slow and fast corners, 5 % derate; routing violations | 0 ns; 0 | 0.141 ns (hold, fast corner); 0 | | |
+| stretch: gain error at a 2 MHz clock (the sequencer's 3/8 phases) | 3 % | 7.26 % (ff_hot), missed | 6.6 % (ff_hot) | |
+| leak under mismatch, six samples, tt | 0.4 uA | 0.131 uA | 0.512 uA, missed | |
+| what a dump leaves: two held sums after the dump of 8 uA and of a sum near zero, six samples, tt | 20 nA | 0.20 nA | | |
+| summing-node common mode through a dump, six samples at tt; every corner | 50 mV | 43.1 mV; 46.7 mV (ff_hot) | 49.5 mV (ff_hot) | |
 | summing-node input resistance a side | 10 kohm | 6.21 kohm (ff_hot) | 6.22 kohm (ff_hot) | |
 | headroom at +-10 uA beyond Vdsat, at least | 50 mV | -96.4 mV (ss_cold), missed | -95.5 mV (ss_cold) | |
 
@@ -126,26 +128,29 @@ which no schematic holds (doc/design-notes.md, 29).
 ## The cell with its sequencer
 
 Two benches run quota_seq's RTL in Icarus through ngspice's d_cosim with the transistors (drawn
-blocks extracted), its outputs through the output cells of the 1.2 V domain into quota_lvl:
+blocks extracted), its outputs through XSPICE bridges at vddl levels with 0.2 ns edges, each
+through 10 kohm into 50 fF (a weak core-cell output and its wire), into quota_lvl:
 - Frames of 1, 2 and 5 clocks at 1 MHz back to back with seeded inputs within full scale (the
   frame bench): the held sum at done within 4.0 to 6.8 nA of each frame's ideal sum
   (ss_cold worst) against 100 nA, p1-p2 gap at least 59.4 ns (ff_hot) (make frame-corners,
-  doc/sweeps/frame_corners.md).
+  doc/sweeps/frame_corners.md; the CI run of 8a7ca35 gives the same at tt, ss_cold and
+  ff_hot).
 - Power-up in the order above, vdd from 0 to its level in 5 us, vddl from 6 to 7 us, the reset
   released at 8 us (the startup bench): no edge of p1 or p2 inside the cell before the
   clocks, the supply current at most 24 to 29 uA (0.25 us means) through that window against
-  400 uA, the first frame held within 5 nA, settled 9.60 us after the ramp began.
+  400 uA, the first frame held within 3.6 to 4.2 nA of its input, settled 9.60 us after the
+  ramp began (the CI run of 8a7ca35, every corner).
 
 ## Error budget
 
 doc/error-budget.md carries the budget of the four named sources with measured figures. In
 short, on the extracted cell:
 - Mirror mismatch: stage B is self-matching and stage A's role swap leaves 1 - e^2 over two
-  clocks; leak under mismatch at most 0.104 uA over 50 clocks on six samples, offset
-  -59.3 to +52.7 nA (mean +- 3 sigma of 30 samples) against 100 nA.
+  clocks; leak under mismatch at most 0.131 uA over 50 clocks on six samples, offset
+  -49.0 to +54.0 nA (mean +- 3 sigma of 30 samples) against 100 nA.
 - Output conductance: every memory and copy under a cascode; summing-node resistance 4.7 to
   6.2 kohm a side, under the plan's 10 kohm.
-- Charge injection: dummies re-centred on the extracted hold nodes; leak 0.045 to 0.175 uA
+- Charge injection: dummies re-centred on the extracted hold nodes; leak 0.0003 to 0.218 uA
   (ff_hot) over 50 clocks at 8 uA against 0.4 uA.
 - kT/C and noise: 15.7 to 16.0 nA rms per held sample (estimate from .noise plus kT/C)
   against 60 nA; the largest term is stage A's PMOS memory at full scale.
@@ -173,7 +178,7 @@ and the leak under mismatch of six samples against its 0.4 uA limit.
 
 Model bench at tt: the whole cell (extracted) on a dump and 31 clocks of varied input, the
 model with the parameters from the block runs, and the ideal sum. The model's largest
-difference is 0.46 % of full scale; the ideal sum's is 0.24 %, since the cell's error a clock
+difference is 0.52 % of full scale; the ideal sum's is 0.29 %, since the cell's error a clock
 depends on the input's sign, which the model's linear gain and leak do not follow
 (doc/design-notes.md, 31).
 
@@ -197,8 +202,8 @@ for CI's transistor runs, so it exists only for the model: after 255 clocks the 
 ![quota_core](layout_quota_core.png) ![quota_nmem](layout_quota_nmem.png) ![quota_pmem](layout_quota_pmem.png)
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/run.sh, the CI run
-of 959ca36): worst slack 0.149 ns (hold, fast corner; setup 46 ns at the slow corner) with a
-5 % derate, no routing violation, 237 cells (27 flip-flops) besides fill. Its routed netlist passes
+of 8a7ca35): worst slack 0.141 ns (hold, fast corner; setup 47 ns at the slow corner) with a
+5 % derate, no routing violation, 244 cells (28 flip-flops) besides fill. Its routed netlist passes
 the self-checking bench and the reset test; the flow's own LVS does not run as installed, and
 the kit's KLayout deck reports density and fill items that chip-level fill answers
 (signoff/pending).

@@ -659,9 +659,10 @@ a sum near zero, which cancels both offsets; the odd-frame term Y(15) - Y(14)/2 
 beside it. Both rows run on six fixed-seed samples in CI; make frame-start30 runs 30.
 Result: on six samples at tt (drawn blocks extracted, before the level shifters) residue 0.02
 to 0.11 nA, common mode 38.8 to 41.1 mV, odd-frame term -28.0 to +48.1 nA. Over 30 samples
-with the level shifters (make frame-start30, doc/sweeps/frame_start30.md, lv input inverter
-and 100 ohm pins, the cells of 71400cf): residue at most 0.33 nA, common mode 31.6 to 45.9 mV,
-leak under mismatch at most 0.243 uA, odd-frame term -77.7 to +61.8 nA. Every sample meets
+with the level shifters (make frame-start30 on a clean clone of 8a7ca35, the phases as PWL
+sources through 10 kohm and 50 fF, doc/sweeps/frame_start30.md): residue at most 0.33 nA,
+common mode 31.6 to 45.9 mV, leak under mismatch at most 0.243 uA, odd-frame term -77.7 to
++61.8 nA; the run on 71400cf's benches (PULSE phases) gave the same to three digits. Every sample meets
 both rows; the earlier 4 to 102 nA were the per-clock offset.
 
 ## 36. The frame bench: ngspice's d_cosim with the transistors (benches/frame.sp, sequencer.spice)
@@ -736,20 +737,26 @@ about 30 thousand iterations a corner.
   rshunt 1e9 did not help. Fix: the replicas sit on sources of their own and need no cell, so
   the cell's supplies and references are set to 0 before their operating points, which then
   converge at once at every corner.
-Result: in doc/cpu.md's clean-clone run every bench ran at every corner and sample.
+Result: in the clean-clone run of 8a7ca35 (doc/cpu.md) every bench ran at every corner and
+sample.
 
-## 39. Run cost with the level shifters (quota/measure.py, benches/make_benches.py)
-Seen: single runs at tt (Newton iterations of one run: step 37,145, gain 70,540, gain2m
-69,995, leak 224,206 and 218,545 for its two 60-clock records, linearity about 275,000, offset
-14,852 a sample, drift 61,180 a sample, frame 45,184, startup 33,057, lvl 13,277) put the
-whole run at about 6.0 million against the cap of 5.5 million. The level shifters add about a
-tenth to every clock, the frame, startup and lvl benches about 0.46 million (0.17 million of
-it paid by the startup bench's single record, note 37), and the drift bench's 16 clocks on
-six samples 0.1 million more than its 12.
+## 39. Run cost with the level shifters (quota/measure.py, benches, signoff/quota.toml)
+Seen: single runs at tt with the level shifters (Newton iterations of one run: step 37,145,
+gain 70,540, gain2m 69,995, leak 222,338 and 218,545 for its two 60-clock records, offset
+14,852 a sample, drift 61,180 a sample, frame 45,184, startup 33,057 with two frames, lvl
+13,277, the model bench 160,295 at tt) put the whole run at about 6.0 million against the cap
+of 5.5 million. The level shifters add about a tenth to every clock; the frame, startup and
+lvl benches add about 0.46 million, 0.17 million of it paid back by the startup bench's single
+record (note 37); the drift bench's 16 clocks on six samples cost 0.1 million more than its 12.
 Fix: the leak bench's zero-input run B holds a sum near zero, so its drift is the per-clock
 offset alone, linear in the clock count, and cancels stage A's alternating term over an even
 count. It is read over 10 clocks from the same Y(9) as run A and scaled to A's 50, in a record
 of 20 clocks against 60. On the same two 60-clock records at tt the row reads 0.03314 uA either
 way (0.0331425 from the whole of run B, 0.0331434 from its first 10 clocks; run B moves 1 pA a
-clock at nominal), and the leak bench takes 297,476 iterations a corner against about 440,000.
-Result: the clean-clone run's count is in doc/cpu.md.
+clock at nominal), and the leak bench takes about 297 thousand iterations a corner against
+about 440 thousand. The startup bench reads the first frame only (it was two), and the frame
+bench runs in CI at tt and the two corners that bound its figures; all five are recorded by
+make frame-corners.
+Result: the clean-clone run of 8a7ca35 counted 5.201 million iterations against the cap of 5.5
+million (doc/cpu.md, with the count of each bench and corner): the frame bench about 44
+thousand a corner, the power-up bench 21 thousand, the leak bench 293 to 300 thousand.

@@ -16,7 +16,7 @@ come from a DC sweep of 10/10 devices at tt (gm/I about 7/V for the N unit at I_
   about 0.45 V at I_Q and 0.36 to 0.39 V at 3 I_Q, over tt, ss_cold and ff_hot (op runs of
   the memory blocks).
 - Summing nodes: r_in 4.73 to 6.21 kohm a side (leak bench, every corner, extracted, the run
-  README.md names, commit 3e9a5e1), under the 10 kohm of the plan.
+  README.md names, commit 8a7ca35; the same in 3e9a5e1's), under the 10 kohm of the plan.
 
 ## 1. Mirror mismatch
 Stage B is self-matching (the transistor that tracked feeds back), so its copies' mismatch
@@ -34,14 +34,17 @@ clocks.
 - Offset: stage A's offset alternates too, and the per-cycle figure, the mean over one pair of
   clocks (design review R16), cancels it; what remains is the floating pairs' sources
   (about 10.5 nA differential) and the servo's correction (about 13 nA). The alternating
-  part stays in an odd frame's sum as one clock's worth: -52.3 to +41.9 nA over the 30
-  samples (offset.alternation_na, extracted, the run README.md names).
+  part stays in an odd frame's sum as one clock's worth: -67.2 to +70.1 nA over the 30
+  samples (offset.alternation_na, extracted, the run README.md names, commit 8a7ca35, with
+  the level shifters; -52.3 to +41.9 nA in 3e9a5e1's run, before them).
 - Run, leak under mismatch (drift bench, tt, six fixed-seed samples, extracted, the run
-  README.md names, commit 3e9a5e1): 0.007 to 0.104 uA over 50 clocks (6f72d79, schematic
-  with the earlier sizes: 0.024 to 0.198 uA); the stage-A alternation reads about +-50 nA
+  README.md names, commit 8a7ca35): 0.0016 to 0.131 uA over 50 clocks (3e9a5e1, before the
+  level shifters: 0.007 to 0.104 uA; 6f72d79, schematic with the earlier sizes: 0.024 to
+  0.198 uA); the stage-A alternation reads about +-50 nA
   a clock at 8 uA and cancels over each pair of clocks.
 - Run, offset (offset bench, tt, 30 samples, extracted, the same run): mean -+ 3 sigma from
-  -59.3 to +52.7 nA against +-100 nA (6f72d79, schematic: -53.0 to +52.4 nA); at ss_cold
+  -49.0 to +54.0 nA against +-100 nA (3e9a5e1: -59.3 to +52.7 nA; 6f72d79, schematic: -53.0
+  to +52.4 nA); at ss_cold
   (make mismatch30, schematic, cells of 441d5b3) -58.6 to +58.0 nA. An earlier run (a6e62ce,
   the fit over the last four samples) gave -46.1 to 62.7 nA at tt.
 
@@ -69,8 +72,10 @@ clocks.
   6f72d79, schematic; 0.037 to 0.134 uA with the hold nodes' estimated 3 fF, commit 441d5b3).
 - Drawn, about 0.1 fF of clock wiring reaches each of quota_nmem's hold nodes, which moved
   the drift of a held 8 uA by +5 nA a clock; its dummies re-centred on the extracted cell
-  (N 0.28 with P 0.32, doc/design-notes.md 29) give 0.045 to 0.175 uA (ff_hot) over the five
-  corners (leak bench, extracted, the run README.md names, commit 3e9a5e1).
+  (N 0.28 with P 0.32, doc/design-notes.md 29) gave 0.045 to 0.175 uA (ff_hot) over the five
+  corners (leak bench, extracted, commit 3e9a5e1). With the level shifters and the phases
+  through 10 kohm and 50 fF the same sizes give 0.0003 to 0.218 uA (ff_hot; the run README.md
+  names, commit 8a7ca35); which of the two changes moved the balance is not analysed.
 - The slope is a balance of the four memory types, so it moves when a hold node's
   capacitance moves: make hold-spread reruns the leak bench with every hold node 10 %
   larger and smaller.
