@@ -27,16 +27,13 @@ def clocks(schedule, scale="{vddl}"):
     """PWL sources of phi1 and phi2, one pulse a clock of the schedule, whose 50 % crossings
     are the timing's. PWL, not PULSE: with PULSE phases the level shifters' runs stopped on
     'timestep too small' at the very start of a ramp (doc/design-notes.md 38)."""
-    t, half = schedule.timing, CLOCK_EDGE / 2
-    lines = []
+    lines, continued = [], "\n+ "   # a step a line
     for name, node, (rise, fall) in (("Vph1", "ph1s", (0, 1)), ("Vph2", "ph2s", (2, 3))):
-        points = ["0 0"]
+        steps = []
         for m in range(len(schedule)):
-            edges = t.edges(m)
-            points.append(f"{_t(edges[rise] - half)} 0 {_t(edges[rise] + half)} {scale} "
-                          f"{_t(edges[fall] - half)} {scale} {_t(edges[fall] + half)} 0")
-        body = "\n+ ".join(points)
-        lines.append(f"{name} {node} 0 PWL({body})\n")
+            edges = schedule.timing.edges(m)
+            steps += [(edges[rise], scale), (edges[fall], "0")]
+        lines.append(f"{name} {node} 0 {pwl(steps, CLOCK_EDGE, continued)}\n")
     return "".join(lines)
 
 
@@ -44,13 +41,13 @@ def mid_phi1(timing, m):
     return m * timing.period + (timing.phi1_rise + timing.phi1_fall) / 2
 
 
-def pwl(points, edge=EDGE):
+def pwl(points, edge=EDGE, sep=" "):
     """A PWL list from (time, value) steps, each taking `edge`."""
     text, last = ["0 0"], "0"
     for time, value in points:
         text.append(f"{_t(time - edge / 2)} {last} {_t(time + edge / 2)} {value}")
         last = value
-    return "PWL(" + " ".join(text) + ")"
+    return "PWL(" + sep.join(text) + ")"
 
 
 def dump_pwl(schedule, level="{vddl}"):

@@ -8,8 +8,10 @@ landing, R16 from reading the offset records of the mismatch samples clock by cl
 to H4 from a fresh reading of the stage-A role swap before it was built, D1 to D3 from
 the first runs of the whole cell on the drawn blocks, and R17 to R27 from a review of the
 landed cell, sequencer and model read together, with runs of the reviewers' own.
-Figures are from the extracted cell unless marked schematic; README.md names the run that
-made each one.
+Figures are from the extracted cell unless marked schematic. A case's figures are those of the
+run that found it (the review's own runs, or the design note it names); a figure in the last
+column is from the run or sweep named there, and the rows' figures in README.md are from the
+clean-clone run of 8a7ca35.
 
 .. list-table::
    :header-rows: 1
