@@ -19,6 +19,8 @@
 #   make lvl-crossings the level-shifter bench at vddl 1.08 V under vdd 3.6 V, at 85 C (ff) and
 #                     at -40 C (sf)
 #   make frame-harness quota_seq inside tb/quota_frame.sv for the frame and startup benches
+#   make leak-crossings the leak bench at every corner at both ends of the supply (3.0, 3.6 V)
+#                     and of the temperature (-40, 85 C)
 #   make hold-spread  the leak bench at every corner with each hold node 10 % larger and smaller
 #   make crossings    the shortest benches at two crossed corners (ss cold with best-case
 #                     passives, ff hot at 3.0 V with worst-case), the cell driven to 150 % of
@@ -37,7 +39,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/quota_*.tcl))
 PEX := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/quota_*.tcl))
 
-.PHONY: all sim logic frame-harness flow layout pex layout-plots decks check-decks unit test signoff mismatch30 frame-start30 frame-corners lvl-crossings hold-spread crossings load-check schematic hold clean
+.PHONY: all sim logic frame-harness flow layout pex layout-plots decks check-decks unit test signoff mismatch30 frame-start30 frame-corners lvl-crossings leak-crossings hold-spread crossings load-check schematic hold clean
 
 all: test
 
@@ -150,6 +152,13 @@ lvl-crossings:
 	  cp $(SWEEPS)/lvl_sf_cold_hv/spec/table.md doc/sweeps/lvl_sf_cold_hv.md; cp $(SWEEPS)/lvl_sf_cold_hv/spec/values.csv doc/sweeps/lvl_sf_cold_hv.csv
 	$(SIGNOFF) sim sweeps/lvl_crossings.toml lvl --corner ff_hot --at vddl=1.08 --out $(SWEEPS)/lvl_ff_hot_1v08; \
 	  cp $(SWEEPS)/lvl_ff_hot_1v08/spec/table.md doc/sweeps/lvl_ff_hot_1v08.md; cp $(SWEEPS)/lvl_ff_hot_1v08/spec/values.csv doc/sweeps/lvl_ff_hot_1v08.csv
+
+leak-crossings: pex
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim signoff/quota.toml leak --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --at vdd=3.0,3.6 --at temp=-40,85 \
+	  -j $$(nproc) --out $(SWEEPS)/leak_crossings > $(SWEEPS)/leak_crossings.log 2>&1; \
+	  status=$$?; cat $(SWEEPS)/leak_crossings.log; \
+	  cp $(SWEEPS)/leak_crossings/spec/table.md doc/sweeps/leak_crossings.md; cp $(SWEEPS)/leak_crossings/spec/values.csv doc/sweeps/leak_crossings.csv; exit $$status
 
 hold-spread:
 	@mkdir -p $(SWEEPS) doc/sweeps

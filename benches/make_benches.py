@@ -16,6 +16,7 @@ from quota import measure  # noqa: E402
 EDGE = 5e-9          # input edges
 CLOCK_EDGE = 0.2e-9  # phase and dump source edges, before the 10 kohm and 50 fF to the pins
 TMAX = 20e-9         # largest time step: the held intervals need no finer one (doc/cpu.md)
+LEAK_TMAX = 5e-9     # the leak and drift benches: at 20 ns the leak read up to 0.03 uA low (doc/design-notes.md, 40)
 TAIL = 10e-9         # the run goes this far past the schedule's end (the last phi2 falls 2.5 ns after it)
 
 
@@ -294,7 +295,7 @@ def headroom_lines(schedule):
     return devices, save, lines, names
 
 
-def one_run(name, what, schedule, text, tstep, headroom=False):
+def one_run(name, what, schedule, text, tstep, headroom=False, tmax=TMAX):
     stop = schedule.stop_time + TAIL
     devices, save, lets, names = headroom_lines(schedule) if headroom else ("", "", "", "")
     if headroom:
@@ -303,7 +304,7 @@ def one_run(name, what, schedule, text, tstep, headroom=False):
         save = ("* each memory, core and cascode device's drain-source voltage beyond its saturation\n"
                 "* voltage, for the headroom figure at the +-10 uA points (design review R3)\n" + save)
     return (head(name, what, text) + surroundings(schedule) + hold_ic() + devices
-            + SAVE + save + f".tran {_t(tstep)} {_t(stop)} 0 {_t(TMAX)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            + SAVE + save + f".tran {_t(tstep)} {_t(stop)} 0 {_t(tmax)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
             + VECTORS + lets + f"wrdata record.txt {COLUMNS} {names}".rstrip() + "\n" + RUSAGE + ".endc\n.end\n")
 
 
@@ -312,11 +313,11 @@ def leak_deck():
     stop = a.stop_time + TAIL
     return (head("leak", "change of the held output over 50 zero-input clocks, less a zero-input run",
                  f"run A: dump, 8 clocks of +1 uA, 51 clocks of 0; run B: dump, {len(b) - 1} clocks of 0, "
-                 f"its drift from Y(9) over {measure.LEAK_REF_CLOCKS} clocks scaled to 50")
+                 f"its drift from Y({measure.LEAK_REF_START}) over {measure.LEAK_REF_CLOCKS} clocks scaled to 50")
             + ".param xon=1\n" + surroundings(a, "xon*") + hold_ic()
-            + SAVE + f".tran {_t(5e-9)} {_t(stop)} 0 {_t(TMAX)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
+            + SAVE + f".tran {_t(5e-9)} {_t(stop)} 0 {_t(LEAK_TMAX)}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n" + VECTORS
             + f"wrdata recA.txt {COLUMNS}\n" + RUSAGE + "alterparam xon=0\nreset\n"
-            + f"tran {_t(5e-9)} {_t(b.stop_time + TAIL)} 0 {_t(TMAX)}\n" + VECTORS
+            + f"tran {_t(5e-9)} {_t(b.stop_time + TAIL)} 0 {_t(LEAK_TMAX)}\n" + VECTORS
             + f"wrdata recB.txt {COLUMNS}\n" + RUSAGE + ".endc\n.end\n")
 
 
@@ -362,7 +363,7 @@ DECKS = {
     "drift": lambda: one_run("drift", "the drift of a held 8 uA against that of a held 0 (leak under mismatch), and what a dump leaves",
                              measure.schedules("drift")[0],
                              "dump loading 8 uA, 5 clocks of 0; dump loading 0, 5 clocks of 0; dump, one clock of 0; "
-                             "dump, one clock of 0", 2e-9),
+                             "dump, one clock of 0", 2e-9, tmax=LEAK_TMAX),
     "leak": leak_deck,
 }
 

@@ -136,7 +136,7 @@ def body():
     lines.append("* sdn = NOR(x0, x3), sdp = not sdn")
     lines += nor2("XE", "sdn", "x0", "x3", "em") + inv("XE3", "sdp", "sdn")
     lines += ["* stage A: p2b and p2 from phi2 through one and two inverters (skew well under 1 ns",
-              "* against 25 ns gaps)"]
+              "* against the 62.5 ns gaps of quota_seq's phases)"]
     lines += inv("XI3", "p2b", "phi2") + inv("XI4", "p2", "p2b")
     lines += ["* p2d = not p2, one inverter after p2: drives quota_nmem's dummies, which must turn on",
               "* after the NMOS switches (driven by p2) have turned off; the PMOS switches (p2b) turn",
@@ -148,7 +148,7 @@ def body():
               "* current flows through them. db = NAND(dump, p1b), d = not db"]
     lines += nand2("XD", "db", "dump", "p1b", "dm") + inv("XI6", "d", "db")
     lines += ["* parity: a master latch open while p1 is high and a slave open while p2 is high,",
-              "* so the two never pass together (25 ns gaps) and the loop cannot race. The next",
+              "* so the two never pass together (62.5 ns gaps) and the loop cannot race. The next",
               "* parity is NOR(par, dump): it toggles every clock and is 0 (A reads) after a dump clock.",
               "* Static latches (weak keepers at L 4) hold the parity through a whole clock at 85 C"]
     lines += nor2("XPN", "pnext", "par", "dump", "pnm")

@@ -87,7 +87,7 @@ XEPB sdn x3 em vdd sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XE3N sdp sdn vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XE3P sdp sdn vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * stage A: p2b and p2 from phi2 through one and two inverters (skew well under 1 ns
-* against 25 ns gaps)
+* against the 62.5 ns gaps of quota_seq's phases)
 XI3N p2b phi2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XI3P p2b phi2 vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XI4N p2 p2b vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -108,7 +108,7 @@ XDPB db p1b vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XI6N d db vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XI6P d db vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * parity: a master latch open while p1 is high and a slave open while p2 is high,
-* so the two never pass together (25 ns gaps) and the loop cannot race. The next
+* so the two never pass together (62.5 ns gaps) and the loop cannot race. The next
 * parity is NOR(par, dump): it toggles every clock and is 0 (A reads) after a dump clock.
 * Static latches (weak keepers at L 4) hold the parity through a whole clock at 85 C
 XPNNA pnext par vss vss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u

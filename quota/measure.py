@@ -60,9 +60,8 @@ class Timing:
                 t0 + self.phi2_rise, t0 + self.phi2_fall)
 
 
-# PULSE(0 vdd 25n 5n 5n 470n 1u) and PULSE(0 vdd 525n 5n 5n 470n 1u)
-TIMING_1MHZ = Timing(1e-6, 27.5e-9, 502.5e-9, 527.5e-9, 1002.5e-9)
-# phases of 3/8 T, gaps of 1/8 T
+# quota_seq's clocks: phases of 7/16 T and gaps of 1/16 T at 1 MHz, 3/8 T and 1/8 T at 2 MHz
+TIMING_1MHZ = Timing(1e-6, 62.5e-9, 500e-9, 562.5e-9, 1000e-9)
 TIMING_2MHZ = Timing(0.5e-6, 62.5e-9, 250e-9, 312.5e-9, 500e-9)
 
 
@@ -119,15 +118,17 @@ def leak_schedule(x=1 * UA):
 
 
 # The zero-input run B holds a sum near zero, so its drift is the per-clock offset alone,
-# linear in the clock count; over an even count stage A's alternating term cancels. It is read
-# over LEAK_REF_CLOCKS from the same Y(9) as run A and scaled to A's 50 clocks.
+# linear in the clock count; over an even count stage A's alternating term cancels. As on the
+# offset bench, it is read over one pair of clocks after the dump clock's own step, Y(1) to
+# Y(3), and scaled to A's 50 clocks.
 LEAK_CLOCKS = 50
-LEAK_REF_CLOCKS = 10
+LEAK_REF_START = 1
+LEAK_REF_CLOCKS = 2
 
 
 def leak_reference_schedule():
-    """Run B: dump, 9 + LEAK_REF_CLOCKS clocks of 0."""
-    return Schedule(tuple([DUMP] + [IDLE] * (9 + LEAK_REF_CLOCKS)))
+    """Run B: dump, LEAK_REF_START + LEAK_REF_CLOCKS clocks of 0."""
+    return Schedule(tuple([DUMP] + [IDLE] * (LEAK_REF_START + LEAK_REF_CLOCKS)))
 
 
 LINEARITY_POINTS = tuple(np.linspace(-1.25, 1.25, 9) * UA)
@@ -505,17 +506,19 @@ def gain_figures(record, schedule):
 
 def leak_figures(record_a, schedule_a, record_b, schedule_b):
     """drift_ua: change of yA from Y(9) to Y(59), over the 50 zero-input clocks, less the
-    zero-input run's change from Y(9) over LEAK_REF_CLOCKS scaled to 50; r_in_kohm."""
+    zero-input run's change over LEAK_REF_CLOCKS from Y(LEAK_REF_START) scaled to 50;
+    r_in_kohm."""
     ya = output_samples(record_a, schedule_a)
     yb = output_samples(record_b, schedule_b)
-    ref = 9 + LEAK_REF_CLOCKS
+    start, ref = LEAK_REF_START, LEAK_REF_START + LEAK_REF_CLOCKS
     # r_in a side: the summing nodes' differential voltage over the differential
-    # current fed back into them at Y(9), run A against run B (design review R1)
-    at = sample_instants(record_a, schedule_a)[9], sample_instants(record_b, schedule_b)[9]
+    # current fed back into them, run A at Y(9) against run B at its last sample, where
+    # it holds a sum near zero (design review R1)
+    at = sample_instants(record_a, schedule_a)[9], sample_instants(record_b, schedule_b)[ref]
     vd = [r.at("vinp", t) - r.at("vinn", t) for r, t in zip((record_a, record_b), at)]
     return {"drift_ua": abs((ya[9 + LEAK_CLOCKS] - ya[9])
-                            - (yb[ref] - yb[9]) * LEAK_CLOCKS / LEAK_REF_CLOCKS) * 1e6,
-            "r_in_kohm": abs((vd[0] - vd[1]) / (ya[9] - yb[9])) / 1e3}
+                            - (yb[ref] - yb[start]) * LEAK_CLOCKS / LEAK_REF_CLOCKS) * 1e6,
+            "r_in_kohm": abs((vd[0] - vd[1]) / (ya[9] - yb[ref])) / 1e3}
 
 
 def drift_figures(record, schedule):

@@ -35,7 +35,7 @@ FIGURE_CASES = [
     ("overrange", ["overrange"], {"peak_ua": 14.85, "dump_err_na": 30.0, "incr_err_pct": 2.0}),
     ("offset", ["offset_pos"], {"per_cycle_na": 3.0, "alternation_na": 40.0}),
     ("offset", ["offset_neg"], {"per_cycle_na": -2.5, "alternation_na": -25.0}),
-    ("supply", ["supply"], {"idd_ua": 101.5}),
+    ("supply", ["supply"], {"idd_ua": 100.0}),
     ("drift", ["drift_loss"], {"leak_ua": 0.300, "drift_8ua_na": -5.0, "drift_0_na": 1.0,
                                    "dump_residue_na": 18.0, "odd_term_na": 3.0, "cm_excursion_mv": 30.0}),
     ("drift", ["drift_gain"], {"leak_ua": 0.150, "drift_8ua_na": 2.0, "drift_0_na": -1.0,
@@ -134,7 +134,7 @@ def test_schedule_inputs():
     gain = qm.gain_schedule()
     assert [c.x for c in gain.clocks[10:18]] == [-1e-6] * 8
     leak_a, leak_b = qm.schedules("leak")
-    assert len(leak_a) == 60 and len(leak_b) == 10 + qm.LEAK_REF_CLOCKS == 20
+    assert len(leak_a) == 60 and len(leak_b) == 1 + qm.LEAK_REF_START + qm.LEAK_REF_CLOCKS == 4
     assert qm.LEAK_REF_CLOCKS % 2 == 0
     assert [c.x for c in leak_a.clocks[9:]] == [0.0] * 51
     assert all(c.x == 0.0 for c in leak_b.clocks)
@@ -152,7 +152,7 @@ def test_drift_schedule_loads_8ua():
 
 def test_timings():
     assert qm.TIMING_1MHZ.edges(3) == pytest.approx(
-        (3.0275e-6, 3.5025e-6, 3.5275e-6, 4.0025e-6))
+        (3.0625e-6, 3.5e-6, 3.5625e-6, 4.0e-6))
     t2 = qm.TIMING_2MHZ
     assert t2.phi1_fall - t2.phi1_rise == pytest.approx(3 / 8 * t2.period)
     assert t2.phi2_rise - t2.phi1_fall == pytest.approx(1 / 8 * t2.period)
@@ -175,7 +175,7 @@ def test_high_intervals():
 
 
 @pytest.mark.parametrize("name, bench, period, lead", [
-    ("step_gain098", "step", 1e-6, 1002.5e-9),
+    ("step_gain098", "step", 1e-6, 1000e-9),
     ("gain2m_asym", "gain2m", 0.5e-6, 500e-9),
 ])
 def test_sample_instants(name, bench, period, lead):
@@ -206,7 +206,7 @@ def test_leak_last_step_case_moves_in_the_last_clock():
     sched_a, sched_b = qm.schedules("leak")
     ya = qm.output_samples(qm.read_record(case("leak_last_step")), sched_a)
     yb = qm.output_samples(qm.read_record(case("leak_b")), sched_b)
-    reference = (yb[19] - yb[9]) / qm.LEAK_REF_CLOCKS * (np.arange(len(ya)) - 9)
+    reference = (yb[3] - yb[1]) / qm.LEAK_REF_CLOCKS * (np.arange(len(ya)) - 9)
     change = ya - ya[9] - reference
     assert change[[58, 59]] == pytest.approx([-98e-9, 502e-9], abs=1e-12)
 
@@ -267,9 +267,9 @@ def test_cli_refuses_bad_record(bench, name, reason):
 
 
 def test_cli_refuses_a_bad_second_record():
-    result = run_cli("leak", case("leak_a"), case("fail_truncated"))
+    result = run_cli("leak", case("leak_a"), case("fail_truncated_b"))
     assert result.returncode != 0 and result.stdout == ""
-    assert "fail_truncated.txt: truncated" in result.stderr
+    assert "fail_truncated_b.txt: truncated" in result.stderr
 
 
 @pytest.mark.parametrize("args", [

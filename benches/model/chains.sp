@@ -21,8 +21,8 @@ XW5 vcm 0 cparasitic c=20f
 
 * CLOCKS
 * the bench's phases through 100 ohm with 5 ns edges; dump held low
-Vph1 ph1s 0 PULSE(0 {vdd} 25n 5n 5n 470n 1000n)
-Vph2 ph2s 0 PULSE(0 {vdd} 525n 5n 5n 470n 1000n)
+Vph1 ph1s 0 PULSE(0 {vdd} 60n 5n 5n 432.5n 1000n)
+Vph2 ph2s 0 PULSE(0 {vdd} 560n 5n 5n 432.5n 1000n)
 Rph1 ph1s phi1 100
 Rph2 ph2s phi2 100
 Vdmp dump 0 0

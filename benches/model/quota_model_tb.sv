@@ -11,10 +11,10 @@ module quota_model_tb #(
 
   // 50 % crossings of the 1 MHz bench clock, ns from the start of a clock
   localparam real PERIOD    = 1000.0;
-  localparam real PHI1_RISE = 27.5;
-  localparam real PHI1_FALL = 502.5;
-  localparam real PHI2_RISE = 527.5;
-  localparam real PHI2_FALL = 1002.5;
+  localparam real PHI1_RISE = 62.5;
+  localparam real PHI1_FALL = 500.0;
+  localparam real PHI2_RISE = 562.5;
+  localparam real PHI2_FALL = 1000.0;
   localparam real MID_PHI1  = (PHI1_RISE + PHI1_FALL) / 2.0;
   localparam real SAMPLE    = PHI2_FALL - 5.0;
 

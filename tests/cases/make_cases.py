@@ -66,7 +66,7 @@ class Clocking:
         return m * self.period + self.td2 + 1.5 * EDGE + self.width
 
 
-CLK_1MHZ = Clocking(1 * US, 25 * NS, 525 * NS, 470 * NS)
+CLK_1MHZ = Clocking(1 * US, 60 * NS, 560 * NS, 432.5 * NS)
 CLK_2MHZ = Clocking(0.5 * US, 60 * NS, 310 * NS, 182.5 * NS)
 
 
@@ -177,7 +177,7 @@ D, I = (True, 0.0), (False, 0.0)
 STEP = [D] + [(False, 1 * UA)] * 8 + [I]
 GAIN = [D] + [(False, 1 * UA)] * 8 + [D] + [(False, -1 * UA)] * 8 + [I]
 LEAK_A = [D] + [(False, 1 * UA)] * 8 + [I] * 51
-LEAK_B = [D] + [I] * 19
+LEAK_B = [D] + [I] * 3
 LIN_X = np.linspace(-1.25, 1.25, 9) * UA
 LINEARITY = [c for x in LIN_X for c in [(True, x)] + [(False, x)] * 7] + [I]
 OFFSET = [D] + [I] * 3
@@ -314,7 +314,7 @@ def overrange_case():
 
 def supply_case():
     """idd: 150 uA to 1.55 us, 80 uA to 5 us, 90 uA after, plus 40 uA while phi1 is high.
-    Mean over clocks 2..5: (3 * 80 + 90) / 4 + 40 * 0.475 = 101.5 uA."""
+    Mean over clocks 2..5: (3 * 80 + 90) / 4 + 40 * 0.4375 = 100.0 uA."""
     cols = bench(CLK_1MHZ, SUPPLY, [0.4 * UA] + [0.0] * 5)
     base = steps([(0.0, 150 * UA), (1.55 * US, 80 * UA), (5.0 * US, 90 * UA)])
     phi1 = cols["phi1"]
@@ -333,9 +333,9 @@ def failure_cases():
     cases["fail_no_dump"] = dict(good, dump=constant(0.0))
     cases["fail_dump_clock1"] = dict(good, dump=dump_wave(clk, [1], len(STEP)))
     cases["fail_extra_dump"] = dict(good, dump=dump_wave(clk, [0, 5], len(STEP)))
-    wide = Clocking(clk.period, clk.td1, clk.td1 + 470 * NS, 470 * NS)
+    wide = Clocking(clk.period, clk.td1, clk.td1 + clk.width, clk.width)
     cases["fail_overlap"] = dict(good, phi2=phase(wide, wide.td2, len(STEP)))
-    early = Clocking(clk.period, clk.td1, clk.td2 - 15 * NS, 470 * NS)
+    early = Clocking(clk.period, clk.td1, clk.td2 - 15 * NS, clk.width + 5 * NS)
     cases["fail_early_phi2"] = dict(good, phi2=phase(early, early.td2, len(STEP)))
     cases["fail_no_phi2"] = dict(good, phi2=constant(0.0))
     cases["fail_missing_column"] = {k: v for k, v in good.items() if k != "ion"}
@@ -374,6 +374,8 @@ def write_all(outdir):
     put_case("leak_a", leak["leak_a"], CLK_1MHZ, LEAK_A)
     put_case("leak_last_step", leak["leak_last_step"], CLK_1MHZ, LEAK_A)
     put_case("leak_b", leak["leak_b"], CLK_1MHZ, LEAK_B)
+    # run B cut at 3.5 us, half a clock short
+    put("fail_truncated_b", render(leak["leak_b"], 3.5 * US))
     put_case("linearity_bend_low", linearity_case(1, -50 * NA, 0.12, False), CLK_1MHZ, LINEARITY)
     put_case("linearity_bend_high", linearity_case(7, 30 * NA, 0.08, True), CLK_1MHZ, LINEARITY)
     # offset_pos: +3 nA a clock with +-40 nA alternating: per_cycle_na 3.0, alternation_na 40.0

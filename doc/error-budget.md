@@ -89,7 +89,7 @@ clocks.
 ## 5. The rest
 - Settling: the readers carry x + y in both phases (the spare stage-B copy feeds the
   summing nodes in phi1), so each memory steps by x; hold-node time constants are a few
-  tens of ns at I_Q against 475 ns phases.
+  tens of ns at I_Q against 437.5 ns phases.
 - Noise per held sample: estimate from .noise plus kT/C (noise bench), now with the core's
   floating-pair sources, the servo and the bias lines: 15.7 to 16.0 nA rms against 60 nA over
   the five corners (extracted, the run README.md names; 16.1 to 16.3 nA on the schematic).
