@@ -21,6 +21,8 @@
 #   make frame-harness quota_seq inside tb/quota_frame.sv for the frame and startup benches
 #   make leak-crossings the leak bench at every corner at both ends of the supply (3.0, 3.6 V)
 #                     and of the temperature (-40, 85 C)
+#   make stageb-hold  stage B's two memories alone through one hold, at the same crossings: what
+#                     the track switch and its dummy leave of the tracked current
 #   make hold-spread  the leak bench at every corner with each hold node 10 % larger and smaller
 #   make crossings    the shortest benches at two crossed corners (ss cold with best-case
 #                     passives, ff hot at 3.0 V with worst-case), the cell driven to 150 % of
@@ -39,7 +41,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/quota_*.tcl))
 PEX := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/quota_*.tcl))
 
-.PHONY: all sim logic frame-harness flow layout pex layout-plots decks check-decks unit test signoff mismatch30 frame-start30 frame-corners lvl-crossings leak-crossings hold-spread crossings load-check schematic hold clean
+.PHONY: all sim logic frame-harness flow layout pex layout-plots decks check-decks unit test signoff mismatch30 frame-start30 frame-corners lvl-crossings leak-crossings stageb-hold hold-spread crossings load-check schematic hold clean
 
 all: test
 
@@ -157,8 +159,14 @@ leak-crossings: pex
 	@mkdir -p $(SWEEPS) doc/sweeps
 	$(SIGNOFF) sim signoff/quota.toml leak --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --at vdd=3.0,3.6 --at temp=-40,85 \
 	  -j $$(nproc) --out $(SWEEPS)/leak_crossings > $(SWEEPS)/leak_crossings.log 2>&1; \
-	  status=$$?; cat $(SWEEPS)/leak_crossings.log; \
+	  status=$$?; grep "^leak " $(SWEEPS)/leak_crossings.log > doc/sweeps/leak_crossings.txt; cat $(SWEEPS)/leak_crossings.log; \
 	  cp $(SWEEPS)/leak_crossings/spec/table.md doc/sweeps/leak_crossings.md; cp $(SWEEPS)/leak_crossings/spec/values.csv doc/sweeps/leak_crossings.csv; exit $$status
+
+stageb-hold:
+	@mkdir -p $(SWEEPS) doc/sweeps
+	$(SIGNOFF) sim sweeps/stageb_hold.toml stageb_hold --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --at vdd=3.0,3.6 --at temp=-40,85 \
+	  -j $$(nproc) --out $(SWEEPS)/stageb_hold > $(SWEEPS)/stageb_hold.log 2>&1; \
+	  status=$$?; grep "^stageb_hold " $(SWEEPS)/stageb_hold.log > doc/sweeps/stageb_hold.txt; cat $(SWEEPS)/stageb_hold.log; exit $$status
 
 hold-spread:
 	@mkdir -p $(SWEEPS) doc/sweeps

@@ -28,14 +28,12 @@ XOB db rna o vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XDA ga roa da vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XDB gb rob db vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 * link in phi2 and a dummy on each gate, driven by p2d (one inverter after p2). The dummies
-* take back the share of the link's charge that lands on the held gate; their size with
-* quota_pmem's sets how the loop gain moves with the held level: each 0.01 um of this
-* dummy moves the drift of a held 8 uA by about 2.4 nA a clock at tt. Drawn, the dummies'
-* gate wiring couples about 0.04 fF of p2d onto each hold node (and 0.015 fF each of p2 and
-* of the role drive), which the schematic cannot hold: at W 0.30 the extracted cell drifted
-* by +6.0 nA a clock at 8 uA, at 0.28 by +1.1 and at 0.27 by -1.3 (drift bench, tt, no
-* mismatch). W 0.28 centres the drawn cell; the schematic alone then drifts by -7 nA a clock
-* (doc/design-notes.md, 29)
+* take back the share of the link's charge that lands on the held gate. Drawn, their gate
+* wiring also couples about 0.04 fF of p2d onto each hold node (and 0.015 fF each of p2 and
+* of the role drive), which acts as more dummy and which the schematic cannot hold: W 0.28
+* leaves the drawn block a copy error of 0.16 to 0.19 % (doc/design-notes.md, 29), and with
+* quota_pmem's dummies it sets what stage A leaves in the whole cell (doc/design-notes.md,
+* 40). Each 0.01 um of this dummy moves the drift of a held 8 uA by about 2 to 4 nA a clock
 XL ga p2 gb vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XSDA ga p2d ga vss sg13_hv_nmos w=0.28u l=0.45u as=0.112p ad=0.112p ps=1.36u pd=1.36u
 XSDB gb p2d gb vss sg13_hv_nmos w=0.28u l=0.45u as=0.112p ad=0.112p ps=1.36u pd=1.36u

@@ -27,10 +27,15 @@ XE ce h vss vss sg13_hv_nmos w=5u l=10u as=2p ad=2p ps=10.8u pd=10.8u
 XMC k vbnc m vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 XOC out vbnc co vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
 XEC e vbnc ce vss sg13_hv_nmos w=5u l=3u as=2p ad=2p ps=10.8u pd=10.8u
-* track switch (phi1) and its dummy, W 0.30 against 0.6 (see quota_nmem; 0.30 balances the increments with the steering order of quota_clk); the dummy is
-* driven by sb, which rises after p1 has fallen
+* track switch (phi1) and its dummy, driven by sb, which rises after p1 has fallen. The
+* switch opens between h (about 460 fF) and the cascode's drain (a few fF), so more of its
+* channel charge lands on h than a half-width dummy of its length takes back, and the rest
+* grows with the drive swing, which is vdd. The dummy keeps the width of one side's
+* overlap, W 0.3, at L 0.85 for more channel charge: what the hold leaves moves by -0.5 to
+* +0.8 permille a uA of level over 3.0 to 3.6 V, -40 to 85 C and the five process corners,
+* against -6.8 to -1.8 at L 0.45 (make stageb-hold; doc/design-notes.md, 40)
 XS k p1 h vss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSD h sb h vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XSD h sb h vss sg13_hv_nmos w=0.3u l=0.85u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * steering switches, W2 L0.45: up to 5 uA at a few tens of kohm, off the hold node
 XIN in s k vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XID in sd kd vss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u

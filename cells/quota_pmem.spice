@@ -20,9 +20,12 @@ XOB db rob o vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * diode switches
 XDA ga rnb da vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
 XDB gb rna db vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-* link (on while p2b is low) and dummies driven by p2, which falls one inverter later;
-* W 0.32 with quota_nmem's 0.28 (see there)
+* link (on while p2b is low) and dummies driven by p2, which falls one inverter later.
+* W 0.22 sets what stage A leaves in the whole cell once stage B's dummies take back their
+* own switches' charge: the drawn block's copy error is -0.17 to -0.32 % at tt, ss_cold and
+* ff_hot, where W 0.32 gave +0.57 to +0.88 %, which stage B's loss used to offset
+* (doc/design-notes.md, 40)
 XL ga p2b gb vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSDA ga p2 ga vdd sg13_hv_pmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
-XSDB gb p2 gb vdd sg13_hv_pmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
+XSDA ga p2 ga vdd sg13_hv_pmos w=0.22u l=0.45u as=0.088p ad=0.088p ps=1.24u pd=1.24u
+XSDB gb p2 gb vdd sg13_hv_pmos w=0.22u l=0.45u as=0.088p ad=0.088p ps=1.24u pd=1.24u
 .ends quota_pmem

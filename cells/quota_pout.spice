@@ -16,10 +16,13 @@ XE ce h vdd vdd sg13_hv_pmos w=10u l=5u as=4p ad=4p ps=20.8u pd=20.8u
 XMC k vbpc m vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 XOC out vbpc co vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 XEC e vbpc ce vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-* track switch (on in phi1) and its dummy, W 0.32 against 0.6 (see quota_nmem),
-* driven by p1, which falls after p1b has turned the switch off
+* track switch (on in phi1) and its dummy, driven by p1, which falls after p1b has turned
+* the switch off. As in quota_nout the dummy takes back what the switch leaves on h at every
+* drive level, here with less overlap and more channel charge, W 0.15 (the kit's least)
+* at L 1.3: what the hold leaves moves by 0.0 to +0.5 permille a uA of level over the same
+* crossings, against -2.1 to +0.4 at W 0.32 L 0.45 (make stageb-hold)
 XS k p1b h vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-XSD h p1 h vdd sg13_hv_pmos w=0.32u l=0.45u as=0.128p ad=0.128p ps=1.44u pd=1.44u
+XSD h p1 h vdd sg13_hv_pmos w=0.15u l=1.3u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 * steering switches W2 L0.45
 XIN in sb k vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XID in sd kd vdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u

@@ -7,7 +7,8 @@ of the plan, S1 to S3 from a second reading of it, R11 to R15 from the review of
 landing, R16 from reading the offset records of the mismatch samples clock by clock, and H1
 to H4 from a fresh reading of the stage-A role swap before it was built, D1 to D3 from
 the first runs of the whole cell on the drawn blocks, and R17 to R27 from a review of the
-landed cell, sequencer and model read together, with runs of the reviewers' own.
+landed cell, sequencer and model read together, with runs of the reviewers' own, and R28 from
+runs at a crossing of the supply and temperature ranges.
 Figures are from the extracted cell unless marked schematic. A case's figures are those of the
 run that found it (the review's own runs, or the design note it names); a figure in the last
 column is from the run or sweep named there, and the rows' figures in README.md are from the
@@ -239,6 +240,13 @@ clean-clone run of 8a7ca35.
      - own rows lvl_off_out, lvl_off_idd; the startup bench in that order at every corner:
        own rows powerup_idd (400 uA), powerup_edges (none), powerup_frames and the locked
        startup row
+   * - R28
+     - Leak 0.48 uA at ff, 3.6 V, -40 C, which no locked corner holds: stage B lost more with
+       vdd and cold
+     - high
+     - Stage-B dummies sized to their switches' charge; quota_pmem's 0.22; quota_seq's
+       phases, 5 ns steps (doc/design-notes.md 40)
+     - leak_3v6_cold; make leak-crossings
    * - R19, R20, R22, R23, R24
      - The model's parameters are not the cell's; the leak hangs on a femtofarad of clock
        wiring; a long frame is offset-bound; the planned rows did not fit a 2-core run; at

@@ -68,7 +68,7 @@ set memory  [device 5 5 topc 0 botc 1 polycov 50]
 set cascode [device 5 2 topc 1 botc 0 polycov 50]
 set steer   [device 2 0.45 topc 0 botc 1]
 set switch  [device 0.6 0.45 topc 0 botc 1]
-set dummy   [device 0.32 0.45 topc 0 botc 1]
+set dummy   [device 0.22 0.45 topc 0 botc 1]
 load quota_pmem
 
 # BLOCK OUTLINE
@@ -166,7 +166,7 @@ via 15.52 $ydb
 # Every gate contact faces down to the drive tracks, so the clocks meet ga and gb only at
 # these gates.
 set yh [expr {$ys - 0.3}]
-set yd [expr {$ys - 0.17}]
+set yd [expr {$ys - 0.12}]
 place $dummy xsda 12.015 $yd -0.095
 place $switch xda 13.445 $yh -0.095
 place $switch xl 14.275 $yh -0.095

@@ -760,3 +760,69 @@ make frame-corners.
 Result: the clean-clone run of 8a7ca35 counted 5.201 million iterations against the cap of 5.5
 million (doc/cpu.md, with the count of each bench and corner): the frame bench about 44
 thousand a corner, the power-up bench 21 thousand, the leak bench 293 to 300 thousand.
+
+## 40. Leak at 3.6 V and -40 C (quota_nout, quota_pout, quota_pmem, benches; four attempts)
+Seen: the leak bench at fast transistors, 3.6 V and -40 C, a crossing of the supply and
+temperature ranges that no locked corner holds (they pair 3.6 V with 85 C and -40 C with
+3.0 V): 0.484 uA against 0.4 uA, with quota_seq's phases and a 5 ns largest step (cells of
+7d6f679). The drift bench, read as a loss a clock at 8 uA times 50, gave at the twelve
+crossings of 3.0 and 3.6 V with -40 and 85 C at tt, ss and ff: 0.04 to 0.12 uA at 3.0 V
+and 0.08 to 0.49 uA at 3.6 V, a loss everywhere at 3.6 V and largest cold (0.49, 0.43 and
+0.38 uA at ff, tt and ss, 3.6 V, -40 C); at sf and fs, 3.6 V, -40 C, 0.37 and 0.49 uA.
+Two settings of the benches read it low as well:
+- The transient benches ran phases of 475 ns with 25 ns gaps; quota_seq makes 437.5 ns with
+  62.5 ns gaps, and the loss a clock depends on the phase length. quota/measure.py's 1 MHz
+  timing is now quota_seq's, and every generated deck, the model bench's chains and the
+  model's testbench follow it.
+- The 20 ns largest step read the leak low: the drift bench at ff, 3.6 V, -40 C gave 0.4748
+  uA at 20 ns, 0.4862 at 5 ns, 0.4858 at 2 ns, 0.4859 at 1 ns and 0.4860 uA at 0.5 ns. The
+  leak and drift benches now take 5 ns; halving it moved the leak bench's figure at that
+  corner from 0.1517 to 0.1519 uA (the cells below). The other benches keep 20 ns.
+Cause: each memory's track or link switch leaves charge on its hold node that its dummy does
+not take back, and the leak was a balance of two such errors of different shapes. Runs of
+the drift bench at ff, 3.6 V, -40 C with one of quota_clk's drives at a 0.3 V lower high
+level moved the loss of -9.8 nA a clock at 8 uA by: p1 +12.0 nA, snb -7.7, p1b -1.2, stage
+A's drives +0.35, the role drives -1.5, all of them together +2.5. p1 and snb are
+quota_nout's track switch and dummy. That switch opens between the hold node (about 460 fF)
+and the cascode's drain (a few fF), so more of its channel charge lands on h than the
+half-width dummy of its length takes back; alone (make stageb-hold, quota_clk driving stage
+B's memories through one hold), quota_nout lost 9 to 21 permille of a held 0.8 uA, and what
+it lost moved by -6.8 to -1.8 permille a uA of level, most at 3.6 V and cold. quota_pmem's
+dummies (W 0.32) took back more than their link left, a copy error of +0.57 to +0.88 % in
+its own configuration, and the two met at tt and 3.3 V only.
+Attempts, each on the drift bench with the drawn blocks extracted:
+1. A linear fit of the four dummy sizes over the twelve crossings, from one step of each:
+   predicted +-2.3 nA a clock, but a P dummy of W 0.2 L 0.8 in quota_pout, predicted to
+   cut the loss at ff, 3.6 V, -40 C by 6 nA, moved the twelve by +0.1 to -2.4 nA (-0.1 nA
+   there). The fit had extrapolated beyond its steps. Not kept.
+2. Stage B's dummies sized on a memory alone with ideal 0.5 ns ramps (quota_nout W 0.3 L 0.8,
+   quota_pout W 0.2 L 0.8): the whole cell then gained +6.6 to +11.8 nA a clock at all
+   seventeen corners run (the twelve crossings, tt at 3.3 V, sf and fs at 3.0 and 3.6 V,
+   -40 C), stage A's excess no longer offset. With quota_nmem's dummies at 0.24 it was -3.9
+   to +2.2 nA, but quota_nmem's own copy error became 0.70 to 0.96 % against its row's
+   0.5 %: not kept. With quota_pmem's at 0.26, -3.1 to +2.7 nA.
+3. With quota_clk's own drives (make stageb-hold) quota_pout's W 0.2 L 0.8 dummy still lost
+   3.4 to 10.3 permille, most at 3.6 V. Stage B's dummies were sized on that bench so that
+   what a memory leaves hardly moves with the level, the supply or the temperature: quota_nout
+   W 0.3 L 0.85 (-0.5 to +0.8 permille a uA), quota_pout W 0.15 L 1.3 (0.0 to +0.5), over the
+   twenty crossings of the five process corners. The whole cell with quota_pmem at 0.26
+   gained +2.9 to +7.8 nA a clock at nineteen of them (the run at fs, 3.6 V, 85 C found no
+   operating point).
+4. quota_pmem's dummies at 0.22 (its copy error -0.17 to -0.32 %): -3.1 to +1.7 nA a clock
+   at eight corners (tt at 3.3 V, 27 C and at 3.0 V, 85 C; tt, ff at 3.6 V, -40 C; ff at
+   3.6 V, 85 C; ss at 3.0 V, -40 C and 3.6 V, 85 C; fs at 3.0 V, -40 C). Kept.
+Result, the leak bench at every corner at both ends of the supply and the temperature (make
+leak-crossings, doc/sweeps/leak_crossings.txt, drawn blocks extracted): 0.011 to 0.152 uA at
+the twelve crossings of tt, ss_cold and ff_hot, the largest at fast, 3.6 V, -40 C (0.145 and
+0.150 uA at tt and ss there); sf 0.035 to 0.183 uA; fs 0.065 and 0.036 uA at 3.0 V. At fs
+and 3.6 V both runs stopped, at -40 C on 'timestep too small' at 37.5 us (node iref, the
+hazard of note 38) and at 85 C with no operating point; not analysed (signoff/pending). Stage
+B alone (make stageb-hold, doc/sweeps/stageb_hold.txt): quota_nout now keeps -1.0 to +2.6
+permille of a held 0.8 uA and moves by -0.5 to +0.8 permille a uA of level, quota_pout -1.5
+to +0.6 and 0.0 to +0.5, over the twenty crossings.
+Bench cost: the leak bench's zero-input run B holds a sum near zero, so it is read over one
+pair of clocks after the dump clock's own step (dump and three clocks), as the offset bench
+reads the per-clock offset, and scaled to 50: the leak bench then takes about 270 thousand
+Newton iterations a corner at the 5 ns step against about 297 thousand before. That leaves
+room for one more leak run in CI, the own row leak_3v6_cold at ff, 3.6 V, -40 C; make
+leak-crossings runs the others.
