@@ -16,7 +16,7 @@ from quota import measure  # noqa: E402
 EDGE = 5e-9          # input edges
 CLOCK_EDGE = 0.2e-9  # phase and dump source edges, before the 10 kohm and 50 fF to the pins
 TMAX = 20e-9         # largest time step: the held intervals need no finer one (doc/cpu.md)
-LEAK_TMAX = 5e-9     # the leak and drift benches: at 20 ns the leak read up to 0.03 uA low (doc/design-notes.md, 40)
+LEAK_TMAX = 5e-9     # the leak and drift benches: 20 ns read the leak 0.011 uA low at ff, 3.6 V, -40 C (doc/design-notes.md, 40)
 TAIL = 10e-9         # the run goes this far past the schedule's end (the last phi2 falls 2.5 ns after it)
 
 

@@ -12,7 +12,7 @@ runs at a crossing of the supply and temperature ranges.
 Figures are from the extracted cell unless marked schematic. A case's figures are those of the
 run that found it (the review's own runs, or the design note it names); a figure in the last
 column is from the run or sweep named there, and the rows' figures in README.md are from the
-clean-clone run of 8a7ca35.
+clean-clone run of 4a0967d.
 
 .. list-table::
    :header-rows: 1

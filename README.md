@@ -43,49 +43,52 @@ from the 16 MHz master clock; the frame and startup benches run its RTL with the
 ## Results
 
 The extracted column comes from one run, `signoff run` on each configuration inside `.ci/run`
-on a clean clone of commit 8a7ca35 (2026-12-25, verdict SIGNOFF OPEN for signoff/quota.toml
+on a clean clone of commit 4a0967d (2026-12-26, verdict SIGNOFF OPEN for signoff/quota.toml
 with only the headroom row open, SIGNOFF PASS for the three drawn blocks' own configurations,
-5.201 million Newton iterations against the cap of 5.5 million, 35.1 minutes on 8 cores,
-256.6 CPU-minutes; doc/cpu.md). There signoff/quota.toml simulates the three drawn blocks
+5.302 million Newton iterations against the cap of 5.5 million, 33.5 minutes on 8 cores,
+214.3 CPU-minutes; doc/cpu.md). There signoff/quota.toml simulates the three drawn blocks
 (quota_core, quota_nmem, quota_pmem) from their **extracted** netlists (Magic's
 capacitance-only extraction, parallel unit fingers merged by layout/reduce.py) and the blocks
 not drawn yet (bias, servo, clock block, stage B, the level shifters) from their schematics,
 at the five corners of the locked limits (tt 3.3 V 27 C vddl 1.2 V; ss_cold 3.0 V -40 C
-1.08 V; ff_hot 3.6 V 85 C 1.32 V; sf_cold and fs_cold 3.0 V -40 C 1.08 V); signoff's table
+1.08 V; ff_hot 3.6 V 85 C 1.32 V; sf_cold and fs_cold 3.0 V -40 C 1.08 V), and the leak
+bench also at ff_hot with the temperature at -40 C (own row leak_3v6_cold); signoff's table
 calls such a run "on the schematic" since five leaves are not drawn. The schematic column is
 `make schematic` on commit 3e9a5e1 (doc/sweeps/schematic.md): every block from its
-**schematic**, pre-layout figures, with the benches of that commit, before the level shifters,
-the phases through 10 kohm and 50 fF, and this release's dump, drift and power-up benches;
+**schematic**, pre-layout figures, with the cells and benches of that commit, before the level
+shifters, the phases through 10 kohm and 50 fF at quota_seq's timing, this release's hold-node
+dummies and the dump, drift and power-up benches;
 where a row has no schematic figure, that run does not hold its bench. Mismatch rows use
 fixed-seed samples at tt. The noise figure is an estimate from .noise plus kT/C and is
 labelled so.
 
 | row | limit | extracted: worst (corner) | extracted: best | schematic: worst (corner) | status (extracted) |
 |---|---|---|---|---|---|
-| function_tt: worst increment of the +1 uA step | 5 % | 0.22 % (tt) | | 0.83 % (tt) | met |
-| function: the same at every corner | 5 % | 0.58 % (ff_hot) | 0.22 % | 1.21 % (ff_hot) | met |
-| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.27 % (ff_hot) | 0.0067 % | 0.87 % (ff_hot) | met |
-| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.218 uA (ff_hot) | 0.0003 uA | 0.554 uA (fs_cold), missed | met |
-| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0114 uA (ff_hot) | 0.0027 uA | 0.0122 uA (ff_hot) | met |
-| noise per held sample (estimate: .noise plus kT/C), every source | 60 nA | 15.95 nA (fs_cold) | 15.71 nA | 16.27 nA (tt, noise_schematic) | met |
-| per-cycle offset (mean over one role pair), mean +- 3 sigma of 30 samples | 100 nA | +54.0 nA (tt; -49.0 on the other side) | | -45.6 nA (+45.2) | met |
-| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 44.5 uA (tt) | | 43.8 uA | met |
+| function_tt: worst increment of the +1 uA step | 5 % | 0.45 % (tt) | | 0.83 % (tt) | met |
+| function: the same at every corner | 5 % | 0.45 % (tt) | 0.28 % | 1.21 % (ff_hot) | met |
+| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.25 % (tt) | 0.0039 % | 0.87 % (ff_hot) | met |
+| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.127 uA (ff_hot) | 0.053 uA | 0.554 uA (fs_cold), missed | met |
+| own: the same at 3.6 V and -40 C, fast transistors (leak_3v6_cold) | 0.4 uA | 0.152 uA | | | met |
+| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0047 uA (tt) | 0.0014 uA | 0.0122 uA (ff_hot) | met |
+| noise per held sample (estimate: .noise plus kT/C), every source | 60 nA | 15.96 nA (fs_cold) | 15.71 nA | 16.28 nA (tt, noise_schematic) | met |
+| per-cycle offset (mean over one role pair), mean +- 3 sigma of 30 samples | 100 nA | +56.9 nA (tt; -51.9 on the other side) | | -45.6 nA (+45.2) | met |
+| supply current at tt, 3.3 V (iref's 5 uA not included) | 400 uA | 44.6 uA (tt) | | 43.8 uA | met |
 | phase margin, least of every loop (servo in both phases, memory loops) | 45 deg | 60.5 deg (ff_hot) | 68.8 deg | 58.2 deg (ff_hot) | met |
 | start-up: from the start of vdd's ramp, in the power-up order (vddl, then reset), to the first frame's settled sum | 20 us | 9.60 us (all) | | 6 us (all; 3e9a5e1's bench, supply ramp then clocks) | met |
-| stretch: gain error at a 2 MHz clock | 3 % | 7.26 % (ff_hot) | 2.94 % | 6.6 % (ff_hot) | missed (stretch, gates nothing) |
-| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.131 uA (sample 5) | 0.0016 uA | 0.512 uA (sample 4), missed | met |
-| own: dump residue, two held sums of a 2-clock frame after the dump of 8 uA and of a sum near zero, six samples (R6, R26) | 20 nA | 0.20 nA (sample 5) | 0.00004 nA | | met |
-| own: summing-node common mode through that dump, six samples (R7, R21) | 50 mV | 43.1 mV (sample 6) | 33.8 mV | | met |
-| own: summing-node common mode through the gain bench's dump, every corner (R7) | 50 mV | 46.7 mV (ff_hot) | 27.4 mV | 49.5 mV (ff_hot) | met |
-| own: summing-node input resistance a side (R1) | 10 kohm | 6.21 kohm (ff_hot) | 4.73 kohm | 6.22 kohm (ff_hot) | met |
+| stretch: gain error at a 2 MHz clock | 3 % | 7.08 % (ff_hot) | 2.97 % | 6.6 % (ff_hot) | missed (stretch, gates nothing) |
+| own: leak under mismatch, drift bench, six samples (R5, R11) | 0.4 uA | 0.148 uA (sample 4) | 0.0058 uA | 0.512 uA (sample 4), missed | met |
+| own: dump residue, two held sums of a 2-clock frame after the dump of 8 uA and of a sum near zero, six samples (R6, R26) | 20 nA | 0.25 nA (sample 5) | 0.017 nA | | met |
+| own: summing-node common mode through that dump, six samples (R7, R21) | 50 mV | 41.2 mV (sample 6) | 32.2 mV | | met |
+| own: summing-node common mode through the gain bench's dump, every corner (R7) | 50 mV | 44.6 mV (ff_hot) | 26.2 mV | 49.5 mV (ff_hot) | met |
+| own: summing-node input resistance a side (R1) | 10 kohm | 6.21 kohm (ff_hot) | 4.74 kohm | 6.22 kohm (ff_hot) | met |
 | own: servo loop with stage B tracking (phi1) | 45 deg | 60.7 deg (ff_hot) | 75.2 deg | 58.5 deg (ff_hot) | met |
 | own: high-swing memory loops, least margin | 45 deg | 68.0 deg (ss_cold) | 73.5 deg | 67.8 deg (ss_cold) | met |
 | own: memory loops' step overshoot | 23 % | 5.6 % (ss_cold) | 2.7 % | 6.3 % (ss_cold) | met |
-| own: hold-node .op voltage against a transient 445 ns into the hold (R8) | 5 mV | 3.1 mV (ff_hot) | 1.5 mV | 3.1 mV (ff_hot) | met |
-| own: power-up, the first frame's held sum against its input (R27) | 100 nA | 4.23 nA (fs_cold) | 3.56 nA | | met |
+| own: hold-node .op voltage against the transient at the sample instant (R8) | 5 mV | 1.09 mV (ff_hot) | 0.43 mV | 3.1 mV (ff_hot) | met |
+| own: power-up, the first frame's held sum against its input (R27) | 100 nA | 3.60 nA (sf_cold) | 2.36 nA | | met |
 | own: power-up, largest 0.25 us mean of the supply current until phi1 first rises (R27) | 400 uA | 28.5 uA (ff_hot) | 24.4 uA | | met |
 | own: power-up, rises of p1 or p2 inside the cell before phi1 first rises (R27) | 0 | 0 (all) | | | met |
-| own: frame bench, quota_seq's RTL through d_cosim, frames of 1, 2 and 5 clocks: held sum at done against the ideal (R17, R25) | 100 nA | 6.81 nA (ss_cold) | 4.05 nA | | met (tt, ss_cold, ff_hot; all five by make frame-corners) |
+| own: frame bench, quota_seq's RTL through d_cosim, frames of 1, 2 and 5 clocks: held sum at done against the ideal (R17, R25) | 100 nA | 9.09 nA (tt) | 8.21 nA | | met (tt, ss_cold, ff_hot; make frame-corners ran all five on earlier cells) |
 | own: frame bench, least p1-p2 non-overlap inside the cell (R18) | 25 ns | 59.40 ns (ff_hot) | 59.84 ns | | met (as above) |
 | own: quota_lvl, longest channel delay, 50 % vddl to 50 % vdd (R18) | 3 ns | 1.22 ns (ss_cold) | 1.00 ns | | met |
 | own: quota_lvl, largest rise-fall delay difference (R18) | 1 ns | 0.60 ns (ff_hot) | 0.40 ns | | met |
@@ -93,19 +96,19 @@ labelled so.
 | own: the same over p1, p1b, p2 and p2b, drives let go against drives closing (R18) | 25 ns | 60.25 ns (ss_cold) | 60.56 ns | | met |
 | own: quota_lvl outputs while vddl is below 0.5 V (R27) | 0.5 V | 0.199 V (sf_cold) | 0.167 V | | met |
 | own: supply current of three channels and quota_clk while vddl is below 0.5 V (R27) | 1 uA | 0.100 uA (ff_hot) | 0.0009 uA | | met |
-| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -96.4 mV (ss_cold) | -25.4 mV | -95.5 mV (ss_cold) | open after three attempts: the floating pairs' P cascode (cold corners) and stage B's NMOS memories |
+| own: headroom at +-10 uA, least margin beyond Vdsat (R3), at least | 50 mV | -96.5 mV (ss_cold) | -25.6 mV | -95.5 mV (ss_cold) | open after three attempts: the floating pairs' P cascode (cold corners) and stage B's NMOS memories |
 | own: LU.b, largest distance from N+ outside a well to a substrate tie (drawn GDS) | 20 um | 11.86 um | | | met |
 | own: space beside a wide line less the rule's, Metal1 to TopMetal2 (drawn GDS) | 0 um | 0.12 um | | | met |
-| model against the transistors, 32-clock record at tt, share of full scale (model bench) | 2 % | 0.52 % (tt) | | | met (aim 1 %; an ideal integrator gives 0.29 %) |
+| model against the transistors, 32-clock record at tt, share of full scale (model bench) | 2 % | 0.37 % (tt) | | | met (aim 1 %; an ideal integrator gives 0.25 %) |
 | sequencer: failed checks of its self-checking bench around the model (Icarus) | 0 | 0 | | | met |
 | sequencer: outputs unknown after reset (Icarus) | 0 | 0 | | | met |
 | sequencer layout: worst setup and hold slack, slow and fast corners, 5 % derate (stock flow) | 0 ns | 0.141 ns (hold, fast) | | | met |
 | sequencer layout: routing violations | 0 | 0 | | | met |
 | own: the self-checking bench and the reset test on the routed netlist | 0, 0 | 0, 0 | | | met (in place of the flow's LVS) |
 
-The leak figures of the two columns differ on purpose: quota_nmem's hold-node dummies are
-centred on the extracted cell, where about 0.1 fF of clock wiring reaches each hold node, which
-no schematic holds (doc/design-notes.md, 29).
+The leak figures of the two columns differ on purpose: the stage-A hold-node dummies are set
+on the extracted cell, where about 0.1 fF of clock wiring reaches each hold node, which no
+schematic holds (doc/design-notes.md, 29 and 40).
 
 The drawn blocks, each in its own configuration on its **extracted** netlist (capacitance
 only) at tt, ss_cold and ff_hot, the same CI run:
@@ -114,33 +117,44 @@ only) at tt, ss_cold and ff_hot, the same CI run:
 |---|---|---|---|---|---|---|
 | quota_core | 47.1 x 54.3 um | summing-node input resistance, core alone | 10 kohm | 6.98 kohm (ff_hot) | 5.42 kohm | clean, match |
 | quota_nmem | 30.3 x 31.8 um | copy error of the held current, I_Q and 3 I_Q | 0.5 % | 0.192 % (ff_hot) | 0.157 % | clean, match |
-| quota_pmem | 39.4 x 20.5 um | copy error of the held current, I_Q and 3 I_Q | 1.5 % | 0.88 % (ff_hot) | 0.57 % | clean, match |
+| quota_pmem | 39.4 x 20.5 um | copy error of the held current, I_Q and 3 I_Q | 1.5 % | 0.32 % (ff_hot) | 0.17 % | clean, match |
 
 doc/layout_quota_core.png, doc/layout_quota_nmem.png and doc/layout_quota_pmem.png show them
 (`make layout-plots`).
 
 The model (model/quota_model.sv) takes its parameters from block runs at tt in the same run:
-gain error +0.34 % a clock, leak -306 ppm a clock (a growth), noise 15.9 nA, offset 1e-7 nA at
+gain error +0.35 % a clock, leak -500 ppm a clock (a growth), noise 15.9 nA, offset 5e-8 nA at
 nominal (signoff/pending, model-parameters); doc/datasheet.md gives its curves and a
 255-clock frame that only the model can run.
 `make hold` (extracted, 3e9a5e1's cells) holds 8 uA through a phi2 stretched to 100 us: it
 drifts by 0.04 to 0.17 nA/us (ff_hot worst), so the sum stays within 10 nA for 60 us at ff_hot.
 
 The five planted faults (tests/faults/) are caught in the same run:
-- quota_nout's main output copy at W 6 in place of 5: function_tt 12.0 %;
+- quota_nout's main output copy at W 6 in place of 5: function_tt 12.1 %;
 - stage A's NMOS dummies on the link's own phase, in the schematic and the layout script
-  alike: function_tt 13.3 %;
+  alike: function_tt 13.2 %;
 - two of quota_nmem's three substrate tie rails left out of its script: latchup_ties 26.3 um;
 - the sequencer's dump one master period late: 302 failed checks of its bench;
 - the sequencer's old dump, high only while phi1 is high: 6048 failed checks of its bench.
 
 The offset bench prints beside the per-cycle figure the part that alternates with stage A's
-roles (offset.alternation_na, -67.2 to +70.1 nA over the 30 samples): it cancels over each
+roles (offset.alternation_na, -67.8 to +70.5 nA over the 30 samples): it cancels over each
 pair of clocks and stays in an odd frame's sum as one clock's worth.
 
 Outside CI (doc/sweeps/, schematic, cells of 441d5b3 unless stated; make crossings,
 mismatch30, hold-spread and load-check predate the drawn blocks' fingers and dummy sizes of
-note 29 and the level shifters, and are not rerun yet):
+notes 29 and 40, the level shifters and quota_seq's phases on the benches, and are not rerun
+yet):
+- make leak-crossings (drawn blocks extracted, cells of 4a0967d, doc/sweeps/leak_crossings.txt):
+  the leak bench at every corner at 3.0 and 3.6 V and -40 and 85 C gives 0.011 to 0.152 uA
+  at tt, ss_cold and ff_hot (0.145, 0.150 and 0.152 uA at 3.6 V and -40 C, where the cells of
+  7d6f679 lost up to 0.49 uA), 0.035 to 0.183 uA at sf and 0.065 and 0.036 uA at fs and
+  3.0 V; at fs and 3.6 V the runs stopped (signoff/pending, fs-3v6). Halving the largest step
+  to 2.5 ns at ff, 3.6 V, -40 C moved the figure from 0.1517 to 0.1519 uA.
+- make stageb-hold (schematic, cells of 4a0967d, doc/sweeps/stageb_hold.txt): stage B's
+  memories alone through one hold, at the same twenty crossings. What quota_nout's and
+  quota_pout's track switches and dummies leave moves by -0.5 to +0.8 and 0.0 to +0.5
+  permille a uA of level (doc/design-notes.md, 40).
 - make crossings: at ss -40 C 3.0 V with best-case passives and at ff 85 C 3.0 V with
   worst-case passives, step, gain, drift (six samples), stability and noise meet every row
   (function 0.13 and 0.19 %, leak under mismatch at most 0.181 uA, phase margin at least
@@ -154,14 +168,15 @@ note 29 and the level shifters, and are not rerun yet):
   (up to 102 nA) is the older measure that held the per-clock offset (design review R26).
   The leak bench itself over 30 samples is not run yet.
 - make frame-start30 (drawn blocks extracted, with the level shifters, on a clean clone of
-  8a7ca35; doc/sweeps/frame_start30.md): over 30 samples at tt the dump residue is at most
-  0.33 nA against 20 nA, the common mode through the dump 31.6 to 45.9 mV against 50 mV, the leak
-  under mismatch at most 0.243 uA against 0.4 uA; the odd-frame term, printed beside them,
-  -77.7 to +61.8 nA (one term of stage A's alternating offset, left in an odd frame's sum).
+  8a7ca35, before this release's dummies and bench phases; doc/sweeps/frame_start30.md):
+  over 30 samples at tt the dump residue is at most 0.33 nA against 20 nA, the common mode
+  through the dump 31.6 to 45.9 mV against 50 mV, the leak under mismatch at most 0.243 uA
+  against 0.4 uA; the odd-frame term, printed beside them, -77.7 to +61.8 nA (one term of
+  stage A's alternating offset, left in an odd frame's sum).
 - make frame-corners (doc/sweeps/frame_corners.md, drawn blocks extracted, 8a7ca35's cells
-  and benches; at tt, ss_cold and ff_hot the CI run gives the same figures): the frame bench
-  at all five corners, held sums within 4.0 to 6.8 nA (ss_cold) of their frames' ideal sums,
-  p1-p2 gap 59.4 (ff_hot) to 60.1 ns; CI runs tt, ss_cold and ff_hot, which bound both.
+  and benches): the frame bench at all five corners, held sums within 4.0 to 6.8 nA (ss_cold)
+  of their frames' ideal sums, p1-p2 gap 59.4 (ff_hot) to 60.1 ns; CI runs tt, ss_cold and
+  ff_hot, which bounded both there (8.2 to 9.1 nA on this release's cells).
 - make lvl-crossings (schematic; doc/sweeps/lvl_sf_cold_hv.md, lvl_ff_hot_1v08.md): vddl
   1.08 V under vdd 3.6 V, delay 1.00 ns and skew 0.23 ns at sf -40 C, 1.12 ns and 0.51 ns at
   ff 85 C, p1-p2 gap at least 60.6 ns, outputs at most 0.20 V while vddl is down.
@@ -196,6 +211,8 @@ doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md t
                        # that bound it)
     make lvl-crossings # outside CI: the level-shifter bench at vddl 1.08 V under vdd 3.6 V,
                        # at 85 C and -40 C
+    make leak-crossings # outside CI: the leak bench at every corner at 3.0 and 3.6 V, -40 and 85 C
+    make stageb-hold   # outside CI: stage B's memories alone through one hold, at the same crossings
     make frame-harness # quota_seq inside tb/quota_frame.sv, for the frame and startup benches
     make hold-spread   # outside CI: the leak bench at every corner, each hold node +-10 %
     make load-check    # outside CI: step and leak with a whole next cell as the load
@@ -245,7 +262,8 @@ pytest and klayout) and calls `make test`. Only signoff's last line SIGNOFF PASS
   (signoff/quota_core.toml and the memories'), with DRC, LVS, extraction and one row on the
   block alone.
 - sweeps/: configurations and decks of the runs outside CI (the decks typed out by
-  benches/make_benches.py too); doc/sweeps/ holds their recorded tables.
+  benches/make_benches.py too, but for the hand-written hold.sp and stageb_hold.sp);
+  doc/sweeps/ holds their recorded tables.
 - model/quota_model.sv: the real-number model, y(n+1) = (1 - l) y(n) + (1 + g) x(n) + o + e(n);
   benches/model.py takes its parameters from block runs at each corner (benches/model/) and
   compares it with the whole cell at tt.

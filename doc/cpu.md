@@ -6,6 +6,66 @@ samples' and the planted faults' included, at most 5.5 million (`make test` fail
 and prints the count beside the wall and CPU minutes). A machine's speed moves the seconds by
 a third from run to run (the tables of earlier runs below) but not the count.
 
+## The clean-clone run of 4a0967d
+
+`.ci/run` on a clean clone of commit 4a0967d (8 cores, empty HOME, ../shared beside the clone;
+signoff/quota.toml on the three drawn blocks' extracted netlists and the other blocks'
+schematics, with the benches at quota_seq's phases, the leak and drift benches at a 5 ns
+largest step, the leak bench's zero-input run over one pair of clocks and the own row
+leak_3v6_cold) counted **5.302 million Newton iterations** against the cap of 5.5 million:
+5,265,054 in signoff/quota.toml (its faults' runs and command benches included), 8,819 in
+signoff/quota_nmem.toml and 27,774 in signoff/quota_pmem.toml. It took 33.5 minutes of wall
+time (34.1 minutes for the whole of `.ci/run`) and 214.3 CPU-minutes. Verdict SIGNOFF OPEN
+for signoff/quota.toml (only the headroom row open), SIGNOFF PASS for the three drawn blocks'
+configurations. Against 8a7ca35's count: the leak bench at the five corners -208 thousand
+(a 5 ns largest step and a 4-clock run B against 20 ns and 20 clocks), its run at ff_hot with
+the temperature at -40 C +270 thousand, the drift bench at 5 ns +26 thousand. 0.2 million is
+left under the cap, less than another leak run (about 270 thousand), so the other crossings
+of supply and temperature are make leak-crossings (doc/sweeps/leak_crossings.txt). On 2
+cores the run should take about 76 minutes (798b3c9's 72 minutes scaled by the count; not
+run on 2 cores).
+
+Thousands of Newton iterations a run (`python3 -m quota.runcost build/signoff/quota`, from
+the run logs):
+
+| bench | ff_hot | ff_hot_temp_-40 | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
+|---|---|---|---|---|---|---|---|---|
+| drift |  |  |  |  |  |  | 393 (6 runs) | 393 |
+| frame | 44 |  |  |  | 42 | 44 |  | 130 |
+| gain | 72 |  | 71 | 71 | 70 | 71 |  | 354 |
+| gain2m | 71 |  | 70 | 70 | 69 | 70 |  | 349 |
+| leak | 258 | 270 | 253 | 256 | 252 | 255 |  | 1543 |
+| linearity | 279 |  | 273 | 275 | 272 | 275 |  | 1373 |
+| lvl | 13 |  | 13 | 14 | 13 | 13 |  | 67 |
+| noise | 3 |  | 3 | 3 | 3 | 3 |  | 17 |
+| offset |  |  |  |  |  |  | 447 (30 runs) | 447 |
+| stability | 5 |  | 5 | 5 | 5 | 5 |  | 24 |
+| startup | 21 |  | 22 | 22 | 22 | 21 |  | 107 |
+| step | 38 |  | 37 | 37 | 37 | 37 |  | 186 |
+| supply |  |  |  |  |  | 22 |  | 22 |
+
+Thousands of Newton iterations a run; 5013 over the runs that report it (noise and stability
+print no rusage line; the model, logic, flow and rules commands and the faults' runs make up
+the rest of the 5,265,054).
+
+Seconds of ngspice's analysis time a run, the same run:
+
+| bench | ff_hot | ff_hot_temp_-40 | fs_cold | sf_cold | ss_cold | tt | tt samples | sum |
+|---|---|---|---|---|---|---|---|---|
+| drift |  |  |  |  |  |  | 840 (6 runs) | 840 |
+| frame | 92 |  |  |  | 99 | 92 |  | 282 |
+| gain | 161 |  | 162 | 159 | 167 | 163 |  | 812 |
+| gain2m | 161 |  | 158 | 160 | 173 | 154 |  | 806 |
+| leak | 558 | 500 | 549 | 564 | 549 | 569 |  | 3289 |
+| linearity | 652 |  | 656 | 638 | 628 | 632 |  | 3207 |
+| lvl | 9 |  | 8 | 9 | 10 | 9 |  | 45 |
+| offset |  |  |  |  |  |  | 1136 (30 runs) | 1136 |
+| startup | 46 |  | 62 | 56 | 62 | 47 |  | 274 |
+| step | 109 |  | 96 | 86 | 94 | 79 |  | 463 |
+| supply |  |  |  |  |  | 54 |  | 54 |
+
+Seconds of ngspice's analysis time a run; 11207 over the runs that report it.
+
 ## The clean-clone run of 8a7ca35
 
 `.ci/run` on a clean clone of commit 8a7ca35 (8 cores, empty HOME; signoff/quota.toml on the

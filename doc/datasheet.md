@@ -15,19 +15,19 @@ in each core branch swap reader and copy roles every clock, so their mismatch le
 gain to first order; stage B matches itself.
 
 Figures below are marked with the netlist and the run that made them: **extracted** is the CI
-run of signoff/quota.toml on a clean clone of commit 8a7ca35, where quota_core, quota_nmem and
+run of signoff/quota.toml on a clean clone of commit 4a0967d, where quota_core, quota_nmem and
 quota_pmem are simulated from their drawn layout (capacitance-only extraction) and the other
 blocks, the level shifters among them, from their schematics; **schematic** is `make
 schematic` on commit 3e9a5e1 (every block from its schematic, with that commit's benches,
 before the level shifters); **model** is the real-number model (model/quota_model.sv) with the
-parameters that the model bench takes from block runs at tt in the CI run of 8a7ca35; the hold
+parameters that the model bench takes from block runs at tt in the CI run of 4a0967d; the hold
 figures are `make hold` on 3e9a5e1's cells (extracted), before the level shifters.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd, vss | supply | 3.0 to 3.6 V | supply; the cell draws 44.5 uA at 3.3 V, tt (extracted), iref not included |
+| vdd, vss | supply | 3.0 to 3.6 V | supply; the cell draws 44.6 uA at 3.3 V, tt (extracted), iref not included |
 | iref | input | 5 uA into the pin | bias reference; sets I_Q = 5/3 uA a branch |
 | inp, inn | input | summing nodes at vcm (about vdd/2), at most 10 kohm a side | +x/2 into inp, -x/2 into inn; full scale 10 uA peak differential |
 | outp, outn | output | current into the next cell's summing nodes (at its vcm) | +y/2 out of outp, -y/2 out of outn |
@@ -97,33 +97,37 @@ R24). It is not in the frame bench and is not offered for a frame until it does.
 
 | row | limit | extracted: worst (corner) | schematic: worst (corner) | model (tt) |
 |---|---|---|---|---|
-| worst increment of the +1 uA step, tt | 5 % | 0.22 % | 0.83 % | |
-| the same at every corner | 5 % | 0.58 % (ff_hot) | 1.21 % (ff_hot) | |
-| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.27 % (ff_hot) | 0.87 % (ff_hot) | +0.34 % a clock (parameter) |
-| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.218 uA (ff_hot) | 0.554 uA (fs_cold), missed | -306 ppm a clock, a growth (parameter): -0.12 uA over 50 clocks at 8 uA |
-| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.011 uA (ff_hot) | 0.012 uA (ff_hot) | linear by construction |
-| noise per held sample (estimate: .noise plus kT/C) | 60 nA | 15.95 nA (fs_cold) | 16.27 nA (tt) | 15.9 nA rms (parameter, from the noise estimate) |
-| per-cycle offset, mean +- 3 sigma of 30 samples, tt | 100 nA | -49.0 / +54.0 nA | -45.6 / +45.2 nA | 1e-7 nA at nominal (parameter, the difference of the sides) |
-| supply current, tt, 3.3 V (iref not included) | 400 uA | 44.5 uA | 43.8 uA | |
+| worst increment of the +1 uA step, tt | 5 % | 0.45 % | 0.83 % | |
+| the same at every corner | 5 % | 0.45 % (tt) | 1.21 % (ff_hot) | |
+| gain error, (8 x +1 uA - 8 x -1 uA)/2 against 8 uA | 3 % | 0.25 % (tt) | 0.87 % (ff_hot) | +0.35 % a clock (parameter) |
+| leak over 50 zero-input clocks at 8 uA | 0.4 uA | 0.127 uA (ff_hot) | 0.554 uA (fs_cold), missed | -500 ppm a clock, a growth (parameter): -0.20 uA over 50 clocks at 8 uA |
+| the same at 3.6 V and -40 C, fast transistors | 0.4 uA | 0.152 uA | | |
+| linearity, nine inputs, worst distance from the line | 0.15 uA | 0.0047 uA (tt) | 0.012 uA (ff_hot) | linear by construction |
+| noise per held sample (estimate: .noise plus kT/C) | 60 nA | 15.96 nA (fs_cold) | 16.28 nA (tt) | 15.9 nA rms (parameter, from the noise estimate) |
+| per-cycle offset, mean +- 3 sigma of 30 samples, tt | 100 nA | -51.9 / +56.9 nA | -45.6 / +45.2 nA | 5e-8 nA at nominal (parameter, the difference of the sides) |
+| supply current, tt, 3.3 V (iref not included) | 400 uA | 44.6 uA | 43.8 uA | |
 | phase margin, least of every loop | 45 deg | 60.5 deg (ff_hot) | 58.2 deg (ff_hot) | |
 | start-up: from the start of vdd's ramp, in the power-up order, to the first frame's settled sum | 20 us | 9.60 us (every corner) | 6 us (3e9a5e1's bench: a supply ramp, then clocks) | |
-| model against the transistors, 32-clock record, share of full scale | 2 % | 0.52 % (tt; an ideal integrator 0.29 %) | | |
+| model against the transistors, 32-clock record, share of full scale | 2 % | 0.37 % (tt; an ideal integrator 0.25 %) | | |
 | sequencer: failed checks of the self-checking bench; unknown outputs after reset | 0; 0 | 0; 0 (the routed netlist: 0; 0) | | |
 | sequencer layout: worst slack at slow and fast corners, 5 % derate; routing violations | 0 ns; 0 | 0.141 ns (hold, fast corner); 0 | | |
-| stretch: gain error at a 2 MHz clock (the sequencer's 3/8 phases) | 3 % | 7.26 % (ff_hot), missed | 6.6 % (ff_hot) | |
-| leak under mismatch, six samples, tt | 0.4 uA | 0.131 uA | 0.512 uA, missed | |
-| what a dump leaves: two held sums after the dump of 8 uA and of a sum near zero, six samples, tt | 20 nA | 0.20 nA | | |
-| summing-node common mode through a dump, six samples at tt; every corner | 50 mV | 43.1 mV; 46.7 mV (ff_hot) | 49.5 mV (ff_hot) | |
+| stretch: gain error at a 2 MHz clock (the sequencer's 3/8 phases) | 3 % | 7.08 % (ff_hot), missed | 6.6 % (ff_hot) | |
+| leak under mismatch, six samples, tt | 0.4 uA | 0.148 uA | 0.512 uA, missed | |
+| what a dump leaves: two held sums after the dump of 8 uA and of a sum near zero, six samples, tt | 20 nA | 0.25 nA | | |
+| summing-node common mode through a dump, six samples at tt; every corner | 50 mV | 41.2 mV; 44.6 mV (ff_hot) | 49.5 mV (ff_hot) | |
 | summing-node input resistance a side | 10 kohm | 6.21 kohm (ff_hot) | 6.22 kohm (ff_hot) | |
-| headroom at +-10 uA beyond Vdsat, at least | 50 mV | -96.4 mV (ss_cold), missed | -95.5 mV (ss_cold) | |
+| headroom at +-10 uA beyond Vdsat, at least | 50 mV | -96.5 mV (ss_cold), missed | -95.5 mV (ss_cold) | |
 
 Full scale is reached without clipping at every corner; the headroom row is an own margin
 aim, missed at full scale by the floating pairs' P cascode at the cold corners and by stage
 B's NMOS memories (signoff/pending). The schematic's leak misses are pre-layout figures.
 
-The leak figures of the two netlists differ on purpose: quota_nmem's hold-node dummies are
-centred on the extracted cell, where about 0.1 fF of clock wiring reaches each hold node,
-which no schematic holds (doc/design-notes.md, 29).
+The leak figures of the two netlists differ on purpose: the stage-A hold-node dummies are set
+on the extracted cell, where about 0.1 fF of clock wiring reaches each hold node, which no
+schematic holds (doc/design-notes.md, 29 and 40). The leak bench at every corner at both ends
+of the supply and the temperature (make leak-crossings, extracted) gives 0.011 to 0.152 uA at
+tt, ss and ff and at most 0.183 uA at sf (3.6 V, -40 C); at fs and 3.6 V its runs stopped
+without a figure (signoff/pending).
 
 ## The cell with its sequencer
 
@@ -131,27 +135,29 @@ Two benches run quota_seq's RTL in Icarus through ngspice's d_cosim with the tra
 blocks extracted), its outputs through XSPICE bridges at vddl levels with 0.2 ns edges, each
 through 10 kohm into 50 fF (a weak core-cell output and its wire), into quota_lvl:
 - Frames of 1, 2 and 5 clocks at 1 MHz back to back with seeded inputs within full scale (the
-  frame bench): the held sum at done within 4.0 to 6.8 nA of each frame's ideal sum
-  (ss_cold worst) against 100 nA, p1-p2 gap at least 59.4 ns (ff_hot) (make frame-corners,
-  doc/sweeps/frame_corners.md; the CI run of 8a7ca35 gives the same at tt, ss_cold and
-  ff_hot).
+  frame bench): the held sum at done within 8.2 to 9.1 nA of each frame's ideal sum
+  (tt worst) against 100 nA, p1-p2 gap at least 59.4 ns (ff_hot) (the CI run of 4a0967d at
+  tt, ss_cold and ff_hot; make frame-corners ran all five corners on 8a7ca35's cells and
+  benches, doc/sweeps/frame_corners.md).
 - Power-up in the order above, vdd from 0 to its level in 5 us, vddl from 6 to 7 us, the reset
   released at 8 us (the startup bench): no edge of p1 or p2 inside the cell before the
   clocks, the supply current at most 24 to 29 uA (0.25 us means) through that window against
-  400 uA, the first frame held within 3.6 to 4.2 nA of its input, settled 9.60 us after the
-  ramp began (the CI run of 8a7ca35, every corner).
+  400 uA, the first frame held within 2.4 to 3.6 nA of its input, settled 9.60 us after the
+  ramp began (the CI run of 4a0967d, every corner).
 
 ## Error budget
 
 doc/error-budget.md carries the budget of the four named sources with measured figures. In
 short, on the extracted cell:
 - Mirror mismatch: stage B is self-matching and stage A's role swap leaves 1 - e^2 over two
-  clocks; leak under mismatch at most 0.131 uA over 50 clocks on six samples, offset
-  -49.0 to +54.0 nA (mean +- 3 sigma of 30 samples) against 100 nA.
+  clocks; leak under mismatch at most 0.148 uA over 50 clocks on six samples, offset
+  -51.9 to +56.9 nA (mean +- 3 sigma of 30 samples) against 100 nA.
 - Output conductance: every memory and copy under a cascode; summing-node resistance 4.7 to
   6.2 kohm a side, under the plan's 10 kohm.
-- Charge injection: dummies re-centred on the extracted hold nodes; leak 0.0003 to 0.218 uA
-  (ff_hot) over 50 clocks at 8 uA against 0.4 uA.
+- Charge injection: each memory type's dummy takes back what its own switch leaves (stage
+  B's sized on its memories alone, stage A's on the extracted hold nodes); leak 0.053 to
+  0.127 uA (ff_hot) over 50 clocks at 8 uA against 0.4 uA at the five corners, 0.152 uA at
+  3.6 V and -40 C (fast).
 - kT/C and noise: 15.7 to 16.0 nA rms per held sample (estimate from .noise plus kT/C)
   against 60 nA; the largest term is stage A's PMOS memory at full scale.
 
@@ -178,7 +184,7 @@ and the leak under mismatch of six samples against its 0.4 uA limit.
 
 Model bench at tt: the whole cell (extracted) on a dump and 31 clocks of varied input, the
 model with the parameters from the block runs, and the ideal sum. The model's largest
-difference is 0.52 % of full scale; the ideal sum's is 0.29 %, since the cell's error a clock
+difference is 0.37 % of full scale; the ideal sum's is 0.25 %, since the cell's error a clock
 depends on the input's sign, which the model's linear gain and leak do not follow
 (doc/design-notes.md, 31).
 
@@ -187,7 +193,7 @@ depends on the input's sign, which the model's linear gain and leak do not follo
 From the model alone (Icarus, the tt parameters and the noise estimate as its noise): a frame
 of 255 clocks of a sensor current near 30 nA, against the ideal sum. This record is too long
 for CI's transistor runs, so it exists only for the model: after 255 clocks the model holds
-7935 nA against an ideal 7586 nA, mostly its +0.34 % gain a clock and its -306 ppm leak.
+8132 nA against an ideal 7586 nA, mostly its +0.35 % gain a clock and its -500 ppm leak.
 
 ![frame](datasheet_frame.png)
 
@@ -197,12 +203,12 @@ for CI's transistor runs, so it exists only for the model: after 255 clocks the 
 |---|---|---|---|
 | quota_core | 47.1 x 54.3 um | 2558 um2 | summing-node resistance 5.42 to 6.98 kohm (at most 10) |
 | quota_nmem | 30.3 x 31.8 um | 965 um2 | copy error 0.157 to 0.192 % (at most 0.5) |
-| quota_pmem | 39.4 x 20.5 um | 809 um2 | copy error 0.57 to 0.88 % (at most 1.5) |
+| quota_pmem | 39.4 x 20.5 um | 809 um2 | copy error 0.17 to 0.32 % (at most 1.5) |
 
 ![quota_core](layout_quota_core.png) ![quota_nmem](layout_quota_nmem.png) ![quota_pmem](layout_quota_pmem.png)
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/run.sh, the CI run
-of 8a7ca35): worst slack 0.141 ns (hold, fast corner; setup 47 ns at the slow corner) with a
+of 4a0967d): worst slack 0.141 ns (hold, fast corner; setup 47 ns at the slow corner) with a
 5 % derate, no routing violation, 244 cells (28 flip-flops) besides fill. Its routed netlist passes
 the self-checking bench and the reset test; the flow's own LVS does not run as installed, and
 the kit's KLayout deck reports density and fill items that chip-level fill answers

@@ -777,7 +777,7 @@ Two settings of the benches read it low as well:
 - The 20 ns largest step read the leak low: the drift bench at ff, 3.6 V, -40 C gave 0.4748
   uA at 20 ns, 0.4862 at 5 ns, 0.4858 at 2 ns, 0.4859 at 1 ns and 0.4860 uA at 0.5 ns. The
   leak and drift benches now take 5 ns; halving it moved the leak bench's figure at that
-  corner from 0.1517 to 0.1519 uA (the cells below). The other benches keep 20 ns.
+  corner from 0.1517 to 0.1519 uA on the kept cells. The other benches keep 20 ns.
 Cause: each memory's track or link switch leaves charge on its hold node that its dummy does
 not take back, and the leak was a balance of two such errors of different shapes. Runs of
 the drift bench at ff, 3.6 V, -40 C with one of quota_clk's drives at a 0.3 V lower high
@@ -785,12 +785,14 @@ level moved the loss of -9.8 nA a clock at 8 uA by: p1 +12.0 nA, snb -7.7, p1b -
 A's drives +0.35, the role drives -1.5, all of them together +2.5. p1 and snb are
 quota_nout's track switch and dummy. That switch opens between the hold node (about 460 fF)
 and the cascode's drain (a few fF), so more of its channel charge lands on h than the
-half-width dummy of its length takes back; alone (make stageb-hold, quota_clk driving stage
-B's memories through one hold), quota_nout lost 9 to 21 permille of a held 0.8 uA, and what
-it lost moved by -6.8 to -1.8 permille a uA of level, most at 3.6 V and cold. quota_pmem's
-dummies (W 0.32) took back more than their link left, a copy error of +0.57 to +0.88 % in
-its own configuration, and the two met at tt and 3.3 V only.
-Attempts, each on the drift bench with the drawn blocks extracted:
+half-width dummy of its length takes back; alone (the stage-B hold bench, sweeps/stageb_hold.sp:
+quota_clk driving stage B's memories through one hold, run with the earlier dummies at the
+twenty crossings of the five process corners), quota_nout lost 9 to 21 permille of a held
+0.8 uA, and what it lost moved by -6.8 to -1.8 permille a uA of level, most at 3.6 V and
+cold. quota_pmem's dummies (W 0.32) took back more than their link left, a copy error of
++0.57 to +0.88 % in its own configuration, and the two met only near tt and 3.3 V.
+Attempts, each on the drift bench with the drawn blocks extracted (stage A's dummy widths
+first set in the extracted netlists, then drawn):
 1. A linear fit of the four dummy sizes over the twelve crossings, from one step of each:
    predicted +-2.3 nA a clock, but a P dummy of W 0.2 L 0.8 in quota_pout, predicted to
    cut the loss at ff, 3.6 V, -40 C by 6 nA, moved the twelve by +0.1 to -2.4 nA (-0.1 nA
@@ -800,8 +802,8 @@ Attempts, each on the drift bench with the drawn blocks extracted:
    seventeen corners run (the twelve crossings, tt at 3.3 V, sf and fs at 3.0 and 3.6 V,
    -40 C), stage A's excess no longer offset. With quota_nmem's dummies at 0.24 it was -3.9
    to +2.2 nA, but quota_nmem's own copy error became 0.70 to 0.96 % against its row's
-   0.5 %: not kept. With quota_pmem's at 0.26, -3.1 to +2.7 nA.
-3. With quota_clk's own drives (make stageb-hold) quota_pout's W 0.2 L 0.8 dummy still lost
+   0.5 %: not kept. With quota_pmem's at 0.26, -3.1 to +2.7 nA at sixteen of the corners.
+3. With quota_clk's own drives (the stage-B hold bench) quota_pout's W 0.2 L 0.8 dummy still lost
    3.4 to 10.3 permille, most at 3.6 V. Stage B's dummies were sized on that bench so that
    what a memory leaves hardly moves with the level, the supply or the temperature: quota_nout
    W 0.3 L 0.85 (-0.5 to +0.8 permille a uA), quota_pout W 0.15 L 1.3 (0.0 to +0.5), over the
@@ -819,7 +821,11 @@ and 3.6 V both runs stopped, at -40 C on 'timestep too small' at 37.5 us (node i
 hazard of note 38) and at 85 C with no operating point; not analysed (signoff/pending). Stage
 B alone (make stageb-hold, doc/sweeps/stageb_hold.txt): quota_nout now keeps -1.0 to +2.6
 permille of a held 0.8 uA and moves by -0.5 to +0.8 permille a uA of level, quota_pout -1.5
-to +0.6 and 0.0 to +0.5, over the twenty crossings.
+to +0.6 and 0.0 to +0.5, over the twenty crossings. In CI (clean clone of 4a0967d, doc/cpu.md)
+the leak row reads 0.053 to 0.127 uA (ff_hot) at the five corners and leak_3v6_cold 0.152 uA,
+leak under mismatch at most 0.148 uA on six samples; every other row met before is met
+(function at most 0.45 %, gain error 0.25 %, common mode through a dump 44.6 mV, offset -51.9
+to +56.9 nA), and the five planted faults are caught.
 Bench cost: the leak bench's zero-input run B holds a sum near zero, so it is read over one
 pair of clocks after the dump clock's own step (dump and three clocks), as the offset bench
 reads the per-clock offset, and scaled to 50: the leak bench then takes about 270 thousand

@@ -15,8 +15,8 @@ come from a DC sweep of 10/10 devices at tt (gm/I about 7/V for the N unit at I_
 - Memories: N unit W5 L10, P unit W10 L5, about 0.15 V overdrive at I_Q; drain voltages
   about 0.45 V at I_Q and 0.36 to 0.39 V at 3 I_Q, over tt, ss_cold and ff_hot (op runs of
   the memory blocks).
-- Summing nodes: r_in 4.73 to 6.21 kohm a side (leak bench, every corner, extracted, the run
-  README.md names, commit 8a7ca35; the same in 3e9a5e1's), under the 10 kohm of the plan.
+- Summing nodes: r_in 4.74 to 6.21 kohm a side (leak bench, every corner, extracted, the run
+  README.md names, commit 4a0967d; 4.73 to 6.21 in 8a7ca35's), under the 10 kohm of the plan.
 
 ## 1. Mirror mismatch
 Stage B is self-matching (the transistor that tracked feeds back), so its copies' mismatch
@@ -34,16 +34,18 @@ clocks.
 - Offset: stage A's offset alternates too, and the per-cycle figure, the mean over one pair of
   clocks (design review R16), cancels it; what remains is the floating pairs' sources
   (about 10.5 nA differential) and the servo's correction (about 13 nA). The alternating
-  part stays in an odd frame's sum as one clock's worth: -67.2 to +70.1 nA over the 30
-  samples (offset.alternation_na, extracted, the run README.md names, commit 8a7ca35, with
-  the level shifters; -52.3 to +41.9 nA in 3e9a5e1's run, before them).
+  part stays in an odd frame's sum as one clock's worth: -67.8 to +70.5 nA over the 30
+  samples (offset.alternation_na, extracted, the run README.md names, commit 4a0967d;
+  -67.2 to +70.1 nA in 8a7ca35's run, -52.3 to +41.9 nA in 3e9a5e1's, before the level
+  shifters).
 - Run, leak under mismatch (drift bench, tt, six fixed-seed samples, extracted, the run
-  README.md names, commit 8a7ca35): 0.0016 to 0.131 uA over 50 clocks (3e9a5e1, before the
-  level shifters: 0.007 to 0.104 uA; 6f72d79, schematic with the earlier sizes: 0.024 to
-  0.198 uA); the stage-A alternation reads about +-50 nA
+  README.md names, commit 4a0967d): 0.0058 to 0.148 uA over 50 clocks (8a7ca35, before this
+  release's dummies: 0.0016 to 0.131 uA; 3e9a5e1, before the level shifters: 0.007 to
+  0.104 uA; 6f72d79, schematic with the earlier sizes: 0.024 to 0.198 uA); the stage-A alternation reads about +-50 nA
   a clock at 8 uA and cancels over each pair of clocks.
 - Run, offset (offset bench, tt, 30 samples, extracted, the same run): mean -+ 3 sigma from
-  -49.0 to +54.0 nA against +-100 nA (3e9a5e1: -59.3 to +52.7 nA; 6f72d79, schematic: -53.0
+  -51.9 to +56.9 nA against +-100 nA (8a7ca35: -49.0 to +54.0 nA; 3e9a5e1: -59.3 to +52.7
+  nA; 6f72d79, schematic: -53.0
   to +52.4 nA); at ss_cold
   (make mismatch30, schematic, cells of 441d5b3) -58.6 to +58.0 nA. An earlier run (a6e62ce,
   the fit over the last four samples) gave -46.1 to 62.7 nA at tt.
@@ -65,20 +67,29 @@ clocks.
 - Switches W0.6 L0.45 on hold nodes of 0.2 to 0.5 pF. The N and P switches of a stage
   open on the same edge, so at y = 0 their errors cancel in the differential output; what
   remains grows with y, since the high half of the class-AB pair has the larger gm.
-- The dummy size sets that slope. With stage A's new hold nodes (doc/design-notes.md, 18),
-  stage-A dummies of N 0.30 with P 0.32, 0.33 and 0.34 gave up to 0.39, 0.21 and 0.18 uA over
-  50 clocks at 8 uA across the corners (drift bench, schematic); as built, N 0.30 with P
-  0.335, the leak bench gave 0.014 to 0.111 uA (fs_cold) over the five corners (commit
-  6f72d79, schematic; 0.037 to 0.134 uA with the hold nodes' estimated 3 fF, commit 441d5b3).
-- Drawn, about 0.1 fF of clock wiring reaches each of quota_nmem's hold nodes, which moved
-  the drift of a held 8 uA by +5 nA a clock; its dummies re-centred on the extracted cell
-  (N 0.28 with P 0.32, doc/design-notes.md 29) gave 0.045 to 0.175 uA (ff_hot) over the five
-  corners (leak bench, extracted, commit 3e9a5e1). With the level shifters and the phases
-  through 10 kohm and 50 fF the same sizes give 0.0003 to 0.218 uA (ff_hot; the run README.md
-  names, commit 8a7ca35); which of the two changes moved the balance is not analysed.
+- Each memory type's dummy is sized to take back what its own switch leaves, so that the
+  slope does not rest on one type's error offsetting another's of a different shape
+  (doc/design-notes.md, 40). Before, stage B's NMOS memory lost more than the stage-A PMOS
+  dummies gave back everywhere but near tt and 3.3 V: the leak reached 0.484 uA at ff,
+  3.6 V, -40 C (leak bench, extracted, cells of 7d6f679).
+- Stage B's track switch opens between its hold node (about 460 fF) and a cascode's drain of
+  a few fF, so more than half of its channel charge lands on the hold node: quota_nout's
+  dummy is W 0.3 L 0.85 and quota_pout's W 0.15 L 1.3. Alone through one hold (make
+  stageb-hold, doc/sweeps/stageb_hold.txt, schematic, 3.0 and 3.6 V, -40 and 85 C, the five
+  process corners) what they leave moves by -0.5 to +0.8 and 0.0 to +0.5 permille a uA of
+  level, against -6.8 to -1.8 and -2.1 to +0.4 with the half-width dummies of the switches'
+  length.
+- Stage A: quota_nmem's dummies W 0.28 and quota_pmem's W 0.22 on the drawn blocks, about
+  0.1 fF of whose clock wiring reaches each hold node (doc/design-notes.md, 29); their own
+  copy errors +0.16 to +0.19 % and -0.17 to -0.32 %.
+- Result, the leak bench at every corner at both ends of the supply and the temperature
+  (make leak-crossings, doc/sweeps/leak_crossings.txt, extracted): 0.011 to 0.152 uA at tt,
+  ss and ff, sf up to 0.183 uA (3.6 V, -40 C), fs 0.036 and 0.065 uA at 3.0 V; at fs and
+  3.6 V the runs stopped (signoff/pending, fs-3v6). In CI (the run README.md names, commit
+  4a0967d): 0.053 to 0.127 uA (ff_hot) at the five corners, 0.152 uA at ff, 3.6 V, -40 C.
 - The slope is a balance of the four memory types, so it moves when a hold node's
   capacitance moves: make hold-spread reruns the leak bench with every hold node 10 %
-  larger and smaller.
+  larger and smaller (not rerun on these cells).
 
 ## 4. kT/C on the memory gates
 - Printed by the noise bench beside the estimate, at tt, extracted: 1.8 nA (stage A, NMOS,
