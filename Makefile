@@ -26,7 +26,9 @@
 #   make hold-spread  the leak bench at every corner with each hold node 10 % larger and smaller
 #   make crossings    the shortest benches at two crossed corners (ss cold with best-case
 #                     passives, ff hot at 3.0 V with worst-case), the cell driven to 150 % of
-#                     full scale and dumped at every corner, the leak bench with 10 Mohm sources
+#                     full scale and dumped at every corner
+#   make leak-10meg   the leak bench with 10 Mohm input sources at every corner, and at ff hot
+#                     at -40 C
 #   make load-check   step and leak at tt with a whole next cell as the load, beside CI's load
 #   make hold         the held output through a phi2 stretched to 100 us, at every corner (its droop)
 #   make schematic    every bench of signoff/quota.toml at every corner on the schematics of the
@@ -41,7 +43,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/quota_*.tcl))
 PEX := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/quota_*.tcl))
 
-.PHONY: all sim logic frame-harness flow layout pex layout-plots decks check-decks unit test signoff mismatch30 frame-start30 frame-corners lvl-crossings leak-crossings stageb-hold hold-spread crossings load-check schematic hold clean
+.PHONY: all sim logic frame-harness flow layout pex layout-plots decks check-decks unit test signoff mismatch30 frame-start30 frame-corners lvl-crossings leak-crossings stageb-hold hold-spread crossings leak-10meg load-check schematic hold clean
 
 all: test
 
@@ -181,8 +183,14 @@ crossings:
 	done
 	$(SIGNOFF) sim sweeps/crossings.toml overrange -j 7 --out $(SWEEPS)/overrange; \
 	  cp $(SWEEPS)/overrange/spec/table.md doc/sweeps/overrange.md; cp $(SWEEPS)/overrange/spec/values.csv doc/sweeps/overrange.csv
-	$(SIGNOFF) sim sweeps/crossings.toml leak_10meg --corner tt --out $(SWEEPS)/leak_10meg; \
-	  cp $(SWEEPS)/leak_10meg/spec/table.md doc/sweeps/leak_10meg.md; cp $(SWEEPS)/leak_10meg/spec/values.csv doc/sweeps/leak_10meg.csv
+
+leak-10meg: pex
+	@mkdir -p $(SWEEPS) doc/sweeps
+	{ $(SIGNOFF) sim sweeps/crossings.toml leak_10meg --corner tt,ss_cold,ff_hot,sf_cold,fs_cold -j 5 --out $(SWEEPS)/leak_10meg && \
+	  $(SIGNOFF) sim sweeps/crossings.toml leak_10meg --corner ff_hot --at temp=-40 --out $(SWEEPS)/leak_10meg_ff_cold; } \
+	  > $(SWEEPS)/leak_10meg.log 2>&1; \
+	  status=$$?; grep "^leak_10meg " $(SWEEPS)/leak_10meg.log > doc/sweeps/leak_10meg.txt; cat $(SWEEPS)/leak_10meg.log; \
+	  cp $(SWEEPS)/leak_10meg/spec/table.md doc/sweeps/leak_10meg.md; cp $(SWEEPS)/leak_10meg/spec/values.csv doc/sweeps/leak_10meg.csv; exit $$status
 
 load-check:
 	@mkdir -p $(SWEEPS) doc/sweeps

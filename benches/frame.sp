@@ -1,5 +1,6 @@
 quota-accumulator frame bench: the cell driven by quota_seq's RTL through d_cosim
-* Hand-written. Frames of 1, 2 and 5 clocks at 1 MHz back to back, with seeded inputs; the
+* Hand-written. Frames of 1, 2 and 5 clocks at 1 MHz back to back, with seeded inputs of
+* -1.25 to +1.25 uA a clock in steps of 0.25 uA (tb/quota_frame.sv's CODE_MAX); the
 * harness (make frame-harness) and its drive are in sequencer.spice.
 .include ../cells/quota_accu.spice
 .include ../cells/quota_cell.spice

@@ -11,6 +11,8 @@
 * Rate rule: the clock that follows a frame (the next frame's dump clock, in which the last
 * increment settles and the finished sum is read) runs at the finished frame's rate; a new
 * rate takes effect from the second clock of a frame.
+* Input sources: at least 10 Mohm a side (the figures are for 1 Gohm with 100 fF); a source
+* of resistance R a side diverts about r_in/R of the held sum every clock, r_in up to 6.2 kohm.
 * Power-up: vdd first, then vddl; each channel holds its output low while vddl is below
 * about 0.5 to 0.8 V (quota_lvl), so neither phase is driven before the sequencer is
 * powered and in reset.

@@ -7,8 +7,9 @@ of the plan, S1 to S3 from a second reading of it, R11 to R15 from the review of
 landing, R16 from reading the offset records of the mismatch samples clock by clock, and H1
 to H4 from a fresh reading of the stage-A role swap before it was built, D1 to D3 from
 the first runs of the whole cell on the drawn blocks, and R17 to R27 from a review of the
-landed cell, sequencer and model read together, with runs of the reviewers' own, and R28 from
-runs at a crossing of the supply and temperature ranges.
+landed cell, sequencer and model read together, with runs of the reviewers' own, R28 from
+runs at a crossing of the supply and temperature ranges, and R29 from reading the datasheet
+against the benches.
 Figures are from the extracted cell unless marked schematic. A case's figures are those of the
 run that found it (the review's own runs, or the design note it names); a figure in the last
 column is from the run or sweep named there, and the rows' figures in README.md are from the
@@ -29,9 +30,9 @@ clean-clone run of 4a0967d.
      - high
      - Core pairs at gm/I of 20/V (r_in under 10 kohm); servo and floating pairs' sources
        cascoded (doc/design-notes.md 19 shows why the latter keep their cascodes); bench
-       sources of 1 Gohm with 100 fF
-     - leak row; own row input_resistance; make crossings: 0.161 uA with 10 Mohm sources
-       at tt against 0.080 uA with 1 Gohm (doc/sweeps/leak_10meg.md)
+       sources of 1 Gohm with 100 fF; the datasheet's least source resistance, 10 Mohm a side
+     - leak row; own row input_resistance; make leak-10meg: with 10 Mohm sources 0.134 (tt)
+       to 0.365 uA (ff_hot) against 0.4 uA, cells of 4a0967d (doc/sweeps/leak_10meg.txt)
    * - R2
      - Two mismatched mirror levels in the loop: offset and settling cannot both hold
      - high
@@ -247,6 +248,12 @@ clean-clone run of 4a0967d.
      - Stage-B dummies sized to their switches' charge; quota_pmem's 0.22; quota_seq's
        phases, 5 ns steps (doc/design-notes.md 40)
      - leak_3v6_cold; make leak-crossings
+   * - R29
+     - The datasheet gave no source resistance, and its frame figures read as for any input
+       within full scale
+     - medium
+     - Pin table: 1 Gohm sources, least 10 Mohm; frame inputs' range stated
+     - make leak-10meg
    * - R19, R20, R22, R23, R24
      - The model's parameters are not the cell's; the leak hangs on a femtofarad of clock
        wiring; a long frame is offset-bound; the planned rows did not fit a 2-core run; at

@@ -151,6 +151,11 @@ yet):
   7d6f679 lost up to 0.49 uA), 0.035 to 0.183 uA at sf and 0.065 and 0.036 uA at fs and
   3.0 V; at fs and 3.6 V the runs stopped (signoff/pending, fs-3v6). Halving the largest step
   to 2.5 ns at ff, 3.6 V, -40 C moved the figure from 0.1517 to 0.1519 uA.
+- make leak-10meg (drawn blocks extracted, cells of 4a0967d, doc/sweeps/leak_10meg.txt): with
+  10 Mohm input sources in place of 1 Gohm the leak bench reads 0.134 uA at tt to 0.365 uA at
+  ff_hot against 0.4 uA (0.323 uA at ff, 3.6 V, -40 C), so 10 Mohm a side is the least source
+  resistance the datasheet offers; each source diverts about r_in/R of the sum a clock, 0.24 uA
+  of the bench's 8 uA over its 50 clocks at ff_hot (design review R1).
 - make stageb-hold (schematic, cells of 4a0967d, doc/sweeps/stageb_hold.txt): stage B's
   memories alone through one hold, at the same twenty crossings. What quota_nout's and
   quota_pout's track switches and dummies leave moves by -0.5 to +0.8 and 0.0 to +0.5
@@ -160,8 +165,7 @@ yet):
   (function 0.13 and 0.19 %, leak under mismatch at most 0.181 uA, phase margin at least
   66.0 deg, cm_excursion at most 29.4 mV); driven to 150 % of full scale (15 uA, reached
   without clipping) and dumped, the first clock after the dump is within 0.75 nA of the
-  1 uA it loads and the next increments within 0.27 % at all seven corners; the leak bench
-  with 10 Mohm sources gives 0.161 uA at tt against 0.080 uA with 1 Gohm (design review R1).
+  1 uA it loads and the next increments within 0.27 % at all seven corners.
 - make mismatch30, in part: offset at ss_cold over 30 samples -58.6 to +58.0 nA (mean +-
   3 sigma, aim 75 met). The tt part of doc/sweeps/mismatch30_tt.md (drift leak 0.002 to
   0.194 uA, gain error 0.03 to 0.73 %) is from commit 1abaef0's cells, and its dump residue
@@ -213,6 +217,7 @@ doc/design-notes.md each design failure met with its cause and fix, doc/cpu.md t
                        # at 85 C and -40 C
     make leak-crossings # outside CI: the leak bench at every corner at 3.0 and 3.6 V, -40 and 85 C
     make stageb-hold   # outside CI: stage B's memories alone through one hold, at the same crossings
+    make leak-10meg    # outside CI: the leak bench with 10 Mohm input sources at every corner
     make frame-harness # quota_seq inside tb/quota_frame.sv, for the frame and startup benches
     make hold-spread   # outside CI: the leak bench at every corner, each hold node +-10 %
     make load-check    # outside CI: step and leak with a whole next cell as the load

@@ -29,7 +29,7 @@ figures are `make hold` on 3e9a5e1's cells (extracted), before the level shifter
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | supply; the cell draws 44.6 uA at 3.3 V, tt (extracted), iref not included |
 | iref | input | 5 uA into the pin | bias reference; sets I_Q = 5/3 uA a branch |
-| inp, inn | input | summing nodes at vcm (about vdd/2), at most 10 kohm a side | +x/2 into inp, -x/2 into inn; full scale 10 uA peak differential |
+| inp, inn | input | summing nodes at vcm (about vdd/2), at most 10 kohm a side | +x/2 into inp, -x/2 into inn; full scale 10 uA peak differential; the figures hold with sources of 1 Gohm and 100 fF a side, a source of lower resistance R a side takes about r_in/R of the sum a clock, and 10 Mohm a side is the least offered (input sources, below) |
 | outp, outn | output | current into the next cell's summing nodes (at its vcm) | +y/2 out of outp, -y/2 out of outn |
 | vddl | supply | 1.08 to 1.32 V (1.2 V nominal) | the sequencer's 1.2 V core domain, the level shifters' input side; 0.14 to 0.16 uA a channel from vdd while it is up (schematic, lvl bench) |
 | phi1, phi2 | input | vddl CMOS (1.2 V core-cell outputs), non-overlapping, active high | stage B tracks in phi1, stage A in phi2; through quota_lvl to the cell's 3.3 V clock block |
@@ -47,6 +47,14 @@ and every bench:
   85 C to 0.72 V at ss -40 C, schematic, lvl bench), so neither phase is driven before the sequencer is
   powered and in reset; with both phases high at once the clock block would ring at about
   560 uA.
+- Input sources: every figure here is for sources of 1 Gohm with 100 fF a side, as a cascoded
+  DAC or sensor gives. A source of output resistance R a side diverts about r_in/R of the held
+  sum every clock (r_in up to 6.2 kohm, at ff_hot). With 10 Mohm sources the leak bench reads
+  0.134 uA at tt, 0.234 to 0.254 uA at ss_cold, sf_cold and fs_cold, 0.323 uA at ff 3.6 V
+  -40 C and 0.365 uA at ff_hot against 0.4 uA (make leak-10meg, extracted, cells of 4a0967d;
+  with 1 Gohm sources 0.053 to 0.127 uA in the CI run of 4a0967d), so 10 Mohm a side is the
+  least source resistance offered, with 0.035 uA of the leak limit left at ff_hot; a plain
+  uncascoded source at a microamp may fall below it.
 
 The sequencer (rtl/quota_seq.sv, the kit's 1.2 V core cells on vddl):
 
@@ -134,9 +142,10 @@ without a figure (signoff/pending).
 Two benches run quota_seq's RTL in Icarus through ngspice's d_cosim with the transistors (drawn
 blocks extracted), its outputs through XSPICE bridges at vddl levels with 0.2 ns edges, each
 through 10 kohm into 50 fF (a weak core-cell output and its wire), into quota_lvl:
-- Frames of 1, 2 and 5 clocks at 1 MHz back to back with seeded inputs within full scale (the
-  frame bench): the held sum at done within 8.2 to 9.1 nA of each frame's ideal sum
-  (tt worst) against 100 nA, p1-p2 gap at least 59.4 ns (ff_hot) (the CI run of 4a0967d at
+- Frames of 1, 2 and 5 clocks at 1 MHz back to back with seeded inputs drawn from -1.25 to
+  +1.25 uA a clock in steps of 0.25 uA, frame sums -1.25, +2.25 and -5 uA (the frame bench;
+  larger inputs a clock are not in it): the held sum at done within 8.2 to 9.1 nA of each
+  frame's ideal sum (tt worst) against 100 nA, p1-p2 gap at least 59.4 ns (ff_hot) (the CI run of 4a0967d at
   tt, ss_cold and ff_hot; make frame-corners ran all five corners on 8a7ca35's cells and
   benches, doc/sweeps/frame_corners.md).
 - Power-up in the order above, vdd from 0 to its level in 5 us, vddl from 6 to 7 us, the reset
