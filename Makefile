@@ -186,9 +186,9 @@ crossings:
 
 leak-10meg: pex
 	@mkdir -p $(SWEEPS) doc/sweeps
-	{ $(SIGNOFF) sim sweeps/crossings.toml leak_10meg --corner tt,ss_cold,ff_hot,sf_cold,fs_cold -j 5 --out $(SWEEPS)/leak_10meg && \
-	  $(SIGNOFF) sim sweeps/crossings.toml leak_10meg --corner ff_hot --at temp=-40 --out $(SWEEPS)/leak_10meg_ff_cold; } \
-	  > $(SWEEPS)/leak_10meg.log 2>&1; \
+	( $(SIGNOFF) sim sweeps/crossings.toml leak_10meg --corner tt,ss_cold,ff_hot,sf_cold,fs_cold -j 5 --out $(SWEEPS)/leak_10meg; a=$$?; \
+	  $(SIGNOFF) sim sweeps/crossings.toml leak_10meg --corner ff_hot --at temp=-40 --out $(SWEEPS)/leak_10meg_ff_cold; b=$$?; \
+	  exit $$((a | b)) ) > $(SWEEPS)/leak_10meg.log 2>&1; \
 	  status=$$?; grep "^leak_10meg " $(SWEEPS)/leak_10meg.log > doc/sweeps/leak_10meg.txt; cat $(SWEEPS)/leak_10meg.log; \
 	  cp $(SWEEPS)/leak_10meg/spec/table.md doc/sweeps/leak_10meg.md; cp $(SWEEPS)/leak_10meg/spec/values.csv doc/sweeps/leak_10meg.csv; exit $$status
 
